@@ -1,0 +1,35 @@
+WISTIM_FLOW := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+WISTIM_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+export DESIGN_NAME = wistim_sequencer
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(WISTIM_FLOW)../rtl/wistim_sequencer.sv
+export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA = 1
+
+# SDC_FILE is gone by the time POST_CTS_TCL runs
+export SDC_FILE = $(WISTIM_FLOW)constraint.sdc
+export WISTIM_SDC = $(SDC_FILE)
+
+# CORNERS
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(WISTIM_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(WISTIM_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# FLOORPLAN
+export CORE_UTILIZATION = 45
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 2
+export PLACE_DENSITY = 0.6
+
+# LEGALISATION
+export PRE_DETAIL_PLACE_TCL = $(WISTIM_FLOW)padding.tcl
+export PRE_CTS_TCL = $(WISTIM_FLOW)padding.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(WISTIM_FLOW)padding.tcl
+
+# TIMING REPAIR
+# The tree moves the port budgets, so the SDC is read again after it and repair runs there.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL = $(WISTIM_FLOW)post_cts.tcl
+export HOLD_SLACK_MARGIN = 0.1

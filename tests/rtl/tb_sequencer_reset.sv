@@ -1,0 +1,180 @@
+`timescale 1ns/1ps
+
+module tb_sequencer_reset;
+
+  localparam int PERIOD = 1000;
+  localparam int OUTPUT_BITS = 77;
+  localparam int REGISTER_BITS = 42;
+
+  // DUT
+  logic        clk = 1'b0;
+  logic        rst_n = 1'bx;
+  logic        trigger = 1'b0;
+  logic        ramp = 1'b1;
+  logic [5:0]  code_low = 6'd0;
+  logic [5:0]  code_high = 6'd63;
+  logic [6:0]  width = 7'd6;
+  logic [4:0]  gap = 5'd4;
+  logic [6:0]  discharge = 7'd3;
+  wire  [62:0] therm;
+  wire         sink_en, dump, hs1, hs2, ls1, ls2, dis, busy;
+  wire  [5:0]  code;
+
+  wistim_sequencer dut (
+    .clk(clk), .rst_n(rst_n), .trigger(trigger), .ramp(ramp),
+    .code_low(code_low), .code_high(code_high),
+    .width(width), .gap(gap), .discharge(discharge),
+    .therm(therm), .sink_en(sink_en), .dump(dump),
+    .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .dis(dis),
+    .code(code), .busy(busy)
+  );
+
+  always #(PERIOD / 2) clk = ~clk;
+
+  wire [OUTPUT_BITS-1:0] outputs = {sink_en, dump, hs1, hs2, ls1, ls2, dis, busy, code, therm};
+
+  // Internal state is checked too, because a register that keeps its value through
+  // reset can come out known (case default, clock gate) and never show on a pin.
+  wire [REGISTER_BITS-1:0] registers = {dut.step, dut.count, dut.width_copy, dut.interphase_copy,
+                                        dut.discharge_copy, dut.code, dut.trigger_sync,
+                                        dut.reset_held, dut.reset_done, dut.clock_gate.enable_latched};
+
+  // The hold-off flops start at random on a reset from power-up, so dis and its two
+  // flops are judged from the second edge of that reset on.
+  localparam logic [OUTPUT_BITS-1:0] DIS_BIT = OUTPUT_BITS'(1) << 70;
+  localparam logic [REGISTER_BITS-1:0] HOLDOFF_BITS = REGISTER_BITS'(3) << 1;
+
+  logic [OUTPUT_BITS-1:0] ever_unknown = '0;
+  logic [REGISTER_BITS-1:0] ever_unknown_register = '0;
+  int checks = 0;
+  int not_idle = 0;
+
+  task automatic check(input string where, input bit with_holdoff = 1'b1);
+    logic [OUTPUT_BITS-1:0] output_mask;
+    logic [REGISTER_BITS-1:0] register_mask;
+    logic [OUTPUT_BITS-1:0] unknown;
+    logic [REGISTER_BITS-1:0] unknown_register;
+
+    output_mask = with_holdoff ? '1 : ~DIS_BIT;
+    register_mask = with_holdoff ? '1 : ~HOLDOFF_BITS;
+    for (int i = 0; i < OUTPUT_BITS; i++)
+      unknown[i] = output_mask[i] && outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
+    for (int i = 0; i < REGISTER_BITS; i++)
+      unknown_register[i] = register_mask[i] && registers[i] !== 1'b0 && registers[i] !== 1'b1;
+
+    checks++;
+    ever_unknown |= unknown;
+    ever_unknown_register |= unknown_register;
+    if (unknown != 0 || unknown_register != 0)
+      $display("%s: %0d unknown output bits %b, %0d unknown register bits %b", where,
+               $countones(unknown), outputs, $countones(unknown_register), registers);
+    else
+      $display("%s: all outputs and registers known", where);
+  endtask
+
+  task automatic check_idle(input string where);
+    check(where);
+    if ({sink_en, dump, hs1, hs2, ls1, ls2, dis, busy} !== 8'b00000010) begin
+      not_idle++;
+      $display("%s: not idle with dis high, sink_en %b dump %b hs1 %b hs2 %b ls1 %b ls2 %b dis %b busy %b",
+               where, sink_en, dump, hs1, hs2, ls1, ls2, dis, busy);
+    end
+  endtask
+
+  task automatic two_edges;
+    repeat (2) @(posedge clk);
+    #1;
+  endtask
+
+  task automatic unknown_inputs;
+    trigger = 1'bx;
+    ramp = 1'bx;
+    code_low = 'x;
+    code_high = 'x;
+    width = 'x;
+    gap = 'z;
+    discharge = 'x;
+  endtask
+
+  task automatic known_inputs;
+    trigger = 1'b0;
+    ramp = 1'b1;
+    code_low = 6'd0;
+    code_high = 6'd63;
+    width = 7'd6;
+    gap = 5'd4;
+    discharge = 7'd3;
+  endtask
+
+  initial begin
+    #(100 * PERIOD);
+    $display("FAIL: time-out, the test did not finish");
+    $finish;
+  end
+
+  initial begin
+    int unknown_outputs, unknown_registers;
+
+    // power-up in reset with every register unknown
+    #50 $display("before reset: %0d output bits unknown, as expected", $countbits(outputs, 1'bx, 1'bz));
+    #50 rst_n = 1'b0;
+    #0.001 check("power-up, right after reset", 1'b0);
+    two_edges();
+    check("power-up, two edges into reset");
+    #300 rst_n = 1'b1;
+    two_edges();
+    check_idle("power-up, two edges after release");
+
+    // unknown inputs held through reset
+    #200 unknown_inputs();
+    rst_n = 1'b0;
+    #0.001 check("unknown inputs, right after reset");
+    two_edges();
+    check("unknown inputs, two edges into reset");
+    #200 known_inputs();
+    #100 rst_n = 1'b1;
+    two_edges();
+    check_idle("unknown inputs, two edges after release");
+
+    // reset in the middle of the cathodic phase
+    @(posedge clk);
+    #300 trigger = 1'b1;
+    wait (hs2 === 1'b1);
+    repeat (2) @(posedge clk);
+    #400 rst_n = 1'b0;
+    #0.001 check("cathodic, right after reset");
+    trigger = 1'b0;
+    two_edges();
+    check("cathodic, two edges into reset");
+    #200 rst_n = 1'b1;
+    two_edges();
+    check_idle("cathodic, two edges after release");
+
+    // reset in the anodic phase, released before the first edge
+    @(posedge clk);
+    #300 trigger = 1'b1;
+    wait (hs1 === 1'b1);
+    #300 trigger = 1'b0;
+    @(posedge clk);
+    #100 rst_n = 1'b0;
+    #0.001 check("anodic, right after reset");
+    #500 rst_n = 1'b1;
+    two_edges();
+    check_idle("anodic, two edges after release");
+
+    unknown_outputs = $countones(ever_unknown);
+    unknown_registers = $countones(ever_unknown_register);
+
+    $display("checks = %0d", checks);
+    $display("unknown_registers = %0d", unknown_registers);
+    $display("not_idle = %0d", not_idle);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    if (unknown_outputs == 0 && unknown_registers == 0 && not_idle == 0)
+      $display("PASS: no unknown output or register after reset, idle after release");
+    else
+      $display("FAIL: %0d output bits and %0d register bits unknown after reset, %0d times not idle after release",
+               unknown_outputs, unknown_registers, not_idle);
+    $finish;
+  end
+
+endmodule

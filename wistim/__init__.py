@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """A measurement that cannot be made from the files it was given."""

@@ -1,0 +1,14 @@
+# Test cases of the measurement scripts
+
+The waveform cases are written at test time by make_cases.py into each test's temporary folder, because waveforms are never committed. Running `python3 tests/cases/make_cases.py build/cases` writes the main ones for a look (pulse.raw, pulse_ascii.raw, stress_first.raw, stress_second.raw, inl_bow.raw). The netlists and decks below are written by hand.
+
+| File | Content |
+|---|---|
+| make_cases.py | generator of the analytic pulse, stress and staircase waveforms, with the answers that the tests expect |
+| rc_hier.sp | R-C ladder in two levels of subcircuit; ngspice writes its binary, ASCII and AC raw files |
+| pulse_ngspice.sp | full-scale pulse sequence into the electrode model, with ideal sources in place of the channel |
+| stress_cells.spice | channel, H-bridge and DAC units with 5 V and 1.8 V kit devices, a nested subcircuit and mixed case |
+| stress_deck.sp | deck that includes stress_cells.spice and instantiates the channel, for reading only |
+| stress_ngspice.sp | the same tree with stand-in devices, simulated to compare ngspice's flat names |
+| stress_standins.spice | resistor stand-ins for the kit devices of the stress case |
+| stress_undefined.sp, stress_ports.sp, stress_include.sp, stress_unclosed.sp | broken decks that must fail |
