@@ -13,9 +13,9 @@ UPPER_NETLISTS := netlist/dac_array.spice $(wildcard netlist/*.spice)
 RTL := rtl/wistim_sequencer.sv rtl/wistim_cosim.sv
 SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(vel)'
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
-SAVE_LISTS := build/save/pulse.spice
+SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
 
-.PHONY: all netlist rtl saves test pytest signoff pending pulse clean
+.PHONY: all netlist rtl saves test pytest signoff pending pulse reset-run clean
 
 all: netlist rtl saves
 
@@ -46,6 +46,12 @@ build/save/pulse.spice: bench/pulse.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) script
 	$(PYTHON) scripts/save_list.py bench/pulse.sp $(LEAF_NETLISTS) $(SUPPLY_VECTORS) \
 	  --extra '$(DUMP_CURRENT)' --out $@
 
+build/save/core_stress.spice: bench/core_stress.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
+	$(PYTHON) scripts/save_list.py bench/core_stress.sp $(LEAF_NETLISTS) --out $@
+
+build/save/reset_run.spice: bench/reset_run.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
+	$(PYTHON) scripts/save_list.py bench/reset_run.sp $(LEAF_NETLISTS) --out $@
+
 # TESTS AND SIGN-OFF
 test: all pytest signoff pending
 
@@ -67,6 +73,12 @@ pending:
 pulse: all
 	$(SIGNOFF) sim signoff/wistim.toml pulse --corner tt
 	$(PYTHON) -m wistim.plot --raw build/signoff/wistim.sim.pulse/spec/pulse/tt/pulse.raw --out doc/pulse_tt.png
+
+# RUNS OUTSIDE CI, RESULTS RECORDED IN THE README
+reset-run: all
+	@for corner in ss_cold ff_hot; do \
+	  $(SIGNOFF) sim runs/extra.toml reset_run --corner $$corner --out build/signoff/reset_run_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

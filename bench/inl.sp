@@ -163,7 +163,7 @@ xcore vdd vls 0 iref sn en enhb
 .control
 set num_threads=1
 save vel#branch v(e1) v(e2) v(sn)
-tran 10n 132u
+tran 50n 132u
 write inl.raw vel#branch v(e1) v(e2) v(sn)
 .endc
 .end

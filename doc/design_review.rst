@@ -1,0 +1,111 @@
+Design review
+=============
+
+The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them; no layout exists yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - A 1.25 uA reference into an eight-unit diode gives code 63 only 197 uA. Raising IREF to 10 uA with the reference always on costs 11.5 uA in idle.
+     - serious
+     - IREF is 10 uA. sink_en opens the reference diode (MPASS), pulls VBP to VDD and holds IREF at VSS in idle.
+     - gain bench at codes 0, 1 and 63; idle bench with the bench reference connected; pulse settle_pct at ss_cold
+     - covered
+   * - R2
+     - Active-high lines on PMOS steering switches run the staircase backwards.
+     - serious
+     - Each dac_unit inverts its own line with 5 V devices on VDD.
+     - gain bench (code 0 reads 0.002 uA, code 1 25 uA, code 63 1573 uA at tt); inl staircase monotonic in every sample
+     - covered
+   * - R3
+     - With VHV and VLS up before VDD, shifters settle by mismatch and can short VHV through hs2 and dis2.
+     - serious
+     - supply_monitor (21 nA at tt) forces every low-side shifter to its safe state while VDD is below about 1.1 V; every shifter has a safe default.
+     - powerup bench at three corners with every latch preset unsafe; the six supply orders at four process corners are not run yet
+     - partly covered
+   * - R4
+     - Reset mid-cathodic clears hs2 and sets dis in the same instant, so both conduct for 100 to 150 ns across 10 V.
+     - serious
+     - Reset clears hs, ls, dump and sink_en at once and sets dis on the second edge after assertion. The hbridge interlock senses the real high-side gates and holds dis off until both have been off for about 0.4 us, which also covers a stopped clock.
+     - Icarus reset sweep over every cycle of three pulses (600 runs, least gap 1002 ns); whole-channel reset run at ss_cold and ff_hot (``make reset-run``)
+     - covered in Icarus; see the README for the whole-channel run
+   * - R5
+     - hs1 closing before ls2 lifts the floating E2 above VHV.
+     - serious
+     - The incoming low-side switch closes one cycle first (pre-close) and a high-side switch opens one cycle before its low-side switch.
+     - pulse bench prints lift_v (max of E1, E2 minus VHV): -0.05 V at every corner; width 127 and fs not run yet
+     - partly covered
+   * - R6
+     - At ff_hot VLS and VDD equal the device ratings, so a device across a whole rail fails on any edge.
+     - moderate
+     - VLS-domain gates run from VGD. VDD-domain inverters use 5 V devices. 1.8 V steering gates swing between VL and VDD, unused current returns to VRET, idle nodes sit at VI.
+     - stress figures of every pulse run with the device named; core_stress bench at every corner
+     - covered; 1.8 V margin at ff_hot is 49 mV
+   * - R7
+     - A loop checked at code 63 alone hides the margin at code 1, where M3's transconductance is 15 times lower.
+     - moderate
+     - Loop gain by Tian's method at codes 1 and 63 with the sink node at 1.0 and 4 V; the lowest margin is the figure.
+     - booster_loop bench at three corners
+     - covered; the step at M2's drain is not compared yet
+   * - R8
+     - A free-running 1 MHz clock in idle costs 0.8 to 2.4 uA that the RTL never shows.
+     - moderate
+     - therm is decoded from the code register, and every register but the trigger synchroniser, reset_held, reset_done and dis is behind a latch clock gate.
+     - idle bench with the routed netlist on transistor models
+     - not built; the idle figure lacks the logic (pending)
+   * - R9
+     - The overhead budget left out the dump.
+     - moderate
+     - The dump carries the sink around edges only (7 cycles a pulse).
+     - pulse overhead_ua with dump_nc beside it
+     - covered; the stretch row is missed (214 uA at tt)
+   * - R10
+     - The CPU plan put the whole channel in the inl bench and gave no 2-core time.
+     - moderate
+     - inl runs dac_sink with one switch pair and the electrode model. gain is an operating point.
+     - CI wall time in the README
+     - covered
+   * - R11
+     - Every switch off in the residual cycle collapses the sink node.
+     - minor
+     - The dump stays on through release and residual.
+     - pulse sink_min_v (from the first pre-close)
+     - covered; the figure reads 0 V from the planned interphase collapse
+   * - R12
+     - Gain and INL are schematic rows, but a drawn dac_sink would be simulated extracted.
+     - minor
+     - None: the extracted netlist is stricter. Each datasheet figure names its netlist.
+     - datasheet column
+     - layout and datasheet not built
+   * - S1
+     - A phase counter that reads the width pin makes the anodic phase 100 us if width changes in the interphase.
+     - serious
+     - width, gap and discharge are registered when a trigger is accepted; only the copies are used.
+     - self-checking Icarus bench changes every input in every step
+     - fixed
+   * - S2
+     - The code after reset and after a limit moves is undefined; a stepping design starts at 0.
+     - moderate
+     - The reset code is 0. Each accepted trigger clamps the code into the present limits before warm-up.
+     - Icarus code test (63 on the first pulse after reset; 10 at the next pulse after code_high drops to 10)
+     - fixed
+   * - S3
+     - Reset or loss of VDD early in the anodic phase can open ls2 before hs1 and lift E2 to 10.5 V.
+     - serious
+     - The hbridge holds ls1 on while hs2's gate is sensed on, and ls2 while hs1's is, after the supply monitor and reset gating.
+     - whole-channel reset run at ss_cold and ff_hot with stress (``make reset-run``)
+     - fixed; see the README for the run
+   * - S4
+     - 1.8 V steering devices span the whole of VDD in some states.
+     - serious
+     - As R6. The check runs on dac_sink before layout.
+     - core_stress bench at every corner (1.931 V at ff_hot)
+     - fixed

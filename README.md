@@ -1,0 +1,82 @@
+# wistim
+
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws about 1.5 uA between pulses. The test load is 3 kOhm in series with 150 nF parallel 1 MOhm.
+
+The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.62 % at most while the sink node swings from 1.0 to 4 V.
+
+```
+            VHV ──┬─────────────────────────────┬──
+                  │ hs2 (pfet_g5v0d10v5)        │ hs1
+   E2 ────────────┤                             ├──────────── E1
+   (3k + 150n||1M │ ls2 (nfet_g5v0d10v5)        │ ls1          between E1 and E2)
+                  └──────────┬── sink node ─────┘   dump: VLS to sink node
+                             │                      dis1, dis2: E1, E2 to VSS
+  IREF ── reference ── 63 units ── D ── M1/M1C   M3 ◄── booster (VLS)
+  10 uA   8 units       therm[62:0]      1:20 ── M2 (20 units)
+
+  gate_rail (VGD) · float_rail (VFL ≈ VHV/2) · supply_monitor (POK)
+  level_shift_low (VDD to VGD) · level_shift_high (VGD to VFL..VHV)
+  wistim_sequencer (SystemVerilog): phases, ramp, thermometer decoder
+```
+
+During the cathodic phase hs2 and ls1 are on and the sink pulls the current from VHV through E2, the load and E1. The anodic phase uses hs1 and ls2. Around each phase edge the dump switch carries the sink current from VLS, so the booster is in regulation when an electrode takes over. After the anodic phase the discharge switches short both electrodes to VSS and stay on while idle.
+
+## Results
+
+Every figure below is from the schematic: the xschem leaf netlists with the SPICE levels above them, junction areas on every device and estimated wire loads in dac_sink and hbridge. No layout or model exists yet. "CI" is `signoff run signoff/wistim.toml` as .ci/run runs it; "sim" is `signoff sim signoff/wistim.toml BENCH --corner C`.
+
+The table is from one `signoff run signoff/wistim.toml` on this tree on 2026-12-20 (schematic, all three corners, mismatch where the row asks for it). The worst corner and sample is named. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies.
+
+| Row | Limit | Worst figure | Where | State |
+|---|---|---|---|---|
+| Charge per phase, typical (charge_typical) | ≤ 2 % | 0.078 % | tt | met |
+| Charge per phase, every corner (charge) | ≤ 4 % | 0.173 % | ss_cold | met |
+| Residual before discharge (residual) | ≤ 15 mV | 0.303 mV | ss_cold | met (stretch 5 mV met too) |
+| Settling 2 us after each phase edge (settling) | ≤ 1 % | 0.028 % | tt | met |
+| 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.036 V | ff_hot | met |
+| 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.081 V | ff_hot | met |
+| 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.931 V | ff_hot | met |
+| Idle current, three supplies (idle_current) | ≤ 4 uA | 1.41 uA | tt | met, without the sequencer's own current |
+| Active overhead (overhead, stretch) | ≤ 200 uA | 214.5 uA | tt | missed |
+| Full-scale gain error, 20 samples (gain_error) | ±4 % | -2.13 to +2.16 % | ss_cold | met |
+| INL, 8 samples (inl) | ≤ 0.75 LSB | 3.37 LSB | tt | missed, pending |
+| Compliance, sink node 1.0 to 4 V (compliance) | ≤ 1 % | 0.617 % | ss_cold | met |
+| Booster phase margin, codes 1 and 63 (booster_stability) | ≥ 60 deg | 84.2 deg | ff_hot | met |
+| Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | met |
+| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.32 uA | ss_cold | met |
+| Model against transistors (model_agreement) | ≤ 2 % |  |  | not built, pending |
+| Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
+| Setup and hold slack, slow corner | ≥ 0 ns | 795.16 / 0.437 ns | ss_100C_1v60 | met |
+| Setup and hold slack, fast corner | ≥ 0 ns | 798.21 / 0.109 ns | ff_n40C_1v95 | met |
+| Route violations | 0 | 0 | flow | met |
+
+The stretch row for the active overhead is missed at every corner. The plan's own budget was 215 uA; the dump carries 1.575 mA for 7 us of the 115 us window (about 96 uA), the booster about 30 uA and the DAC and reference 89 uA.
+
+## Tools and commands
+
+The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which .ci/run installs.
+
+| Command | What it does |
+|---|---|
+| `make pulse` | builds the netlists and the sequencer image, runs the full-scale pulse at typical, prints its figures and writes doc/pulse_tt.png (electrode current and voltage) |
+| `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
+| `.ci/run` | installs the Python packages, then `make test`, and prints the wall time |
+
+CI_TIME
+
+## Layout of the tree
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells: dac_unit, dac_bias, sink, booster, gate_rail, float_rail, supply_monitor, level_shift_low, level_shift_high |
+| netlist/ | SPICE levels above the leaves: dac_array (written by scripts/gen_dac_array.py), dac_sink, hbridge, wistim_channel |
+| rtl/ | wistim_sequencer and its d_cosim wrapper |
+| bench/ | ngspice decks, one per bench; bench/blocks/ holds the leaf cells' own short decks |
+| wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress |
+| flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer |
+| signoff/ | configuration, locked limits and the pending list |
+| doc/ | design review table, failure log, pulse plot |
+
+The review table is doc/design_review.rst and the failure log is doc/failures.md.

@@ -1,0 +1,41 @@
+# Design failures
+
+Each note gives what failed, the cause and the fix. Figures are from schematic runs of this tree unless a note says otherwise.
+
+## Core (dac_sink)
+
+- **Steering pair off at ss_cold.** With the steering gates driven down to VL (about 0.45 V) instead of VSS, a pfet_01v8 steering device sees only 0.75 V of gate drive against a threshold near 1.05 V at ss and 0 C, so it never conducts. Fix: the steering pair is pfet_01v8_lvt (threshold 0.58 V at ss_cold), used as a triode switch. This differs from the plan, which named pfet_01v8 for the pair.
+- **1.8 V steering devices across the whole of VDD.** Driven by an inverter from VDD to VSS, a steering gate sat at 0 V under a well at VDD, and the unused current and the idle diode node went to VSS under gates at VDD. At ff_hot that is 1.98 V, the limit. Fix: the unit inverters run between VDD and VL, the unused current returns to VRET (a diode-connected nfet_g5v0d10v5, 0.5 to 1.1 V), and in idle the diode node and VRET are held at VI, one nfet_g5v0d10v5 threshold above VL. VL itself is an nfet_01v8 diode fed by a keep-alive of about 0.1 uA at tt, so one 1.8 V device outside the units spans VL alone.
+- **Unit source node below VSS at the enable edge.** The first whole-channel pulse at ff_hot gave stress_1v8 of 2.17 V: a unit's source node (SU) floats in idle, and when the reference releases VBP by 1.3 V and the gate inverters switch, it was pulled to -0.19 V through the gate capacitances. Fix: a 4 x 4 um MIM capacitor from SU to VSS in every unit (above the devices, so it costs no area) and the idle level VI, which leaves SU near 0.9 V before the edge. stress_1v8 at ff_hot went to 1.931 V (pulse, schematic).
+- **Bias unit drain at VSS under a gate at VDD.** The unit that feeds the booster's bias diode was switched by sink_en like the reference units, so in idle its diode-side device had 1.98 V from gate to drain at ff_hot (2.008 V with the edge). Fix: the bias unit is steered to IB permanently. VBP at VDD turns it off in idle. Its diode-side drain to well is now the worst 1.8 V case, 1.931 V at ff_hot (core_stress, schematic), 49 mV inside the limit.
+- **M3 gate at VLS in the interphase.** With no path for the sink current in the middle of the interphase, the sink node falls to VSS and the booster drives M3's gate to its rail, 5.04 V gate-source at ff_hot. Fix: three diode-connected nfet_g5v0d10v5 from the booster output to VSS clamp the gate near 2.3 V. They carry nanoamps at the normal 1.35 to 1.45 V.
+- **INL of 3.4 LSB (open).** The inl bench read a bow of 3.4 LSB with a DNL of 1.5 LSB, the same in all 8 samples, while an operating-point sweep of the same dac_sink was linear to 0.1 %. At low codes E1 sits near VHV, so the low-side switch holds 6.4 V from drain to source, and the kit's model of nfet_g5v0d10v5 sends a substrate current of 0.45 to 0.79 of the drain current from E1 to VSS at that voltage (a DC probe at 50 uA gave 0.79 at L = 0.5 um and 0.33 at L = 4 um). That current adds to the electrode current without passing the sink. At Vds of 3 V the ratio is 5e-4 and at 2 V it is 5e-7, so the full-scale pulse, whose switch holds 2 V, is not affected. A fix needs the 9 V between E1 and the mirror split over three devices of at most about 3 V each, and a cascode gate above VLS that stays within 5.5 V of an electrode that idles at VSS. Attempt 1 of 3 is this analysis; the row stays pending.
+
+## Bridge and channel
+
+- **Interlock sense one threshold below VGD.** The cascode that keeps the high-side sense node inside the VGD domain stops it at VGD minus a body-affected threshold, about 1 V short of the rail, which left the PMOS devices of the following gates half on. Fix: a ratioed stage (long-channel PMOS load, NMOS input) restores full swing before the NOR gates.
+- **Floating rail window.** The plan keeps VHV minus VFL between 4.5 and 5.0 V. A rail at VHV/2 sits exactly on both edges (4.4997 V at ss_cold, 4.9998 V at ff_hot in the float_rail block bench), and a 1 pF gate edge lowers the swing to 4.36 V at ss_cold for about 20 us. No sizing holds the window, so the low edge is taken as transient. The high-side switch then has 4.36 V of gate drive, which is inside the on-resistance budget.
+- **Level shifter crowbar at power-up.** The high-side shifter's output driver took its input from a latch node that sagged slowly while VGD ramped under a preset unsafe latch, sat mid-rail and pushed about 48 pC into VFL (0.95 V at tt). Fix: the driver takes its input from a small pre-driver, which switches only once the latch flips.
+- **High-side shifter unsafe without VGD.** With VHV ramping and VGD absent, the latch came up with the switch on at all three corners. Fix: 72 fF MIM capacitors from VHV to one latch node and from the other to VFL tip it to the safe state.
+- **Low-side shifter outputs overlapped.** While POK rose with IN high, OUT and OUTB were both high for about 20 ns. Fix: the set path is enabled by a second, skewed POK inverter.
+- **Supply monitor over budget.** The pull-up drew 62 nA at tt against 50 nA. Fix: W = 0.5, L = 4 um, 21 nA at tt. Its output stage went to L = 12 um to cut the VGD charge drawn during slow VDD ramps.
+- **Floating rail current spread.** A string of ten elements in weak inversion drew 15 uA at ff_hot. Fix: eight elements in moderate inversion, 0.55 uA at tt and 1.4 uA at ff_hot, with slower recovery.
+- **High-side shifter leakage.** The drain-extended pull-downs at L = 0.5 um leaked about 9 nA per um at 10 V at ff_hot. Fix: L = 1 um.
+
+## Logic
+
+- **Reset left dis low.** The first sequencer held dis low for as long as reset was held, which leaves the electrodes floating during a long reset. Fix: dis rises on the second clock edge after rst_n is asserted, reset still held, and never within 1 us of a high-side opening (1002 ns at the least in the reset sweep).
+- **Registers without reset went unseen.** Removing the reset of step, count or the registered width still passed the reset test, because the case default and the clock gate hide an unknown state. Fix: the reset test checks every internal register bit by name, and planted copies in pytest prove that it fails them.
+- **dis unknown at power-up.** With rst_n low from power-up, dis is unknown until the second clock edge, because the flop that counts edges during reset starts unknown. The cosim wrapper passes an unknown dis to ngspice as low, so the output bridge never sits at its threshold.
+
+## Measurement
+
+- **Settling read half an edge.** The final-value span ended at the 50 % crossing of hs, so an ideal current read 0.125 % settling error. Fix: the span ends where hs falls through 90 % of VDD.
+- **Residual read after the discharge switch.** Read at the 50 % crossing of dis, the residual was already shorted. Fix: it is read where dis leaves 10 % of VDD.
+- **Sink-node minimum read the warm-up.** Over the whole time sink_en is high, the figure always read the idle pull-down. Fix: the window starts at the cathodic pre-close. The figure still reads about 0 V, because the sink node has no path in the middle of the interphase, as planned.
+
+## Tools
+
+- **Raw file of 1 GB.** The first pulse run saved every vector (3750, of which 3072 are internal nodes of the kit's device models) at a 5 ns step. Fix: each bench that measures stress includes a save list of every transistor net, written from its netlist by scripts/save_list.py, and the step is 50 ns (33 MB, 2 minutes at tt).
+- **Icarus under d_cosim moves 32 bits a port.** A wrapper with one 35-bit input and one 77-bit output vector gave no output, and a 33-bit port hung ngspice. Fix: the wrapper has five ports of at most 32 bits, declared in the order of the single vectors, so the node lists in the decks are unchanged.
+- **Trapezoidal ringing.** ngspice's trapezoidal integration rang on latch edges in the block benches. Fix: the block benches use gear.
