@@ -9,13 +9,13 @@ SIGNOFF ?= signoff
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-UPPER_NETLISTS := netlist/dac_array.spice $(wildcard netlist/*.spice)
+UPPER_NETLISTS := netlist/dac_array.spice $(wildcard netlist/*.spice) $(wildcard bench/include/*.spice)
 RTL := rtl/wistim_sequencer.sv rtl/wistim_cosim.sv
 SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(vel)'
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
 SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
 
-.PHONY: all netlist rtl saves test pytest signoff pending pulse reset-run clean
+.PHONY: all netlist rtl saves test pytest signoff pending pulse reset-run crossings clean
 
 all: netlist rtl saves
 
@@ -78,6 +78,16 @@ pulse: all
 reset-run: all
 	@for corner in ss_cold ff_hot; do \
 	  $(SIGNOFF) sim runs/extra.toml reset_run --corner $$corner --out build/signoff/reset_run_$$corner || exit 1; \
+	done
+
+CROSSINGS := ss_cold_high ff_hot_low sf_cross fs_cross
+
+crossings: all
+	@for corner in $(CROSSINGS); do \
+	  for bench in gain compliance booster_loop pulse; do \
+	    $(SIGNOFF) sim runs/extra.toml $$bench --corner $$corner --samples 0 \
+	      --out build/signoff/cross_$${bench}_$$corner || exit 1; \
+	  done; \
 	done
 
 clean:

@@ -26,11 +26,7 @@ vls2 ls2h 0 0
 vdump dumph 0 pwl(0 0 2u 0 2.001u {vgd_bench} 5u {vgd_bench} 5.001u 0 18u 0 18.001u {vgd_bench} 20u {vgd_bench} 20.001u 0)
 vdish dish 0 pwl(0 {vgd_bench} 2u {vgd_bench} 2.001u 0 20.5u 0 20.501u {vgd_bench})
 
-* ELECTRODE MODEL
-vel e1 eload 0
-rs eload ecdl 3k
-cdl ecdl e2 150n
-rp ecdl e2 1meg
+.include $ROOT/bench/include/electrode.spice
 
 * CODE LINES, ALL FROM ONE EDGE
 rt0 code THERM0 2k
@@ -97,7 +93,7 @@ rt60 code THERM60 2k
 rt61 code THERM61 2k
 rt62 code THERM62 2k
 
-xbridge vhv vls vgd 0 e1 e2 sn gh1 gh2 ls1h ls2h dumph dish hbridge
+xbridge vhv vls vgd 0 e1 e2 sn gh1 gh2 ls1h ls2h dumph dish enhb hbridge
 xcore vdd vls 0 iref sn en enhb
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39 THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49 THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59 THERM60 THERM61 THERM62  dac_sink
 

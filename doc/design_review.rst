@@ -23,7 +23,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - Active-high lines on PMOS steering switches run the staircase backwards.
      - serious
      - Each dac_unit inverts its own line with 5 V devices on VDD.
-     - gain bench (code 0 reads 0.002 uA, code 1 25 uA, code 63 1573 uA at tt); inl staircase monotonic in every sample
+     - gain bench (code 0 reads 0.002 uA, code 1 25 uA, code 63 1573 uA at tt); inl staircase monotonic in all 8 samples, INL 0.533 LSB
      - covered
    * - R3
      - With VHV and VLS up before VDD, shifters settle by mismatch and can short VHV through hs2 and dis2.
@@ -36,24 +36,24 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - serious
      - Reset clears hs, ls, dump and sink_en at once and sets dis on the second edge after assertion. The hbridge interlock senses the real high-side gates and holds dis off until both have been off for about 0.4 us, which also covers a stopped clock.
      - Icarus reset sweep over every cycle of three pulses (600 runs, least gap 1002 ns); whole-channel reset run at ss_cold and ff_hot (``make reset-run``)
-     - covered in Icarus; see the README for the whole-channel run
+     - covered; the whole-channel run gave 0 ns of overlap at ss_cold and ff_hot
    * - R5
      - hs1 closing before ls2 lifts the floating E2 above VHV.
      - serious
      - The incoming low-side switch closes one cycle first (pre-close) and a high-side switch opens one cycle before its low-side switch.
-     - pulse bench prints lift_v (max of E1, E2 minus VHV): -0.05 V at every corner; width 127 and fs not run yet
+     - pulse bench prints lift_v (max of E1, E2 minus VHV): -0.10 V at the three corners; width 127 not run yet
      - partly covered
    * - R6
      - At ff_hot VLS and VDD equal the device ratings, so a device across a whole rail fails on any edge.
      - moderate
      - VLS-domain gates run from VGD. VDD-domain inverters use 5 V devices. 1.8 V steering gates swing between VL and VDD, unused current returns to VRET, idle nodes sit at VI.
      - stress figures of every pulse run with the device named; core_stress bench at every corner
-     - covered; 1.8 V margin at ff_hot is 49 mV
+     - covered; 1.8 V margin at ff_hot is 49 mV, largest 5 V gate-source 5.036 V
    * - R7
      - A loop checked at code 63 alone hides the margin at code 1, where M3's transconductance is 15 times lower.
      - moderate
      - Loop gain by Tian's method at codes 1 and 63 with the sink node at 1.0 and 4 V; the lowest margin is the figure.
-     - booster_loop bench at three corners
+     - booster_loop bench at three corners (lowest 82.5 deg, code 1, sink node 4 V, ff_hot)
      - covered; the step at M2's drain is not compared yet
    * - R8
      - A free-running 1 MHz clock in idle costs 0.8 to 2.4 uA that the RTL never shows.
@@ -66,7 +66,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - The dump carries the sink around edges only (7 cycles a pulse).
      - pulse overhead_ua with dump_nc beside it
-     - covered; the stretch row is missed (214 uA at tt)
+     - covered; the stretch row is missed (214.7 uA at tt, dump 10.1 nC)
    * - R10
      - The CPU plan put the whole channel in the inl bench and gave no 2-core time.
      - moderate
@@ -100,9 +100,9 @@ The channel plan was reviewed before any circuit was designed, and again later b
    * - S3
      - Reset or loss of VDD early in the anodic phase can open ls2 before hs1 and lift E2 to 10.5 V.
      - serious
-     - The hbridge holds ls1 on while hs2's gate is sensed on, and ls2 while hs1's is, after the supply monitor and reset gating.
+     - The hbridge holds ls1 on while hs2's gate is sensed on, and ls2 while hs1's is, after the supply monitor and reset gating. Because reset also stops the sink, a floor of one diode-connected device on the sink node drains the held path while the sink is disabled.
      - whole-channel reset run at ss_cold and ff_hot with stress (``make reset-run``)
-     - fixed; see the README for the run
+     - fixed; the run gave no electrode above VHV (-0.086 V at ss_cold, -0.104 V at ff_hot)
    * - S4
      - 1.8 V steering devices span the whole of VDD in some states.
      - serious

@@ -8,7 +8,7 @@ xmon VLS VGD VDD VSS POK supply_monitor
 
 * LEVEL SHIFTERS
 * dis is inverted first, so the shifter's safe state (output low) leaves the discharge switches on.
-xdisip DISN DIS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdisip DISN DIS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 V device on VDD, drives one shifter input
 xdisin DISN DIS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlsen VDD VGD VSS POK SINK_EN ENH ENHB level_shift_low
 xlsdump VDD VGD VSS POK DUMP DUMPH DUMPHB level_shift_low
@@ -21,7 +21,7 @@ xhvhs1 VHV VFL VGD VSS HS1L HS1F GH1 level_shift_high
 xhvhs2 VHV VFL VGD VSS HS2L HS2F GH2 level_shift_high
 
 * BRIDGE AND CORE
-xbridge VHV VLS VGD VSS E1 E2 SN GH1 GH2 LS1H LS2H DUMPH DISH hbridge
+xbridge VHV VLS VGD VSS E1 E2 SN GH1 GH2 LS1H LS2H DUMPH DISH ENHB hbridge
 xcore VDD VLS VSS IREF SN SINK_EN ENHB
 + THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39 THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49 THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59 THERM60 THERM61 THERM62  dac_sink
 .ends wistim_channel

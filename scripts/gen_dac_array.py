@@ -15,26 +15,27 @@ def offset(position):
 
 
 def switching_order(positions):
-    """Greedy order that keeps the running linear and quadratic gradient errors small."""
-    count = len(positions)
-    mean_y = sum(offset(p)[0] for p in positions) / count
-    mean_x = sum(offset(p)[1] for p in positions) / count
-    mean_r2 = sum(offset(p)[0] ** 2 + offset(p)[1] ** 2 for p in positions) / count
-    order, left = [], sorted(positions)
-    sum_y = sum_x = sum_r2 = sum_xy = 0.0
-    while left:
-        k = len(order) + 1
+    """Point-symmetric pairs in turn, so linear gradients cancel at every pair, ordered to balance r squared."""
+    left = set(positions)
+    single = [p for p in sorted(left) if (ROWS - 1 - p[0], COLS - 1 - p[1]) not in left]
+    pairs = []
+    for position in sorted(left):
+        mirror = (ROWS - 1 - position[0], COLS - 1 - position[1])
+        if position < mirror and mirror in left:
+            pairs.append((position, mirror))
+    mean_r2 = sum(offset(p)[0] ** 2 + offset(p)[1] ** 2 for p in positions) / len(positions)
 
-        def cost(position):
-            y, x = offset(position)
-            return (abs(sum_y + y - k * mean_y) + abs(sum_x + x - k * mean_x)
-                    + 0.5 * abs(sum_r2 + y * y + x * x - k * mean_r2) + 0.25 * abs(sum_xy + x * y))
+    def r2(position):
+        y, x = offset(position)
+        return y * y + x * x
 
-        best = min(left, key=cost)
-        left.remove(best)
-        order.append(best)
-        y, x = offset(best)
-        sum_y, sum_x, sum_r2, sum_xy = sum_y + y, sum_x + x, sum_r2 + y * y + x * x, sum_xy + x * y
+    order = list(single)
+    balance = sum(r2(p) - mean_r2 for p in order)
+    while pairs:
+        best = min(pairs, key=lambda pair: (abs(balance + r2(pair[0]) + r2(pair[1]) - 2 * mean_r2), pair))
+        pairs.remove(best)
+        order.extend(best)
+        balance += r2(best[0]) + r2(best[1]) - 2 * mean_r2
     return order
 
 

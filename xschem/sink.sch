@@ -130,8 +130,8 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 600 0 0 {name=M3 W=400 L=0.5 nf=20 mult
 C {lab_pin.sym} 1060 570 0 1 {name=l89 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 1020 600 0 0 {name=l90 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1060 630 0 1 {name=l91 sig_type=std_logic lab=X2}
-C {lab_pin.sym} 1060 600 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {0.25 V overdrive at 1.575 mA} 1080 540 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1060 600 0 1 {name=l92 sig_type=std_logic lab=X2}
+T {isolated p-well at X2 returns impact current to the mirror} 1080 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 600 0 0 {name=MDIS3 W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1320 570 0 1 {name=l93 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 1280 600 0 0 {name=l94 sig_type=std_logic lab=ENB}

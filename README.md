@@ -2,7 +2,7 @@
 
 Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws about 1.5 uA between pulses. The test load is 3 kOhm in series with 150 nF parallel 1 MOhm.
 
-The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.62 % at most while the sink node swings from 1.0 to 4 V.
+The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.002 % at most while the sink node swings from 1.0 to 4 V (compliance bench, schematic). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
 ```
             VHV ──┬─────────────────────────────┬──
@@ -29,29 +29,55 @@ The table is from one `signoff run signoff/wistim.toml` on this tree on 2026-12-
 
 | Row | Limit | Worst figure | Where | State |
 |---|---|---|---|---|
-| Charge per phase, typical (charge_typical) | ≤ 2 % | 0.078 % | tt | met |
-| Charge per phase, every corner (charge) | ≤ 4 % | 0.173 % | ss_cold | met |
-| Residual before discharge (residual) | ≤ 15 mV | 0.303 mV | ss_cold | met (stretch 5 mV met too) |
+| Charge per phase, typical (charge_typical) | ≤ 2 % | 0.073 % | tt | met |
+| Charge per phase, every corner (charge) | ≤ 4 % | 0.163 % | ss_cold | met |
+| Residual before discharge (residual) | ≤ 15 mV | 0.291 mV | ff_hot | met (stretch 5 mV met too) |
 | Settling 2 us after each phase edge (settling) | ≤ 1 % | 0.028 % | tt | met |
 | 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.036 V | ff_hot | met |
-| 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.081 V | ff_hot | met |
+| 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.042 V | ff_hot | met |
 | 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.931 V | ff_hot | met |
 | Idle current, three supplies (idle_current) | ≤ 4 uA | 1.41 uA | tt | met, without the sequencer's own current |
-| Active overhead (overhead, stretch) | ≤ 200 uA | 214.5 uA | tt | missed |
-| Full-scale gain error, 20 samples (gain_error) | ±4 % | -2.13 to +2.16 % | ss_cold | met |
-| INL, 8 samples (inl) | ≤ 0.75 LSB | 3.37 LSB | tt | missed, pending |
-| Compliance, sink node 1.0 to 4 V (compliance) | ≤ 1 % | 0.617 % | ss_cold | met |
-| Booster phase margin, codes 1 and 63 (booster_stability) | ≥ 60 deg | 84.2 deg | ff_hot | met |
-| Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | met |
-| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.32 uA | ss_cold | met |
+| Active overhead (overhead, stretch) | ≤ 200 uA | 214.7 uA | tt | missed |
+| Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -2.14 to +2.16 % | ss_cold | met |
+| INL, 8 samples (inl) | ≤ 0.75 LSB | 0.533 LSB | tt | met |
+| Compliance, sink node 1.0 to 4 V (compliance) | ≤ 1 % | 0.0018 % | ss_cold | met |
+| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 82.5 deg | ff_hot | met |
+| Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 52.4 us | ss_cold | met |
+| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.38 uA | ss_cold | met |
 | Model against transistors (model_agreement) | ≤ 2 % |  |  | not built, pending |
 | Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
 | Setup and hold slack, slow corner | ≥ 0 ns | 795.16 / 0.437 ns | ss_100C_1v60 | met |
 | Setup and hold slack, fast corner | ≥ 0 ns | 798.21 / 0.109 ns | ff_n40C_1v95 | met |
 | Route violations | 0 | 0 | flow | met |
+| 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.931 V | ff_hot | met |
+| 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 4.75 V | all | met |
 
 The stretch row for the active overhead is missed at every corner. The plan's own budget was 215 uA; the dump carries 1.575 mA for 7 us of the 115 us window (about 96 uA), the booster about 30 uA and the DAC and reference 89 uA.
+
+## Runs outside CI
+
+These runs are make targets. Their results are recorded here, from runs on 2026-12-20 on this tree (schematic, nominal devices, no mismatch).
+
+`make crossings` runs gain, compliance, booster_loop and pulse at four crossings of the ranges: ss at 0 C with VDD 1.98, VLS 5.5, VHV 10.0 and low passives (ss_cold_high); ff at 85 C with VDD 1.62, VLS 4.5, VHV 9.0 and high passives (ff_hot_low); sf and fs at 27 C with VDD and VLS at opposite ends.
+
+| Crossing | Gain error | Compliance | Phase margin | Charge error | Residual | 5 V gate / drain | 1.8 V |
+|---|---|---|---|---|---|---|---|
+| ss_cold_high | +0.016 % | 0.0006 % | 81.1 deg | 0.043 % | 0.18 mV | 5.039 / 10.056 V | 1.805 V |
+| ff_hot_low | -0.300 % | 0.0024 % | 83.9 deg | 0.280 % | 0.43 mV | 4.524 / 9.047 V | 1.579 V |
+| sf_cross | -0.108 % | 0.0007 % | 83.3 deg | 0.084 % | 0.17 mV | 4.785 / 9.551 V | 1.537 V |
+| fs_cross | -0.090 % | 0.0019 % | 82.9 deg | 0.067 % | 0.24 mV | 4.779 / 9.537 V | 1.759 V |
+
+Every crossing meets the limits that hold at the CI corners. The leaf cells' own decks in bench/blocks/ were run at the same four crossings while the cells were designed; the largest stress there was 5.03 V gate-source and 10.05 V drain, in level_shift_high.
+
+`make reset-run` runs the whole channel with rst_n asserted for 2.5 us in the middle of a cathodic phase and, in the next pulse, in the middle of an anodic phase.
+
+| Corner | High-side and discharge on together | Highest electrode above VHV | 5 V gate / drain | 1.8 V |
+|---|---|---|---|---|
+| ss_cold | 0 ns | -0.086 V | 4.526 / 9.045 V | 1.506 V |
+| ff_hot | 0 ns | -0.104 V | 5.036 / 10.150 V | 1.931 V |
+
+Not run yet: the six supply orders at power-up at ss, ff, sf and fs, a pulse of width 127, and 100 mismatch samples. They are on the pending list.
 
 ## Tools and commands
 
@@ -62,9 +88,10 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make pulse` | builds the netlists and the sequencer image, runs the full-scale pulse at typical, prints its figures and writes doc/pulse_tt.png (electrode current and voltage) |
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
+| `make crossings` | gain, compliance, booster_loop and pulse at four crossings of the ranges (outside CI) |
 | `.ci/run` | installs the Python packages, then `make test`, and prints the wall time |
 
-CI_TIME
+A whole .ci/run on a clean clone took 516 s (8.6 minutes) of wall time on 8 cores on 2026-12-20, of which `signoff run` took 7 minutes and pytest 53 s (104 tests).
 
 ## Layout of the tree
 
@@ -77,6 +104,7 @@ CI_TIME
 | wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress |
 | flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer |
 | signoff/ | configuration, locked limits and the pending list |
+| runs/ | configuration of the runs outside CI (reset run, crossings) |
 | doc/ | design review table, failure log, pulse plot |
 
 The review table is doc/design_review.rst and the failure log is doc/failures.md.
