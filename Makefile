@@ -15,9 +15,14 @@ SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
 SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
 
-.PHONY: all netlist rtl saves test pytest signoff pending pulse reset-run crossings clean
+.PHONY: all deps netlist rtl saves test pytest signoff pending pulse reset-run crossings clean
 
-all: netlist rtl saves
+all: deps netlist rtl saves
+
+# PYTHON PACKAGES
+deps:
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 
 # LEAF NETLISTS
 netlist: $(LEAF_NETLISTS) netlist/dac_array.spice

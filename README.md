@@ -81,7 +81,7 @@ Not run yet: the six supply orders at power-up at ss, ff, sf and fs, a pulse of 
 
 ## Tools and commands
 
-The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which .ci/run installs.
+The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
 
 | Command | What it does |
 |---|---|
@@ -89,9 +89,9 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
 | `make crossings` | gain, compliance, booster_loop and pulse at four crossings of the ranges (outside CI) |
-| `.ci/run` | installs the Python packages, then `make test`, and prints the wall time |
+| `.ci/run` | checks the tools, installs the Python packages, runs `make test` and prints the wall time |
 
-A whole .ci/run on a clean clone took 516 s (8.6 minutes) of wall time on 8 cores on 2026-12-20, of which `signoff run` took 7 minutes and pytest 53 s (104 tests).
+A whole .ci/run on a clean clone took 542 s (9 minutes) of wall time on 8 cores on 2026-12-20, of which `signoff run` took about 8 minutes and pytest 51 s (107 tests). The results table above is the same as that run's.
 
 ## Layout of the tree
 
