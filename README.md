@@ -1,6 +1,6 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws about 1.5 uA between pulses. The test load is 3 kOhm in series with 150 nF parallel 1 MOhm.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.4 uA between pulses (idle bench, transistors without the sequencer). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm.
 
 The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.002 % at most while the sink node swings from 1.0 to 4 V (compliance bench, schematic). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
@@ -23,7 +23,7 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-Every figure below is from the schematic: the xschem leaf netlists with the SPICE levels above them, junction areas on every device and estimated wire loads in dac_sink and hbridge. No layout or model exists yet. "CI" is `signoff run signoff/wistim.toml` as .ci/run runs it; "sim" is `signoff sim signoff/wistim.toml BENCH --corner C`.
+Every figure below is from the schematic: the xschem leaf netlists with the SPICE levels above them, junction areas on every device and estimated wire loads in dac_sink and hbridge. No layout or model exists yet.
 
 The table is from one `signoff run signoff/wistim.toml` on this tree on 2026-12-20 (schematic, all three corners, mismatch where the row asks for it). The worst corner and sample is named. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies.
 
@@ -53,7 +53,7 @@ The table is from one `signoff run signoff/wistim.toml` on this tree on 2026-12-
 | 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.931 V | ff_hot | met |
 | 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 4.75 V | all | met |
 
-The stretch row for the active overhead is missed at every corner. The plan's own budget was 215 uA; the dump carries 1.575 mA for 7 us of the 115 us window (about 96 uA), the booster about 30 uA and the DAC and reference 89 uA.
+The stretch row for the active overhead is missed: 214.7 uA at tt, and 207 to 222 uA at the other corners and crossings (pulse bench). Over the 115 us window the dump carries 10.1 nC (88 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
 
 ## Runs outside CI
 
@@ -91,7 +91,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make crossings` | gain, compliance, booster_loop and pulse at four crossings of the ranges (outside CI) |
 | `.ci/run` | checks the tools, installs the Python packages, runs `make test` and prints the wall time |
 
-A whole .ci/run on a clean clone took 542 s (9 minutes) of wall time on 8 cores on 2026-12-20, of which `signoff run` took about 8 minutes and pytest 51 s (107 tests). The results table above is the same as that run's.
+Two whole .ci/run passes on clean clones took 542 s and 517 s of wall time on 8 cores on 2026-12-20, of which `signoff run` took about 7.5 minutes and pytest 52 s (107 tests). The results table above is the same as both runs gave.
 
 ## Layout of the tree
 

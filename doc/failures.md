@@ -9,7 +9,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 - **Unit source node below VSS at the enable edge.** The first whole-channel pulse at ff_hot gave stress_1v8 of 2.17 V: a unit's source node (SU) floats in idle, and when the reference releases VBP by 1.3 V and the gate inverters switch, it was pulled to -0.19 V through the gate capacitances. Fix: a 4 x 4 um MIM capacitor from SU to VSS in every unit (above the devices, so it costs no area) and the idle level VI, which leaves SU near 0.9 V before the edge. stress_1v8 at ff_hot went to 1.931 V (pulse, schematic).
 - **Bias unit drain at VSS under a gate at VDD.** The unit that feeds the booster's bias diode was switched by sink_en like the reference units, so in idle its diode-side device had 1.98 V from gate to drain at ff_hot (2.008 V with the edge). Fix: the bias unit is steered to IB permanently. VBP at VDD turns it off in idle. Its diode-side drain to well is now the worst 1.8 V case, 1.931 V at ff_hot (core_stress, schematic), 49 mV inside the limit.
 - **M3 gate at VLS in the interphase.** With no path for the sink current in the middle of the interphase, the sink node falls to VSS and the booster drives M3's gate to its rail, 5.04 V gate-source at ff_hot. Fix: three diode-connected nfet_g5v0d10v5 from the booster output to VSS clamp the gate near 2.3 V. They carry nanoamps at the normal 1.35 to 1.45 V.
-- **INL of 3.4 LSB.** The inl bench read a bow of 3.4 LSB with a DNL of 1.5 LSB, the same in all 8 samples, while an operating-point sweep of the same dac_sink was linear to 0.1 %. At low codes E1 sits near VHV, so the low-side switch holds 6.4 V from drain to source, and the kit's model of nfet_g5v0d10v5 sends a substrate current of 0.45 to 0.79 of the drain current from E1 to the body at that voltage (a DC probe at 50 uA gave 0.79 at L = 0.5 um and 0.33 at L = 4 um; at 3 V the ratio is 5e-4). With the body at VSS that current added to the electrode current without passing the sink. A cascode that splits the drop needs a gate above VLS that stays within 5.5 V of an electrode that idles at VSS, which we judged too costly. Fix: the low-side switches sit in isolated p-wells tied to the sink node, and M3 in one tied to its source (X2), so each device's impact-ionisation current returns into the current that the mirror sets. INL went to 0.525 LSB over 8 samples (worst 0.47 LSB of it at code 1, which is the diode node charging from code 0 within its 2 us step), and the compliance figure went from 0.62 % to 0.002 %, both schematic, from `signoff run` on 2026-12-20. The wells need deep n-well in the layout.
+- **INL of 3.4 LSB.** The inl bench read a bow of 3.4 LSB with a DNL of 1.5 LSB, the same in all 8 samples, while an operating-point sweep of the same dac_sink was linear to 0.1 %. At low codes E1 sits near VHV, so the low-side switch holds 6.4 V from drain to source, and the kit's model of nfet_g5v0d10v5 sends a substrate current of 0.45 to 0.79 of the drain current from E1 to the body at that voltage (a DC probe at 50 uA gave 0.79 at L = 0.5 um and 0.33 at L = 4 um; at 3 V the ratio is 5e-4). With the body at VSS that current added to the electrode current without passing the sink. A cascode that splits the drop needs a gate above VLS that stays within 5.5 V of an electrode that idles at VSS, which we judged too costly. Fix: the low-side switches sit in isolated p-wells tied to the sink node, and M3 in one tied to its source (X2), so each device's impact-ionisation current returns into the current that the mirror sets. INL went to 0.533 LSB over 8 samples (about 0.47 LSB of it at code 1, which is the diode node charging from code 0 within its 2 us step), and the compliance figure went from 0.62 % to 0.002 %, both schematic, from `signoff run` on 2026-12-20. The wells need deep n-well in the layout.
 - **Sink node floated up with the wells on it.** With the switch wells tied to the sink node and the sink disabled, junction and impact currents from an electrode at VHV lifted the sink node to 5.9 V, which put 5.93 V from gate to source on the idle low-side switch (core_stress at ss_cold). Fix: the sink-node floor in hbridge (below) holds the sink node near one threshold while the sink is disabled.
 
 ## Bridge and channel
