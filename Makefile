@@ -9,7 +9,7 @@ SIGNOFF ?= signoff
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-UPPER_NETLISTS := netlist/dac_array.spice $(wildcard netlist/*.spice) $(wildcard bench/include/*.spice)
+UPPER_NETLISTS := $(sort netlist/dac_array.spice $(wildcard netlist/*.spice)) $(wildcard bench/include/*.spice)
 RTL := rtl/wistim_sequencer.sv rtl/wistim_cosim.sv
 SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(vel)'
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
@@ -47,15 +47,11 @@ build/rtl/wistim_cosim.vvp: $(RTL)
 # SAVE LISTS
 saves: $(SAVE_LISTS)
 
-build/save/pulse.spice: bench/pulse.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
-	$(PYTHON) scripts/save_list.py bench/pulse.sp $(LEAF_NETLISTS) $(SUPPLY_VECTORS) \
-	  --extra '$(DUMP_CURRENT)' --out $@
+# The pulse bench also saves the supply currents and the dump switch's current for its overhead figures.
+build/save/pulse.spice: SAVE_EXTRA = $(SUPPLY_VECTORS) --extra '$(DUMP_CURRENT)'
 
-build/save/core_stress.spice: bench/core_stress.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
-	$(PYTHON) scripts/save_list.py bench/core_stress.sp $(LEAF_NETLISTS) --out $@
-
-build/save/reset_run.spice: bench/reset_run.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
-	$(PYTHON) scripts/save_list.py bench/reset_run.sp $(LEAF_NETLISTS) --out $@
+build/save/%.spice: bench/%.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
+	$(PYTHON) scripts/save_list.py $< $(LEAF_NETLISTS) $(SAVE_EXTRA) --out $@
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff pending
