@@ -6,18 +6,22 @@ PYTHON ?= python3
 XSCHEM ?= xschem
 IVERILOG ?= iverilog
 SIGNOFF ?= signoff
+MAGIC ?= magic
+PYTHON_EXE ?= python3
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 UPPER_NETLISTS := $(sort netlist/dac_array.spice $(wildcard netlist/*.spice)) $(wildcard bench/include/*.spice)
+CORE_LEAVES := dac_unit dac_bias sink booster
+CHANNEL_NETLISTS := $(filter-out $(CORE_LEAVES:%=build/xschem/%.spice),$(LEAF_NETLISTS)) build/extracted/dac_sink.spice
 RTL := rtl/wistim_sequencer.sv rtl/wistim_cosim.sv
 SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(vel)'
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
 SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
 
-.PHONY: all deps netlist rtl saves test pytest signoff pending pulse reset-run crossings clean
+.PHONY: all deps netlist layout layout-png rtl saves test pytest signoff pending pulse reset-run crossings clean
 
-all: deps netlist rtl saves
+all: deps netlist layout rtl saves
 
 # PYTHON PACKAGES
 deps:
@@ -37,6 +41,28 @@ build/xschem/%.spice: xschem/%.sch xschem/xschemrc
 netlist/dac_array.spice: scripts/gen_dac_array.py
 	$(PYTHON) scripts/gen_dac_array.py --out $@
 
+# DRAWN CORE
+layout: build/layout/dac_sink.gds build/lvs/dac_sink.spice
+
+# Relative paths only, so a planted fault's build writes into its own copy.
+build/layout/dac_sink.gds: layout/dac_sink.tcl
+	@mkdir -p $(dir $@)
+	rm -f $(dir $@)*.mag
+	cd $(dir $@) && $(MAGIC) -dnull -noconsole \
+	  -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc ../../layout/dac_sink.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+build/lvs/dac_sink.spice: $(CORE_LEAVES:%=build/xschem/%.spice) netlist/dac_array.spice netlist/dac_sink.spice
+	@mkdir -p $(dir $@)
+	cat $^ > $@
+
+build/extracted/dac_sink.spice: build/layout/dac_sink.gds build/lvs/dac_sink.spice
+	$(SIGNOFF) extract signoff/wistim.toml dac_sink
+
+# Committed picture, remade by hand after a layout change
+layout-png: build/layout/dac_sink.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< --out doc/dac_sink_layout.png
+
 # SEQUENCER IMAGE FOR D_COSIM
 rtl: build/rtl/wistim_cosim.vvp
 
@@ -50,8 +76,9 @@ saves: $(SAVE_LISTS)
 # The pulse bench also saves the supply currents and the dump switch's current for its overhead figures.
 build/save/pulse.spice: SAVE_EXTRA = $(SUPPLY_VECTORS) --extra '$(DUMP_CURRENT)'
 
-build/save/%.spice: bench/%.sp $(LEAF_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
-	$(PYTHON) scripts/save_list.py $< $(LEAF_NETLISTS) $(SAVE_EXTRA) --out $@
+# Written from the netlist that signoff simulates, so the core's nets carry their extracted names.
+build/save/%.spice: bench/%.sp $(CHANNEL_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
+	$(PYTHON) scripts/save_list.py $< $(CHANNEL_NETLISTS) $(SAVE_EXTRA) --out $@
 
 # TESTS AND SIGN-OFF
 test: all pytest signoff pending
@@ -90,6 +117,56 @@ crossings: all
 	      --out build/signoff/cross_$${bench}_$$corner || exit 1; \
 	  done; \
 	done
+
+# MISMATCH, 100 SAMPLES AT THE DEFAULT SEED
+MISMATCH_VALUES := $(foreach corner,tt ss_cold ff_hot,build/signoff/mismatch_gain_$(corner)/spec/values.csv) \
+  build/signoff/mismatch_inl_tt/spec/values.csv
+
+mismatch: all
+	@for corner in tt ss_cold ff_hot; do \
+	  $(SIGNOFF) sim signoff/wistim.toml gain --corner $$corner --samples 100 -j 3 \
+	    --out build/signoff/mismatch_gain_$$corner || exit 1; \
+	done
+	$(SIGNOFF) sim signoff/wistim.toml inl --corner tt --samples 100 -j 3 --out build/signoff/mismatch_inl_tt
+	$(PYTHON) scripts/sample_statistics.py $(MISMATCH_VALUES)
+
+# RUN LISTS, THREE AT A TIME
+# An entry CORNER:NAME=VALUE,NAME=VALUE runs in build/signoff/PREFIX_CORNER_NAMEVALUE_NAMEVALUE, and its
+# printout goes to the .log beside that folder. A failed run fails the target once the others have ended.
+run_folder = build/signoff/$(1)_$${corner}_$$(echo $$settings | sed "s/=//g; s/,/_/g")
+
+define run_list
+	@mkdir -p build/signoff
+	@printf '%s\n' $(2) | xargs -P 3 -I ENTRY sh -c '\
+	  corner=$${0%%:*}; settings=$${0#*:}; out=$(call run_folder,$(1)); \
+	  $(SIGNOFF) sim runs/extra.toml $(3) --corner $$corner --samples 0 -j 1 \
+	    $$(echo $$settings | sed "s/^/--at /; s/,/ --at /g") --out $$out > $$out.log 2>&1 || \
+	  { echo "failed: $$out"; exit 1; }' ENTRY
+	@for entry in $(2); do \
+	  corner=$${entry%%:*}; settings=$${entry#*:}; cat $(call run_folder,$(1)).log; \
+	done
+endef
+
+# POWER-UP IN EVERY SUPPLY ORDER
+# The ss and ff runs use ss_cold and ff_hot, and the sf and fs runs the crossings sf_cross and fs_cross.
+build/save/powerup_order.spice: SAVE_EXTRA = --extra 'i(vel)'
+
+SUPPLY_ORDERS := 123 132 213 231 312 321
+SUPPLY_RUNS := $(foreach corner,ss_cold ff_hot sf_cross fs_cross,$(SUPPLY_ORDERS:%=$(corner):order=%)) \
+  ff_hot:order=123,hold=200e-6
+
+supply-orders: all build/save/powerup_order.spice
+	$(call run_list,supply,$(SUPPLY_RUNS),powerup_order)
+
+# PULSE OF WIDTH 127 AND LOAD SWEEP
+build/save/pulse_long.spice: SAVE_EXTRA = $(SUPPLY_VECTORS)
+
+WIDTH_RUNS := ff_hot:width=127,resistance=3000 fs_cross:width=127,resistance=3000 \
+  $(foreach ohm,1000 300 10,ff_hot:width=127,resistance=$(ohm)) \
+  $(foreach ohm,3000 1000 300 10,ff_hot:width=50,resistance=$(ohm))
+
+width-127: all build/save/pulse_long.spice
+	$(call run_list,pulse_long,$(WIDTH_RUNS),pulse_long)
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 * booster_loop: gain-boost loop gain by Tian's method at codes 1 and 63, sink node 1.0 and 4 V
-.include $ROOT/netlist/dac_array.spice
 .param code=63 vsink=1.0 mode=0
 
 * SUPPLIES AND REFERENCE
@@ -139,23 +138,10 @@ vt61 t61 0 {vdd*(code>61)}
 rt62 t62 THERM62 2k
 vt62 t62 0 {vdd*(code>62)}
 
-* CORE, BUILT FROM ITS LEAVES WITH THE PROBE BETWEEN BOOSTER OUTPUT AND M3 GATE
-* The probe needs a cut inside dac_sink, so the core is assembled here as dac_sink assembles it.
-xbias vdd 0 en iref vbp vl vi vret enb dac_bias
-xarray vdd 0 vl vbp ib d vret en
-+ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39 THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49 THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59 THERM60 THERM61 THERM62  dac_array
-xsink 0 vi d x1 x2 g3 sn vc1 0 sink
-xboost vls 0 ib x1 x2 bout vc1 booster
-cwd d 0 120f
-cwbp vbp 0 120f
-cwret vret 0 100f
-cwvl vl 0 150f
-cwx1 x1 0 20f
-cwx2 x2 0 60f
-cwg3 g3 0 30f
-cwsn sn 0 80f
-cwib ib 0 40f
-cwvc1 vc1 0 20f
+* CORE, LOOP BROKEN BETWEEN BOOSTER OUTPUT AND M3 GATE
+xdut vdd vls 0 iref sn en enhb bout g3
++ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39 THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49 THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59 THERM60 THERM61 THERM62  dac_sink
+venhb enhb 0 0
 
 * TIAN PROBE
 vprobe g3 bout dc 0 ac {1-mode}

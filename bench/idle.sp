@@ -1,6 +1,4 @@
 * idle: whole channel between pulses, sequencer reset and idle, bench reference connected
-.include $ROOT/netlist/dac_array.spice
-.include $ROOT/netlist/dac_sink.spice
 .include $ROOT/netlist/hbridge.spice
 .include $ROOT/netlist/wistim_channel.spice
 

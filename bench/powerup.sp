@@ -1,6 +1,4 @@
 * powerup: VHV, then VLS, then VDD ramped in 20 us each, latches preset unsafe, reset released last
-.include $ROOT/netlist/dac_array.spice
-.include $ROOT/netlist/dac_sink.spice
 .include $ROOT/netlist/hbridge.spice
 .include $ROOT/netlist/wistim_channel.spice
 

@@ -1,6 +1,4 @@
 * pulse: whole channel with the sequencer, one full-scale biphasic pulse
-.include $ROOT/netlist/dac_array.spice
-.include $ROOT/netlist/dac_sink.spice
 .include $ROOT/netlist/hbridge.spice
 .include $ROOT/netlist/wistim_channel.spice
 .include $ROOT/build/save/pulse.spice

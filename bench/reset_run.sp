@@ -1,6 +1,4 @@
 * reset_run: whole channel, reset asserted mid-cathodic in one pulse and mid-anodic in the next
-.include $ROOT/netlist/dac_array.spice
-.include $ROOT/netlist/dac_sink.spice
 .include $ROOT/netlist/hbridge.spice
 .include $ROOT/netlist/wistim_channel.spice
 .include $ROOT/build/save/reset_run.spice
