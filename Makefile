@@ -19,7 +19,8 @@ SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
 SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
 
-.PHONY: all deps netlist layout layout-png rtl saves test pytest signoff pending pulse reset-run crossings clean
+.PHONY: all deps netlist layout layout-png rtl saves test pytest signoff pending pulse reset-run crossings \
+  mismatch supply-orders width-127 clean
 
 all: deps netlist layout rtl saves
 
@@ -86,12 +87,19 @@ test: all pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each with its own log, printed once both have ended.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	@mkdir -p build/logs
+	@pids=""; for config in $(CONFIGS); do \
+	  $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
@@ -152,8 +160,8 @@ endef
 build/save/powerup_order.spice: SAVE_EXTRA = --extra 'i(vel)'
 
 SUPPLY_ORDERS := 123 132 213 231 312 321
-SUPPLY_RUNS := $(foreach corner,ss_cold ff_hot sf_cross fs_cross,$(SUPPLY_ORDERS:%=$(corner):order=%)) \
-  ff_hot:order=123,hold=200e-6
+SUPPLY_RUNS := ss_cold:order=123,hold=200e-6 ff_hot:order=123,hold=200e-6 \
+  $(foreach corner,ss_cold ff_hot sf_cross fs_cross,$(SUPPLY_ORDERS:%=$(corner):order=%))
 
 supply-orders: all build/save/powerup_order.spice
 	$(call run_list,supply,$(SUPPLY_RUNS),powerup_order)

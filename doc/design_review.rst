@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them; no layout exists yet.
+The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +109,51 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - As R6. The check runs on dac_sink before layout.
      - core_stress bench at every corner (1.931 V at ff_hot)
      - fixed
+   * - R13
+     - A low-impedance electrode (1 Ohm, 150 nF, code 63, ff_hot) leaves the low-side electrode above VHV by the Cdl voltage less I·Rs for the whole anodic phase, 0.41 V at width 50; at width 127 the drain-well junction of hs2 conducts and 10.5 V is exceeded.
+     - moderate
+     - @R13_FIX@
+     - ``make width-127``: load sweep at ff_hot (3 kOhm, 1 kOhm, 300 Ohm, 10 Ohm; widths 50 and 127) and width 127 at ff_hot and fs
+     - @R13_STATE@
+   * - L1
+     - Save lists written from the schematic hierarchy miss every net of the flat extraction, so the stress script stops and the pulse rows print nothing.
+     - serious
+     - The save lists are written from the netlist that signoff simulates: make runs ``signoff extract`` first and scripts/save_list.py reads build/extracted/dac_sink.spice.
+     - pytest: the save lists of pulse and core_stress cover every inner device net of the extraction; pulse at three corners on the extracted core
+     - fixed
+   * - L2
+     - booster_loop rebuilt the core from its leaf cells to place Tian's probe, which a flat extraction no longer allows.
+     - serious
+     - BOUT and G3 are ports of dac_sink, joined in every level above; booster_loop breaks the loop between them.
+     - booster_loop at codes 1 and 63, sink node 1.0 and 4 V, three corners, extracted
+     - @L2_STATE@
+   * - L3
+     - A circuit fault patched into netlist/dac_sink.spice leaves the simulated extraction unchanged, so it catches nothing.
+     - serious
+     - The swapped-booster fault patches the layout script and the schematic source with the same slip, and its build remakes both (``make layout``).
+     - faults check in CI (gain_error)
+     - @L3_STATE@
+   * - L4
+     - An INL term fitted from the staircase would carry the code-1 settling into the model.
+     - serious
+     - I_inl is fitted from operating points at all 64 codes; the model is compared with the transistors at codes 1, 2 and 4.
+     - project row of the model bench
+     - not built; the model is pending
+   * - L5
+     - A model that divides by the current fails at code 0, and a knee of tanh form jumps or turns negative.
+     - moderate
+     - I_sink = I_code · s(V_sn) + (V_sn − V_ref)/R_out with s smooth and monotonic, fitted from a 0 to 1.2 V sweep.
+     - model run at code 0 and below 1.0 V
+     - not built; the model is pending
+   * - L6
+     - One gain and one tau for both phases give the model no imbalance, so 200 pulses read 23.3 mV against about 32 mV.
+     - moderate
+     - Cathodic and anodic charge are fitted apart from the transistor pulse at the same corner.
+     - project row on the model's residual
+     - not built; the model is pending
+   * - L7
+     - Layout, extraction, the model bench and its fault push CI to about 29 minutes when the configurations run one after the other.
+     - moderate
+     - The two configurations run side by side in ``make test``; faults aim at short benches.
+     - CI wall time in the README
+     - @L7_STATE@

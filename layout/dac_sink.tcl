@@ -82,19 +82,21 @@ proc draw_dac_array {} {
     # PITCHES
     set rows 10
     set cols 11
-    set row_pitch 17.7
+    set row_pitch 19.9
     set unit_pitch 5.9
     set driver_pitch 3.0
     set inverter_offset 1.4
-    set slot_pitch 0.54
+    set slot_pitch 0.64
     set slot_base 5.5
     set y0 1.0
     set strip_x0 2.5
-    # D, VBP and IB reuse the GON and GOFF slots of the dummy column and of column 0, which
-    # end before the first unit that needs them; only VRET has a slot of its own. IB skips a
-    # slot so that it never runs beside the VBP bus.
+    # Slots 0 to 10 hold the GON tracks of a row and slots 11 to 21 its GOFF tracks, so no GOFF
+    # runs beside a rising GON and is lifted above VDD. D and VBP reuse the dummy column's two
+    # slots and IB the GON slot of the third column, each ending before the first unit that needs
+    # it. VRET has a slot of its own. A code line enters its driver on the slot of that driver's
+    # GOFF track, which starts to the right of it.
     set d_slot 0
-    set vbp_slot 1
+    set vbp_slot 11
     set ib_slot 3
     set vret_slot 22
 
@@ -203,7 +205,7 @@ proc draw_dac_array {} {
                 dac_array_rect metal2 [expr {$x + 0.235}] [expr {$base + 1.68}] [expr {$x + 0.555}] [expr {$base + 3.71}]
                 dac_array_rect metal1 [expr {$x - 0.23}] [expr {$base + 2.18}] [expr {$x + 0.23}] [expr {$base + 3.165}]
                 # output up to its track
-                set slot [expr {2 * $j + $stage - 1}]
+                set slot [expr {($stage - 1) * $cols + $j}]
                 set y [expr {$base + $slot_base + $slot * $slot_pitch}]
                 dac_array_rect metal1 [expr {$x + 0.28}] [expr {$base + 3.58}] [expr {$x + 0.51}] $y
                 dac_array_via1 [expr {$x + 0.395}] $y
@@ -225,7 +227,7 @@ proc draw_dac_array {} {
                     dac_array_via1 $x [expr {$base + 5.05}]
                 }
                 default {
-                    set y [expr {$base + $slot_base + (2 * $j + 2) * $slot_pitch}]
+                    set y [expr {$base + $slot_base + ($cols + $j) * $slot_pitch}]
                     dac_array_rect metal1 [expr {$x - 0.07}] [expr {$base + 2.6}] [expr {$x + 0.07}] $y
                     dac_array_stack $x [expr {$x - 0.5}] $y
                     if {$kind eq "reference"} {
@@ -327,7 +329,7 @@ proc draw_dac_array {} {
             # GON and GOFF tracks from the driver
             set first_x [expr {$strip_x0 + $c * $driver_pitch}]
             set second_x [expr {$first_x + $inverter_offset}]
-            foreach x [list [expr {$middle - 0.9}] [expr {$middle + 0.9}]] start [list $first_x $second_x] slot [list [expr {2 * $c}] [expr {2 * $c + 1}]] {
+            foreach x [list [expr {$middle - 0.9}] [expr {$middle + 0.9}]] start [list $first_x $second_x] slot [list $c [expr {$cols + $c}]] {
                 set y [lindex $slot_y $slot]
                 dac_array_rect metal1 [expr {$x - 0.13}] [expr {$base + 5.2}] [expr {$x + 0.13}] $y
                 dac_array_via1 $x $y
