@@ -9,7 +9,10 @@ rref iref 0 100meg
 ven ven 0 {vdd}
 ren ven en 2k
 venhb enhb 0 0
-vsn sn 0 3
+* A slow ramp from 4 V down to 1.0 V stands in for a DC sweep, which under the kit's HSPICE
+* compatibility mode needed gmin stepping at every point and took minutes a corner on the
+* extracted core. Its displacement current (about 20 nA) counts against the figure.
+vsn sn 0 pwl(0 4.0 20u 4.0 320u 1.0)
 
 * CODE LINES
 rt0 t0 THERM0 2k
@@ -144,10 +147,9 @@ xdut vdd vls 0 iref sn en enhb g3 g3
 
 .control
 set num_threads=1
-dc vsn 1.0 4.0 0.05
+tran 0.5u 320u 20u
 let isink = -i(vsn)
-let last = length(isink) - 1
-let i4 = isink[last]
+let i4 = isink[0]
 let error = abs(isink / i4 - 1) * 100
 let worst = vecmax(error)
 let i4_ua = i4 * 1e6

@@ -84,7 +84,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - minor
      - None: the extracted netlist is stricter. Each datasheet figure names its netlist.
      - datasheet column
-     - layout and datasheet not built
+     - dac_sink is drawn and every bench that holds it simulates the extraction; the datasheet is not written yet
    * - S1
      - A phase counter that reads the width pin makes the anodic phase 100 us if width changes in the interphase.
      - serious

@@ -1,8 +1,8 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.4 uA between pulses (idle bench, transistors without the sequencer). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.4 uA between pulses (idle bench, transistors without the sequencer, extracted core). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist.
 
-The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.002 % at most while the sink node swings from 1.0 to 4 V (compliance bench, schematic). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
+The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.002 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
 ```
             VHV ──┬─────────────────────────────┬──
@@ -23,37 +23,59 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-Every figure below is from the schematic: the xschem leaf netlists with the SPICE levels above them, junction areas on every device and estimated wire loads in dac_sink and hbridge. No layout or model exists yet.
+The table is from one `signoff run` of both configurations on this tree on 2026-12-20 (`make signoff`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
-The table is from one `signoff run signoff/wistim.toml` on this tree on 2026-12-20 (schematic, all three corners, mismatch where the row asks for it). The worst corner and sample is named. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies.
+| Row | Limit | Worst figure | Where | Source | State |
+|---|---|---|---|---|---|
+| Charge per phase, typical (charge_typical) | ≤ 2 % | 0.065 % | tt | extracted | met |
+| Charge per phase, every corner (charge) | ≤ 4 % | 0.161 % | ss_cold | extracted | met |
+| Residual before discharge (residual) | ≤ 15 mV | 0.330 mV | ss_cold | extracted | met (stretch 5 mV met too) |
+| Settling 2 us after each phase edge (settling) | ≤ 1 % | 0.035 % | tt | extracted | met |
+| 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.161 V | tt | extracted | met |
+| 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.042 V | ff_hot | extracted | met |
+| 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.936 V | ff_hot | extracted | met |
+| Idle current, three supplies (idle_current) | ≤ 4 uA | 1.41 uA | tt | extracted | met, without the sequencer's own current |
+| Active overhead (overhead, stretch) | ≤ 200 uA | 213.5 uA | tt | extracted | missed |
+| Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -3.17 to +1.87 % | ss_cold | extracted | met |
+| INL, 8 samples (inl) | ≤ 0.75 LSB | 0.653 LSB | tt | extracted | met |
+| Compliance, sink node 1.0 to 4 V (compliance, both configurations) | ≤ 1 % | 0.0019 % | ss_cold | extracted | met |
+| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 79.0 deg | ff_hot | extracted | met |
+| Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | extracted | met |
+| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.35 uA | ss_cold | extracted | met |
+| Model against transistors (model_agreement) | ≤ 2 % |  |  |  | not built, pending |
+| Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | RTL | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | met |
+| Setup and hold slack, slow corner | ≥ 0 ns | 795.16 / 0.437 ns | ss_100C_1v60 | routed netlist | met |
+| Setup and hold slack, fast corner | ≥ 0 ns | 798.21 / 0.109 ns | ff_n40C_1v95 | routed netlist | met |
+| Route violations | 0 | 0 | flow | routed netlist | met |
+| 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.937 V | ff_hot | extracted | met |
+| 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.178 V | tt | extracted | met |
 
-| Row | Limit | Worst figure | Where | State |
-|---|---|---|---|---|
-| Charge per phase, typical (charge_typical) | ≤ 2 % | 0.073 % | tt | met |
-| Charge per phase, every corner (charge) | ≤ 4 % | 0.163 % | ss_cold | met |
-| Residual before discharge (residual) | ≤ 15 mV | 0.291 mV | ff_hot | met (stretch 5 mV met too) |
-| Settling 2 us after each phase edge (settling) | ≤ 1 % | 0.028 % | tt | met |
-| 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.036 V | ff_hot | met |
-| 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.042 V | ff_hot | met |
-| 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.931 V | ff_hot | met |
-| Idle current, three supplies (idle_current) | ≤ 4 uA | 1.41 uA | tt | met, without the sequencer's own current |
-| Active overhead (overhead, stretch) | ≤ 200 uA | 214.7 uA | tt | missed |
-| Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -2.14 to +2.16 % | ss_cold | met |
-| INL, 8 samples (inl) | ≤ 0.75 LSB | 0.533 LSB | tt | met |
-| Compliance, sink node 1.0 to 4 V (compliance) | ≤ 1 % | 0.0018 % | ss_cold | met |
-| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 82.5 deg | ff_hot | met |
-| Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 52.4 us | ss_cold | met |
-| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.38 uA | ss_cold | met |
-| Model against transistors (model_agreement) | ≤ 2 % |  |  | not built, pending |
-| Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | met |
-| Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | met |
-| Setup and hold slack, slow corner | ≥ 0 ns | 795.16 / 0.437 ns | ss_100C_1v60 | met |
-| Setup and hold slack, fast corner | ≥ 0 ns | 798.21 / 0.109 ns | ff_n40C_1v95 | met |
-| Route violations | 0 | 0 | flow | met |
-| 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.931 V | ff_hot | met |
-| 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 4.75 V | all | met |
+Against the last schematic run (the same command before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. The worst 5 V gate-source figure is now MDIS3 at the pre-close edge after the interphase, because Magic names G3 as that device's source; the failure log has the detail.
 
-The stretch row for the active overhead is missed: 214.7 uA at tt, and 207 to 222 uA at the other corners and crossings (pulse bench). Over the 115 us window the dump carries 10.1 nC (88 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
+The stretch row for the active overhead is missed: 213.5 uA at tt and 207 to 221 uA at ss_cold and ff_hot (pulse bench, extracted). Over the 115 us window the dump carries 10.0 nC (87 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
+
+## Drawn core
+
+dac_sink is drawn by one Magic script, layout/dac_sink.tcl, from the kit's own device generators (magic::gencell). The script places and wires every device with loops over a few pitches set at the top of each block; it has no router. `make layout` runs it in batch Magic and writes build/layout/dac_sink.gds, and `make layout-png` redraws doc/dac_sink_layout.png from that GDS with KLayout's Python module.
+
+![dac_sink layout](doc/dac_sink_layout.png)
+
+| Region | Contents | Matching |
+|---|---|---|
+| unit array | 63 code units, 8 reference units, the bias unit and the 38-unit dummy ring, 10 rows of 11 at a pitch of 5.9 × 19.9 um. Each unit holds MS, MON and MOFF with its 4 × 4 um MIM above the row's gate tracks. Metal3 over the array is one VSS sheet for the MIM bottom plates | positions and switching order of scripts/gen_dac_array.py, every unit in the same orientation |
+| unit drivers | the two 5 V inverters of each unit in a strip left of the array, one driver column per array column. Each row's GON tracks lie together on metal2, then its GOFF tracks, at a pitch of 0.64 um | none, the thick-oxide wells stay out of the array |
+| mirror | M1 and the 20 M2 units as one row of 23 four-finger units (W = 11 um, L = 2.3 um a finger), M1 in the middle, a VSS dummy unit at each end, M1C above M1 | equal gate, source and drain wiring to every unit |
+| output device | M3 (20 fingers of 20 um) in its isolated p-well: deep n-well, an n-well ring tied to VLS at the top level, the p-well ring on X2 | none |
+| booster | input pair as one four-finger device in the order MI1 MI2 MI2 MI1 around the shared tail, fold pair and mirror load side by side, the 30 × 30 um compensation MIM beside the rows | pairs share orientation |
+| bias | dac_bias with its 20 × 20 um VL MIM; the 1.8 V MKN 2 um from the 5 V devices | none |
+| top | mirror row at the bottom, array, booster and bias above a routing channel of one metal2 track a net, booster and bias upside down so their ports face the channel | |
+
+Every port of dac_sink is labelled on metal in the top cell (the code lines at the array's left edge, the others at the channel's left end). BOUT and G3 are separate ports, joined in wistim_channel and broken by the booster_loop bench for Tian's probe. dac_sink has no estimated wire loads any more, so every bench that instantiates it simulates the extraction.
+
+`signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (2026-12-20). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 936 devices and 72 ports, and the extraction holds 7103 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0019 % at most, at ss_cold). The area is 84,725 um² (296.2 × 286.0 um), reported and not judged; the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
+
+Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves the deep n-well out of M3's isolated well, and LVS catches it (VSS gains M3's body). tests/faults/swapped_booster_inputs.patch swaps X1 and X2 at the booster in the layout script and in netlist/dac_sink.spice alike, its build remakes both, and the gain_error row catches it on the extraction (-100 % at tt).
 
 ## Runs outside CI
 
@@ -81,12 +103,14 @@ Not run yet: the six supply orders at power-up at ss, ff, sf and fs, a pulse of 
 
 ## Tools and commands
 
-The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim, xschem, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
+The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim, xschem, Magic 8.3, Netgen, KLayout with its Python module, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
 
 | Command | What it does |
 |---|---|
 | `make pulse` | builds the netlists and the sequencer image, runs the full-scale pulse at typical, prints its figures and writes doc/pulse_tt.png (electrode current and voltage) |
-| `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in signoff/ and prints signoff/pending |
+| `make layout` | draws dac_sink in batch Magic (build/layout/dac_sink.gds) and assembles its LVS schematic from the leaf netlists and the SPICE levels (build/lvs/dac_sink.spice) |
+| `make layout-png` | redraws doc/dac_sink_layout.png from the GDS |
+| `make test` | builds everything from source, runs pytest, runs `signoff run` on both configurations in signoff/ side by side and prints signoff/pending |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
 | `make crossings` | gain, compliance, booster_loop and pulse at four crossings of the ranges (outside CI) |
 | `.ci/run` | checks the tools, installs the Python packages, runs `make test` and prints the wall time |
@@ -98,13 +122,14 @@ Two whole .ci/run passes on clean clones took 542 s and 517 s of wall time on 8 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells: dac_unit, dac_bias, sink, booster, gate_rail, float_rail, supply_monitor, level_shift_low, level_shift_high |
+| layout/ | the Magic script that draws dac_sink |
 | netlist/ | SPICE levels above the leaves: dac_array (written by scripts/gen_dac_array.py), dac_sink, hbridge, wistim_channel |
 | rtl/ | wistim_sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks, one per bench; bench/blocks/ holds the leaf cells' own short decks |
 | wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress |
 | flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer |
-| signoff/ | configuration, locked limits and the pending list |
+| signoff/ | configurations (wistim for the channel, dac_sink for the drawn core), locked limits and the pending list |
 | runs/ | configuration of the runs outside CI (reset run, crossings) |
-| doc/ | design review table, failure log, pulse plot |
+| doc/ | design review table, failure log, pulse plot, layout picture |
 
 The review table is doc/design_review.rst and the failure log is doc/failures.md.
