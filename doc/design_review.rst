@@ -23,14 +23,14 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - Active-high lines on PMOS steering switches run the staircase backwards.
      - serious
      - Each dac_unit inverts its own line with 5 V devices on VDD.
-     - gain bench (code 0 reads 0.002 uA, code 1 25 uA, code 63 1573 uA at tt); inl staircase monotonic in all 8 samples, INL 0.533 LSB
+     - gain bench (code 0 reads 0.002 uA, code 1 25.01 uA, code 63 1573.4 uA at tt, extracted); inl staircase monotonic in all 8 samples, INL 0.653 LSB (extracted)
      - covered
    * - R3
      - With VHV and VLS up before VDD, shifters settle by mismatch and can short VHV through hs2 and dis2.
      - serious
      - supply_monitor (21 nA at tt) forces every low-side shifter to its safe state while VDD is below about 1.1 V; every shifter has a safe default.
-     - powerup bench at three corners with every latch preset unsafe; the six supply orders at four process corners are not run yet
-     - partly covered
+     - powerup bench at three corners with every latch preset unsafe; ``make supply-orders``: six orders at ss_cold, ff_hot, sf_cross and fs_cross and VDD held at 0 for 200 us (largest electrode current 379 nA, schematic)
+     - covered
    * - R4
      - Reset mid-cathodic clears hs2 and sets dis in the same instant, so both conduct for 100 to 150 ns across 10 V.
      - serious
@@ -41,19 +41,19 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - hs1 closing before ls2 lifts the floating E2 above VHV.
      - serious
      - The incoming low-side switch closes one cycle first (pre-close) and a high-side switch opens one cycle before its low-side switch.
-     - pulse bench prints lift_v (max of E1, E2 minus VHV): -0.10 V at the three corners; width 127 not run yet
-     - partly covered
+     - pulse bench prints lift_v (max of E1, E2 minus VHV): -0.10 V at the three corners (extracted); ``make width-127`` at ff_hot and fs_cross into 3 kOhm (-0.104 V, vd5_v 10.042 V, schematic)
+     - covered for the specified load; low-impedance loads are R13
    * - R6
      - At ff_hot VLS and VDD equal the device ratings, so a device across a whole rail fails on any edge.
      - moderate
      - VLS-domain gates run from VGD. VDD-domain inverters use 5 V devices. 1.8 V steering gates swing between VL and VDD, unused current returns to VRET, idle nodes sit at VI.
      - stress figures of every pulse run with the device named; core_stress bench at every corner
-     - covered; 1.8 V margin at ff_hot is 49 mV, largest 5 V gate-source 5.036 V
+     - covered; 1.8 V margin at ff_hot is 44 mV (1.936 V), largest 5 V gate-source 5.161 V at tt (pulse, extracted)
    * - R7
      - A loop checked at code 63 alone hides the margin at code 1, where M3's transconductance is 15 times lower.
      - moderate
      - Loop gain by Tian's method at codes 1 and 63 with the sink node at 1.0 and 4 V; the lowest margin is the figure.
-     - booster_loop bench at three corners (lowest 82.5 deg, code 1, sink node 4 V, ff_hot)
+     - booster_loop bench at three corners on the extracted core, loop broken between the BOUT and G3 ports (lowest 79.0 deg, ff_hot)
      - covered; the step at M2's drain is not compared yet
    * - R8
      - A free-running 1 MHz clock in idle costs 0.8 to 2.4 uA that the RTL never shows.
@@ -107,14 +107,14 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - 1.8 V steering devices span the whole of VDD in some states.
      - serious
      - As R6. The check runs on dac_sink before layout.
-     - core_stress bench at every corner (1.931 V at ff_hot)
+     - core_stress bench at every corner (1.937 V at ff_hot, extracted)
      - fixed
    * - R13
      - A low-impedance electrode (1 Ohm, 150 nF, code 63, ff_hot) leaves the low-side electrode above VHV by the Cdl voltage less I·Rs for the whole anodic phase, 0.41 V at width 50; at width 127 the drain-well junction of hs2 conducts and 10.5 V is exceeded.
      - moderate
-     - @R13_FIX@
+     - No cheap change in hbridge removes it: at 10 Ohm and width 127 the high side would need about 650 Ohm against its 200 Ohm budget. The channel is held to a load region instead, Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm), which at full scale with 150 nF is Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127; the 3 kOhm load lies inside at every width and code.
      - ``make width-127``: load sweep at ff_hot (3 kOhm, 1 kOhm, 300 Ohm, 10 Ohm; widths 50 and 127) and width 127 at ff_hot and fs
-     - @R13_STATE@
+     - load region stated (failure log); the sweep misses at 300 Ohm and 10 Ohm with width 127 (vd5_v 10.71 and 11.03 V, schematic) lie outside it and stay recorded; the datasheet must carry the region
    * - L1
      - Save lists written from the schematic hierarchy miss every net of the flat extraction, so the stress script stops and the pulse rows print nothing.
      - serious
@@ -126,13 +126,13 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - serious
      - BOUT and G3 are ports of dac_sink, joined in every level above; booster_loop breaks the loop between them.
      - booster_loop at codes 1 and 63, sink node 1.0 and 4 V, three corners, extracted
-     - @L2_STATE@
+     - fixed; lowest margin 79.0 deg at ff_hot (extracted)
    * - L3
      - A circuit fault patched into netlist/dac_sink.spice leaves the simulated extraction unchanged, so it catches nothing.
      - serious
      - The swapped-booster fault patches the layout script and the schematic source with the same slip, and its build remakes both (``make layout``).
      - faults check in CI (gain_error)
-     - @L3_STATE@
+     - fixed; caught by gain_error on the extraction (-100 % at tt), and the layout fault no_deep_nwell is caught by LVS
    * - L4
      - An INL term fitted from the staircase would carry the code-1 settling into the model.
      - serious

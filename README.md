@@ -2,7 +2,7 @@
 
 Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.4 uA between pulses (idle bench, transistors without the sequencer, extracted core). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist.
 
-The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.002 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
+The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.004 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
 ```
             VHV ──┬─────────────────────────────┬──
@@ -23,7 +23,7 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-The table is from one `signoff run` of both configurations on this tree on 2026-12-20 (`make signoff`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
+The table is from one `.ci/run` on a clean clone on 2026-12-20 (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
 | Row | Limit | Worst figure | Where | Source | State |
 |---|---|---|---|---|---|
@@ -38,7 +38,7 @@ The table is from one `signoff run` of both configurations on this tree on 2026-
 | Active overhead (overhead, stretch) | ≤ 200 uA | 213.5 uA | tt | extracted | missed |
 | Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -3.17 to +1.87 % | ss_cold | extracted | met |
 | INL, 8 samples (inl) | ≤ 0.75 LSB | 0.653 LSB | tt | extracted | met |
-| Compliance, sink node 1.0 to 4 V (compliance, both configurations) | ≤ 1 % | 0.0019 % | ss_cold | extracted | met |
+| Compliance, sink node 1.0 to 4 V (compliance, both configurations) | ≤ 1 % | 0.0040 % | ss_cold | extracted | met |
 | Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 79.0 deg | ff_hot | extracted | met |
 | Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | extracted | met |
 | Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.35 uA | ss_cold | extracted | met |
@@ -51,7 +51,7 @@ The table is from one `signoff run` of both configurations on this tree on 2026-
 | 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.937 V | ff_hot | extracted | met |
 | 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.178 V | tt | extracted | met |
 
-Against the last schematic run (the same command before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. The worst 5 V gate-source figure is now MDIS3 at the pre-close edge after the interphase, because Magic names G3 as that device's source; the failure log has the detail.
+Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. The worst 5 V gate-source figure is now MDIS3 at the pre-close edge after the interphase, because Magic names G3 as that device's source; the failure log has the detail.
 
 The stretch row for the active overhead is missed: 213.5 uA at tt and 207 to 221 uA at ss_cold and ff_hot (pulse bench, extracted). Over the 115 us window the dump carries 10.0 nC (87 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
 
@@ -73,13 +73,15 @@ dac_sink is drawn by one Magic script, layout/dac_sink.tcl, from the kit's own d
 
 Every port of dac_sink is labelled on metal in the top cell (the code lines at the array's left edge, the others at the channel's left end). BOUT and G3 are separate ports, joined in wistim_channel and broken by the booster_loop bench for Tian's probe. dac_sink has no estimated wire loads any more, so every bench that instantiates it simulates the extraction.
 
-`signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (2026-12-20). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 936 devices and 72 ports, and the extraction holds 7103 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0019 % at most, at ss_cold). The area is 84,725 um² (296.2 × 286.0 um), reported and not judged; the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
+`signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (2026-12-20). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 936 devices and 72 ports, and the extraction holds 7103 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0040 % at most, at ss_cold). The area is 84,725 um² (296.2 × 286.0 um), reported and not judged; the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
 
 Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves the deep n-well out of M3's isolated well, and LVS catches it (VSS gains M3's body). tests/faults/swapped_booster_inputs.patch swaps X1 and X2 at the booster in the layout script and in netlist/dac_sink.spice alike, its build remakes both, and the gain_error row catches it on the extraction (-100 % at tt).
 
 ## Runs outside CI
 
-These runs are make targets. Their results are recorded here, from runs on 2026-12-20 on this tree (schematic, nominal devices, no mismatch).
+These runs are make targets, and since the core was drawn they simulate its extraction like the CI benches. The results recorded here are from runs on 2026-12-20 on the schematic, before the drawn core took the place of its leaf netlists, with nominal devices except in `make mismatch`.
+
+### Crossings
 
 `make crossings` runs gain, compliance, booster_loop and pulse at four crossings of the ranges: ss at 0 C with VDD 1.98, VLS 5.5, VHV 10.0 and low passives (ss_cold_high); ff at 85 C with VDD 1.62, VLS 4.5, VHV 9.0 and high passives (ff_hot_low); sf and fs at 27 C with VDD and VLS at opposite ends.
 
@@ -92,6 +94,8 @@ These runs are make targets. Their results are recorded here, from runs on 2026-
 
 Every crossing meets the limits that hold at the CI corners. The leaf cells' own decks in bench/blocks/ were run at the same four crossings while the cells were designed; the largest stress there was 5.03 V gate-source and 10.05 V drain, in level_shift_high.
 
+### Reset run
+
 `make reset-run` runs the whole channel with rst_n asserted for 2.5 us in the middle of a cathodic phase and, in the next pulse, in the middle of an anodic phase.
 
 | Corner | High-side and discharge on together | Highest electrode above VHV | 5 V gate / drain | 1.8 V |
@@ -99,7 +103,75 @@ Every crossing meets the limits that hold at the CI corners. The leaf cells' own
 | ss_cold | 0 ns | -0.086 V | 4.526 / 9.045 V | 1.506 V |
 | ff_hot | 0 ns | -0.104 V | 5.036 / 10.150 V | 1.931 V |
 
-Not run yet: the six supply orders at power-up at ss, ff, sf and fs, a pulse of width 127, and 100 mismatch samples. They are on the pending list.
+### Mismatch, 100 samples
+
+`make mismatch` runs the gain bench with 100 mismatch samples at each of tt, ss_cold and ff_hot, and the inl bench with 100 samples at tt, all at signoff's default seed, so sample n has seed n and the first 20 (gain) or 8 (inl) samples are the ones that CI runs. scripts/sample_statistics.py reads the per-sample values that signoff leaves in each run's spec/values.csv and gives the worst sample, the mean and the sigma (with n - 1 in the divisor). Each row is one run on 2026-12-20 on the schematic, where the core was still its xschem leaf netlists with estimated wire loads.
+
+| Figure | Corner | Limit | Range | Worst sample | Mean | Sigma | Mean ± 3 sigma | Samples outside the limit |
+|---|---|---|---|---|---|---|---|---|
+| Full-scale gain error (gain.error_pct) | tt | ±4 % | -1.882 to +1.944 % | +1.944 % (sample 30) | -0.147 % | 0.826 % | -2.63 to +2.33 % | none |
+| Full-scale gain error (gain.error_pct) | ss_cold | ±4 % | -2.137 to +2.156 % | +2.156 % (sample 2) | -0.313 % | 0.884 % | -2.96 to +2.34 % | none |
+| Full-scale gain error (gain.error_pct) | ff_hot | ±4 % | -1.635 to +1.979 % | +1.979 % (sample 30) | -0.058 % | 0.758 % | -2.33 to +2.22 % | none |
+| INL (inl.inl_lsb) | tt | 0.75 LSB | 0.399 to 0.559 LSB | 0.559 LSB (sample 38) | 0.495 LSB | 0.030 LSB | up to 0.586 LSB | none |
+
+Every one of the 400 samples meets its limit. In all 100 inl samples the largest INL is at code 1, where the diode node charges from code 0 within its 2 us step (Design failures, section Core, INL of 3.4 LSB), so mismatch moves the figure by little.
+
+### Power-up in every supply order
+
+`make supply-orders` runs the power-up bench in all six orders of VHV, VLS and VDD, each ramping in 20 us after the one before, at ss_cold and ff_hot and at the crossings sf_cross and fs_cross. It also runs the order VHV, VLS, VDD with VDD held at 0 V for a further 200 us, at ss_cold and ff_hot. The order and the hold are parameters of bench/powerup_order.sp, which keeps the powerup bench's latches preset to their unsafe state, starts the clock once VDD is up, releases reset 10 us after the last ramp and ends 140 us after it. Each row is one run on 2026-12-20 on the schematic, where the core was still its xschem leaf netlists with estimated wire loads. The rail columns give the time at which VHV less the floating rail last left a band of 50 mV around its final value, counted from the end of VHV's ramp (as in the powerup bench) and from the end of the last ramp. A negative time means the rail was already inside the band when that ramp ended.
+
+| Corner | Order | Largest electrode current | Rail settled after VHV's ramp | After the last ramp | Highest electrode above VHV | 5 V gate / drain | 1.8 V |
+|---|---|---|---|---|---|---|---|
+| ss_cold | VHV, VLS, VDD | 379 nA at 35.5 us | 59.4 us | 19.4 us | 0.106 V | 4.498 / 9.106 V | 1.394 V |
+| ss_cold | VHV, VDD, VLS | 0.00383 nA at 50.3 us | -0.2 us | -40.2 us | 0.000 V | 4.500 / 9.000 V | 1.551 V |
+| ss_cold | VLS, VHV, VDD | 0.26 nA at 15.4 us | -0.2 us | -20.2 us | 0.923 V | 4.504 / 9.059 V | 1.394 V |
+| ss_cold | VLS, VDD, VHV | 0.26 nA at 15.4 us | -0.2 us | -0.2 us | 0.923 V | 4.500 / 9.000 V | 1.394 V |
+| ss_cold | VDD, VHV, VLS | 0.00236 nA at 23.5 us | -0.2 us | -20.2 us | 0.000 V | 4.500 / 9.000 V | 1.534 V |
+| ss_cold | VDD, VLS, VHV | 0.000277 nA at 21.5 us | -0.2 us | -0.2 us | 0.028 V | 4.500 / 9.000 V | 1.534 V |
+| ff_hot | VHV, VLS, VDD | 130 nA at 30.2 us | 30.2 us | -9.8 us | 0.121 V | 5.000 / 10.121 V | 1.808 V |
+| ff_hot | VHV, VDD, VLS | 73.8 nA at 48.1 us | -0.2 us | -40.2 us | 0.000 V | 5.000 / 10.000 V | 1.813 V |
+| ff_hot | VLS, VHV, VDD | 0.451 nA at 10.3 us | -0.2 us | -20.2 us | 0.721 V | 5.012 / 10.074 V | 1.808 V |
+| ff_hot | VLS, VDD, VHV | 0.451 nA at 10.3 us | -0.2 us | -0.2 us | 0.721 V | 5.000 / 10.000 V | 1.817 V |
+| ff_hot | VDD, VHV, VLS | 99.8 nA at 48.1 us | -0.2 us | -20.2 us | 0.000 V | 5.000 / 10.000 V | 1.818 V |
+| ff_hot | VDD, VLS, VHV | 0.000882 nA at 21.5 us | -0.2 us | -0.2 us | 0.000 V | 5.000 / 10.000 V | 1.821 V |
+| sf_cross | VHV, VLS, VDD | 336 nA at 31.8 us | -0.05 us | -40.0 us | 0.115 V | 4.750 / 9.615 V | 1.390 V |
+| sf_cross | VHV, VDD, VLS | 223 nA at 50.0 us | 54.6 us | 14.6 us | 0.576 V | 4.750 / 10.076 V | 1.487 V |
+| sf_cross | VLS, VHV, VDD | 0.249 nA at 11.7 us | -0.2 us | -20.2 us | 0.859 V | 4.758 / 9.570 V | 1.390 V |
+| sf_cross | VLS, VDD, VHV | 0.249 nA at 11.7 us | -0.2 us | -0.2 us | 0.859 V | 4.750 / 9.500 V | 1.393 V |
+| sf_cross | VDD, VHV, VLS | 0.000194 nA at 21.5 us | -0.2 us | -20.2 us | 0.000 V | 4.750 / 9.500 V | 1.429 V |
+| sf_cross | VDD, VLS, VHV | 0.000701 nA at 28.2 us | -0.2 us | -0.2 us | 0.487 V | 4.750 / 9.500 V | 1.429 V |
+| fs_cross | VHV, VLS, VDD | 0.0177 nA at 33.7 us | -0.06 us | -40.1 us | 0.000 V | 4.761 / 9.590 V | 1.705 V |
+| fs_cross | VHV, VDD, VLS | 0.00894 nA at 51.6 us | 48.3 us | 8.3 us | 0.000 V | 4.750 / 9.768 V | 1.706 V |
+| fs_cross | VLS, VHV, VDD | 0.246 nA at 14.4 us | -0.2 us | -20.2 us | 0.837 V | 4.757 / 9.563 V | 1.705 V |
+| fs_cross | VLS, VDD, VHV | 0.246 nA at 14.4 us | -0.2 us | -0.2 us | 0.837 V | 4.750 / 9.500 V | 1.706 V |
+| fs_cross | VDD, VHV, VLS | 0.00123 nA at 8.8 us | -0.2 us | -20.2 us | 0.000 V | 4.750 / 9.500 V | 1.707 V |
+| fs_cross | VDD, VLS, VHV | 0.00123 nA at 8.8 us | -0.2 us | -0.2 us | 0.000 V | 4.750 / 9.500 V | 1.706 V |
+| ss_cold | VHV, VLS, VDD held 200 us | 379 nA at 35.5 us | 60.4 us | -179.6 us | 0.106 V | 4.506 / 9.106 V | 1.394 V |
+| ff_hot | VHV, VLS, VDD held 200 us | 130 nA at 30.2 us | 30.2 us | -209.8 us | 0.121 V | 5.013 / 10.121 V | 1.808 V |
+
+Every run meets the power-up rows and the stress limits. The largest electrode current is 379 nA (limit 10 uA), at ss_cold in the order of the CI bench while VLS ramps, and the floating rail settles 59.4 us after VHV's ramp at most (limit 100 us), in the same run. The CI powerup bench gave 52.4 us for that case on the schematic because it ends at 120 us and takes its final swing there, 14 mV short of the swing at 200 us. Holding VDD at 0 V for 200 us moves the figures by 1.0 us and 13 mV at most, since the largest current comes during the VLS ramp and the rail settles without VDD. The largest stresses are 5.013 V gate-source, 10.121 V drain and 1.821 V on a 1.8 V device, all at ff_hot.
+
+Some orders leave both electrodes above VHV for a while, which the 5 V limits allow at these supplies. When VLS comes before VHV, the sink node rises to about 0.9 V and reaches both electrodes through the low-side switches, whose latches start in the unsafe state, while VHV is still at 0 V (up to 0.92 V above it). With VHV, VDD, VLS at sf_cross, the high-side gates jump from VFL to VHV as the high-side shifters flip to their safe state, which lifts both floating electrodes 0.58 V above VHV for less than 0.3 us. A further run of that case with VHV at 10.0 V, outside the target, gave a lift of 0.19 V, a drain stress of 10.308 V and an electrode current of 252 nA, with the rail settled 53.1 us after VHV's ramp.
+
+### Pulse of width 127 and load sweep
+
+`make width-127` runs the whole channel with one full-scale pulse of width 127 cycles into the 3 kOhm test load at ff_hot and at the fs crossing (fs_cross), and sweeps the series resistance at ff_hot through 3 kOhm, 1 kOhm, 300 Ohm and 10 Ohm, each with 150 nF parallel 1 MOhm, at widths 50 and 127. The width and the series resistance are parameters of bench/pulse_long.sp, whose width sources drive the sequencer's width pins, and the post script takes the nominal charge from the same width. Each row is one run on 2026-12-20 on the schematic, where the core was still its xschem leaf netlists with estimated wire loads. The electrode column is the largest of E1 and E2 less VHV over the run.
+
+| Corner | Series resistance | Rs·Cdl | Width | Charge error | Residual | Highest electrode above VHV | 5 V gate / drain | 1.8 V | Outside |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 3 kOhm | 450 us | 127 | 0.096 % | 2.83 mV | -0.104 V | 5.036 / 10.042 V | 1.947 V | none |
+| fs_cross | 3 kOhm | 450 us | 127 | 0.081 % | 2.63 mV | -0.096 V | 4.779 / 9.549 V | 1.759 V | none |
+| ff_hot | 1 kOhm | 150 us | 127 | 0.301 % | 5.56 mV | -0.096 V | 5.036 / 10.042 V | 1.947 V | residual stretch (5 mV) |
+| ff_hot | 300 Ohm | 45 us | 127 | 1.108 % | 16.29 mV | 0.710 V | 5.036 / 10.710 V | 1.947 V | residual, drain stress, VHV + 0.3 V |
+| ff_hot | 10 Ohm | 1.5 us | 127 | 11.39 % | 153.3 mV | 1.033 V | 5.036 / 11.033 V | 1.947 V | charge, residual, drain stress, VHV + 0.3 V |
+| ff_hot | 3 kOhm | 450 us | 50 | 0.017 % | 0.29 mV | -0.104 V | 5.036 / 10.042 V | 1.931 V | none |
+| ff_hot | 1 kOhm | 150 us | 50 | 0.016 % | 0.34 mV | -0.096 V | 5.036 / 10.042 V | 1.931 V | none |
+| ff_hot | 300 Ohm | 45 us | 50 | 0.022 % | 0.40 mV | -0.059 V | 5.036 / 10.042 V | 1.931 V | none |
+| ff_hot | 10 Ohm | 1.5 us | 50 | 0.033 % | 0.45 mV | 0.412 V | 5.036 / 10.412 V | 1.931 V | VHV + 0.3 V |
+
+With the 3 kOhm test load the pulse of width 127 meets every limit at ff_hot and fs_cross, with vd5_v at 10.042 V, the same as at width 50. The residual grows with the width and as the series resistance falls. At width 127 it is 2.83 mV at 3 kOhm and 5.56 mV at 1 kOhm, where it misses only the 5 mV stretch. The 1.8 V stress rises from 1.931 V at width 50 to 1.947 V at width 127, on a DAC unit's off-side device as dis rises after the anodic phase.
+
+The misses at 300 Ohm and 10 Ohm with width 127 all come from the low-side electrode rising above VHV at the start of the anodic phase, when the voltage left on Cdl exceeds I·Rs. There the drain-well junction of hs2 conducts into VHV. At 10 Ohm the load current reached 4.1 mA at the anodic edge, so the anodic charge came out 11.4 % over and 153 mV stayed on Cdl, and vd5_v peaks on dis2, from E2 to VSS. At 10 Ohm and width 50 E2 peaks 0.41 V above VHV, which keeps vd5_v inside 10.5 V but is outside the VHV + 0.3 V bound. Design failures (section Bridge and channel, R13) gives the cause and the load region in which every electrode stays within VHV + 0.3 V and vd5_v within 10.5 V. At full scale with 150 nF that region is Rs·Cdl ≥ W - 38 us, so Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127. Two further runs of the same deck at ff_hot, outside the target, sit just inside that bound. At 100 Ohm and width 50 E2 peaked 0.270 V above VHV, with a charge error of 0.028 % and a residual of 0.43 mV, and at 600 Ohm and width 127 it peaked 0.273 V above, with 0.476 % and 7.88 mV. Both gave 10.27 V for vd5_v.
 
 ## Tools and commands
 
@@ -113,6 +185,9 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on both configurations in signoff/ side by side and prints signoff/pending |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
 | `make crossings` | gain, compliance, booster_loop and pulse at four crossings of the ranges (outside CI) |
+| `make mismatch` | gain at tt, ss_cold and ff_hot and inl at tt with 100 mismatch samples each, and the worst sample, mean and sigma of each (outside CI) |
+| `make supply-orders` | power-up in all six supply orders at ss_cold, ff_hot, sf_cross and fs_cross, and with VDD held at 0 V for 200 us (outside CI) |
+| `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |
 | `.ci/run` | checks the tools, installs the Python packages, runs `make test` and prints the wall time |
 
 Two whole .ci/run passes on clean clones took 542 s and 517 s of wall time on 8 cores on 2026-12-20, of which `signoff run` took about 7.5 minutes and pytest 52 s (107 tests). The results table above is the same as both runs gave.
@@ -127,9 +202,9 @@ Two whole .ci/run passes on clean clones took 542 s and 517 s of wall time on 8 
 | rtl/ | wistim_sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks, one per bench; bench/blocks/ holds the leaf cells' own short decks |
 | wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress |
-| flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer |
+| flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer, mismatch statistics |
 | signoff/ | configurations (wistim for the channel, dac_sink for the drawn core), locked limits and the pending list |
-| runs/ | configuration of the runs outside CI (reset run, crossings) |
+| runs/ | configuration of the runs outside CI (reset run, crossings, long pulse, supply orders) |
 | doc/ | design review table, failure log, pulse plot, layout picture |
 
 The review table is doc/design_review.rst and the failure log is doc/failures.md.

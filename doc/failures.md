@@ -22,7 +22,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 - **Interlock sense one threshold below VGD.** The cascode that keeps the high-side sense node inside the VGD domain stops it at VGD minus a body-affected threshold, about 1 V short of the rail, which left the PMOS devices of the following gates half on. Fix: a ratioed stage (long-channel PMOS load, NMOS input) restores full swing before the NOR gates.
 - **Electrode lifted above VHV on a reset mid-anodic.** The interlock held ls2 on until hs1's gate was seen off, but reset also stops the sink at once, so the held switch carried no current. With 0.57 V on Cdl, E2 rose to E1 plus that voltage, 0.60 V above VHV at ss_cold (reset run, first cut with a 5 uA pull-down on the sink node). A strong pull-down to VSS instead left E2 at VSS and pulled E1 0.56 V below VSS (10.56 V on hs1 at ff_hot). A floor of two diodes sat above the normal sink node at ss_cold and never conducted (0.44 V lift). Fix: while the sink is disabled, the sink node is pulled to one diode-connected nfet_g5v0d10v5 (W = 40 um) through a switch at VSS, so the held switch drains the path while the high-side switch opens. The reset run now gives no lift (-0.09 V at ss_cold, -0.10 V at ff_hot) and no overlap of a high-side switch with the discharge switches.
-- **Low-side electrode above VHV with a low-impedance electrode (R13).** In the anodic phase hs1 holds E1 about 0.1 V below VHV, and E2 sits below E1 by I·Rs less the voltage that the cathodic phase left on Cdl, I·W/Cdl. Where the Cdl voltage is the larger, E2 starts the anodic phase above VHV and falls at I/Cdl (10.5 mV/us at full scale) as Cdl discharges. In the load sweep of `make width-127` at ff_hot (full scale, 150 nF, schematic), E2 peaked 0.41 V above VHV at 10 Ohm and width 50. At width 127 it reached 0.71 V at 300 Ohm and 1.03 V at 10 Ohm, and the drain-well junction of hs2 conducted into VHV. At 10 Ohm that took the load current to 4.1 mA at the anodic edge, the anodic charge 11.4 % over, the residual to 153 mV and vd5_v to 11.03 V on dis2 (E2 to VSS). At 300 Ohm the same figures were 1.1 %, 16.3 mV and 10.71 V. No cheap change in hbridge removes it. The excess has to be dropped between VHV and E1, and at 10 Ohm and width 127 that takes about 650 Ohm in the high-side switch, against its budget of 200 Ohm, or else a regulated high side. A switched n-well under hs1 and hs2 would stop the junction current but leave the lift and the drain stress. The channel is held to a load region instead. With I = code × 25 uA and the high-side drop of 62 Ohm at ff_hot (0.097 V at full scale, from the 10 Ohm run at width 50), every electrode stays within VHV + 0.3 V where Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm), and vd5_v then stays within 10.5 V at VHV = 10 V. At full scale with 150 nF that is Rs·Cdl ≥ W − 38 us, or Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127. Two further runs of the same deck outside the target, just inside the bound, 100 Ohm at width 50 and 600 Ohm at width 127 (ff_hot, schematic), gave 0.270 V and 0.273 V above VHV with vd5_v at 10.27 V, and every run of the sweep falls on the side of the bound that it predicts. Lower codes widen the region, because 0.3 V / I grows (at code 32 the bound at width 127 is Rs·Cdl ≥ 61 us, Rs ≥ 410 Ohm), which follows from the expression and was not simulated. The 3 kOhm test load (450 us) lies inside at every width and code.
+- **Low-side electrode above VHV with a low-impedance electrode (R13).** In the anodic phase hs1 holds E1 about 0.1 V below VHV, and E2 sits below E1 by I·Rs less the voltage that the cathodic phase left on Cdl, I·W/Cdl. Where the Cdl voltage is the larger, E2 starts the anodic phase above VHV and falls at I/Cdl (10.5 mV/us at full scale) as Cdl discharges. In the load sweep of `make width-127` at ff_hot (full scale, 150 nF, schematic), E2 peaked 0.41 V above VHV at 10 Ohm and width 50. At width 127 it reached 0.71 V at 300 Ohm and 1.03 V at 10 Ohm, and the drain-well junction of hs2 conducted into VHV. At 10 Ohm that took the load current to 4.1 mA at the anodic edge, the anodic charge 11.4 % over, the residual to 153 mV and vd5_v to 11.03 V on dis2 (E2 to VSS). At 300 Ohm the same figures were 1.1 %, 16.3 mV and 10.71 V. No cheap change in hbridge removes it. The excess has to be dropped between VHV and E1, and at 10 Ohm and width 127 that takes about 650 Ohm in the high-side switch, against its budget of 200 Ohm, or else a regulated high side. A switched n-well under hs1 and hs2 would stop the junction current but leave the lift and the drain stress. The channel is held to a load region instead. With I = code × 25 uA and the high-side drop of 62 Ohm at ff_hot (0.097 V at full scale, from the 10 Ohm run at width 50), every electrode stays within VHV + 0.3 V where Rs·Cdl ≥ W - Cdl·(0.3 V / I + 62 Ohm), and vd5_v then stays within 10.5 V at VHV = 10 V. At full scale with 150 nF that is Rs·Cdl ≥ W - 38 us, or Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127. Two further runs of the same deck outside the target, just inside the bound, 100 Ohm at width 50 and 600 Ohm at width 127 (ff_hot, schematic), gave 0.270 V and 0.273 V above VHV with vd5_v at 10.27 V, and every run of the sweep falls on the side of the bound that it predicts. Lower codes widen the region, because 0.3 V / I grows (at code 32 the bound at width 127 is Rs·Cdl ≥ 61 us, Rs ≥ 410 Ohm), which follows from the expression and was not simulated. The 3 kOhm test load (450 us) lies inside at every width and code.
 - **Floating rail window.** The plan keeps VHV minus VFL between 4.5 and 5.0 V. A rail at VHV/2 sits exactly on both edges (4.4997 V at ss_cold, 4.9998 V at ff_hot in the float_rail block bench), and a 1 pF gate edge lowers the swing to 4.36 V at ss_cold for about 20 us. No sizing holds the window, so the low edge is taken as transient. The high-side switch then has 4.36 V of gate drive, which is inside the on-resistance budget.
 - **Level shifter crowbar at power-up.** The high-side shifter's output driver took its input from a latch node that sagged slowly while VGD ramped under a preset unsafe latch, sat mid-rail and pushed about 48 pC into VFL (0.95 V at tt). Fix: the driver takes its input from a small pre-driver, which switches only once the latch flips.
 - **High-side shifter unsafe without VGD.** With VHV ramping and VGD absent, the latch came up with the switch on at all three corners. Fix: 72 fF MIM capacitors from VHV to one latch node and from the other to VFL tip it to the safe state.

@@ -12,3 +12,5 @@ The waveform cases are written at test time by make_cases.py into each test's te
 | stress_ngspice.sp | the same tree with stand-in devices, simulated to compare ngspice's flat names |
 | stress_standins.spice | resistor stand-ins for the kit devices of the stress case |
 | stress_undefined.sp, stress_ports.sp, stress_include.sp, stress_unclosed.sp | broken decks that must fail |
+| sample_values.csv | a small spec/values.csv of two rows at two corners, with its worst, mean and sigma in the test |
+| sample_values_cut.csv | the same kind of file cut off in the middle of a line, which must fail |
