@@ -953,6 +953,24 @@ proc part_analog::cap_to_spines {name size x y top_spine_x bottom_spine_x} {
     return [list [expr {$cap_x + $half + 0.93}] [expr {$bottom_y + 0.5}]]
 }
 
+# A two-row block with its MIM from one net to VSS beside the VSS spine
+proc part_analog::rows_and_cap {cell pmos_row nmos_row channel_nets spine_nets port_nets supply cap cap_size cap_net} {
+    start $cell
+    set ports {}
+    lassign [two_rows ports $pmos_row $nmos_row $channel_nets $spine_nets $port_nets $supply VSS] \
+        spines rows_x2 top
+
+    set vss_x [dict get $spines VSS]
+    lassign [cap_to_spines $cap $cap_size [expr {$vss_x + 1.5}] 0.6 [dict get $spines $cap_net] $vss_x] \
+        cap_x2 cap_y2
+
+    set width [expr {$cap_x2 + 1.0}]
+    set top [expr {max($top, $cap_y2 + 1.0)}]
+    finish $width $top
+    dict set ports size [list [snap $width] [snap $top]]
+    return $ports
+}
+
 # BOOSTER
 
 proc draw_booster {} {
@@ -991,21 +1009,8 @@ proc draw_booster {} {
     set spine_nets {PB ML F1 F2 VCN VC1 CL1 CL2 IB X1 X2 OUT VLS VSS}
     set port_nets {VLS VSS IB X1 X2 OUT VC1}
 
-    part_analog::start booster
-    set ports {}
-    lassign [part_analog::two_rows ports $pmos_row $nmos_row $channel_nets $spine_nets $port_nets VLS VSS] \
-        spines rows_x2 top
-
-    # COMPENSATION CAPACITOR
-    set vss_x [dict get $spines VSS]
-    lassign [part_analog::cap_to_spines CC $cap_size [expr {$vss_x + 1.5}] 0.6 \
-        [dict get $spines OUT] $vss_x] cap_x2 cap_y2
-
-    set width [expr {$cap_x2 + 1.0}]
-    set top [expr {max($top, $cap_y2 + 1.0)}]
-    part_analog::finish $width $top
-    dict set ports size [list [part_analog::snap $width] [part_analog::snap $top]]
-    return $ports
+    return [part_analog::rows_and_cap booster $pmos_row $nmos_row $channel_nets $spine_nets $port_nets \
+        VLS CC $cap_size OUT]
 }
 
 # DAC BIAS
@@ -1037,21 +1042,8 @@ proc draw_dac_bias {} {
     set spine_nets {EN ENB VBP IREF VI VRET VL VDD VSS}
     set port_nets {VDD VSS EN IREF VBP VL VI VRET ENB}
 
-    part_analog::start dac_bias
-    set ports {}
-    lassign [part_analog::two_rows ports $pmos_row $nmos_row $channel_nets $spine_nets $port_nets VDD VSS] \
-        spines rows_x2 top
-
-    # VL HOLD CAPACITOR
-    set vss_x [dict get $spines VSS]
-    lassign [part_analog::cap_to_spines CVL $cap_size [expr {$vss_x + 1.5}] 0.6 \
-        [dict get $spines VL] $vss_x] cap_x2 cap_y2
-
-    set width [expr {$cap_x2 + 1.0}]
-    set top [expr {max($top, $cap_y2 + 1.0)}]
-    part_analog::finish $width $top
-    dict set ports size [list [part_analog::snap $width] [part_analog::snap $top]]
-    return $ports
+    return [part_analog::rows_and_cap dac_bias $pmos_row $nmos_row $channel_nets $spine_nets $port_nets \
+        VDD CVL $cap_size VL]
 }
 
 # TOP CELL
