@@ -190,7 +190,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |
 | `.ci/run` | checks the tools, installs the Python packages, runs `make test` and prints the wall time |
 
-Two whole .ci/run passes on clean clones took 542 s and 517 s of wall time on 8 cores on 2026-12-20, of which `signoff run` took about 7.5 minutes and pytest 52 s (107 tests). The results table above is the same as both runs gave.
+With the drawn core, a whole .ci/run on a clean clone of commit 22a0004 took 1362 s of wall time on 8 cores on 2026-12-20 with nothing else running, of which the two `signoff run` side by side took about 19 minutes and pytest 88 s (112 tests). An earlier pass on commit 13c7b0e took 1561 s while other runs shared the machine, and gave the same figures. The extracted core makes each transistor bench two to three times slower than on the schematic, where a pass took about 9 minutes. The results table above is from the 22a0004 run.
 
 ## Layout of the tree
 
