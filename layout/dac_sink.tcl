@@ -12,11 +12,6 @@ set dac_array_order {
     {5 5} {2 5} {5 3} {1 8} {6 0} {2 4} {5 4} {0 0} {7 8} {3 3} {4 5} {0 8} {7 0} {3 5} {4 3}
 }
 
-proc dac_array_rect {layer x1 y1 x2 y2} {
-    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
-    paint $layer
-}
-
 # Cuts are painted last, over finished metal, so no later paint can split them.
 proc dac_array_cut {layer x1 y1 x2 y2} {
     global dac_array_cuts
@@ -24,14 +19,14 @@ proc dac_array_cut {layer x1 y1 x2 y2} {
 }
 
 proc dac_array_via1 {x y} {
-    dac_array_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    dac_array_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    part_analog::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    part_analog::rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     dac_array_cut via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc dac_array_via2 {x y} {
-    dac_array_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    dac_array_rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    part_analog::rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    part_analog::rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     dac_array_cut via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
@@ -39,12 +34,12 @@ proc dac_array_via2 {x y} {
 proc dac_array_stack {x1 x2 y} {
     dac_array_via1 $x1 $y
     dac_array_via2 $x2 $y
-    dac_array_rect metal2 [expr {min($x1, $x2)}] [expr {$y - 0.13}] [expr {max($x1, $x2)}] [expr {$y + 0.13}]
+    part_analog::rect metal2 [expr {min($x1, $x2)}] [expr {$y - 0.13}] [expr {max($x1, $x2)}] [expr {$y + 0.13}]
 }
 
 proc dac_array_via3 {x y} {
-    dac_array_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    dac_array_rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    part_analog::rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    part_analog::rect metal4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
     dac_array_cut via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
@@ -62,18 +57,6 @@ proc dac_array_place {definition name x y} {
     box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     getcell $definition child 0 0
     identify $name
-}
-
-proc dac_array_port {name layer x1 y1 x2 y2} {
-    upvar ports ports
-    dac_array_rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    set rect [list $layer]
-    foreach value [list $x1 $y1 $x2 $y2] {
-        lappend rect [format %.3f $value]
-    }
-    dict set ports $name $rect
 }
 
 proc draw_dac_array {} {
@@ -165,24 +148,24 @@ proc draw_dac_array {} {
         set base [expr {$y0 + $r * $row_pitch}]
 
         # substrate tap and VSS rail
-        dac_array_rect mvpsd [expr {$strip_left - 0.2}] [expr {$base + 0.2}] [expr {$strip_right + 0.7}] [expr {$base + 0.62}]
-        dac_array_rect locali [expr {$strip_left - 0.1}] [expr {$base + 0.25}] [expr {$strip_right + 0.6}] [expr {$base + 0.57}]
-        dac_array_rect metal1 1.2 [expr {$base + 0.2}] [expr {[lindex $vss_trunk 1] - 0.2}] [expr {$base + 0.62}]
+        part_analog::rect mvpsd [expr {$strip_left - 0.2}] [expr {$base + 0.2}] [expr {$strip_right + 0.7}] [expr {$base + 0.62}]
+        part_analog::rect locali [expr {$strip_left - 0.1}] [expr {$base + 0.25}] [expr {$strip_right + 0.6}] [expr {$base + 0.57}]
+        part_analog::rect metal1 1.2 [expr {$base + 0.2}] [expr {[lindex $vss_trunk 1] - 0.2}] [expr {$base + 0.62}]
         dac_array_cut mvpsc [expr {$strip_left}] [expr {$base + 0.325}] [expr {$strip_right + 0.5}] [expr {$base + 0.495}]
         dac_array_cut mcon [expr {$strip_left}] [expr {$base + 0.325}] [expr {$strip_right + 0.5}] [expr {$base + 0.495}]
         set x [expr {[lindex $vss_trunk 0] + 0.4}]
         dac_array_stack $x [expr {$x + 0.5}] [expr {$base + 0.41}]
 
         # VL rail
-        dac_array_rect metal2 1.2 [expr {$base + 0.94}] [expr {[lindex $vl_trunk 1] - 0.2}] [expr {$base + 1.26}]
+        part_analog::rect metal2 1.2 [expr {$base + 0.94}] [expr {[lindex $vl_trunk 1] - 0.2}] [expr {$base + 1.26}]
         dac_array_via2 [expr {[lindex $vl_trunk 0] + 0.5}] [expr {$base + 1.1}]
 
         # 5 V well, its tap and the VDD rail
-        dac_array_rect nwell [expr {$strip_left - 0.33}] [expr {$base + 2.7}] [expr {$strip_right + 0.9}] [expr {$base + 5.1}]
-        dac_array_rect mvnsd [expr {$strip_left}] [expr {$base + 4.3}] [expr {$strip_right + 0.57}] [expr {$base + 4.72}]
-        dac_array_rect locali [expr {$strip_left + 0.05}] [expr {$base + 4.35}] [expr {$strip_right + 0.52}] [expr {$base + 4.67}]
+        part_analog::rect nwell [expr {$strip_left - 0.33}] [expr {$base + 2.7}] [expr {$strip_right + 0.9}] [expr {$base + 5.1}]
+        part_analog::rect mvnsd [expr {$strip_left}] [expr {$base + 4.3}] [expr {$strip_right + 0.57}] [expr {$base + 4.72}]
+        part_analog::rect locali [expr {$strip_left + 0.05}] [expr {$base + 4.35}] [expr {$strip_right + 0.52}] [expr {$base + 4.67}]
         dac_array_cut mvnsc [expr {$strip_left + 0.15}] [expr {$base + 4.425}] [expr {$strip_right + 0.42}] [expr {$base + 4.595}]
-        dac_array_rect metal2 1.2 [expr {$base + 4.89}] [expr {[lindex $vdd_trunk 1] - 0.2}] [expr {$base + 5.21}]
+        part_analog::rect metal2 1.2 [expr {$base + 4.89}] [expr {[lindex $vdd_trunk 1] - 0.2}] [expr {$base + 5.21}]
         dac_array_via2 [expr {[lindex $vdd_trunk 0] + 0.75}] [expr {$base + 5.05}]
 
         for {set j 0} {$j < $cols} {incr j} {
@@ -194,49 +177,49 @@ proc draw_dac_array {} {
                 dac_array_place $driver_p MI${stage}P_$name $x [expr {$base + 3.4}]
                 dac_array_place $driver_n MI${stage}N_$name $x [expr {$base + 1.965}]
                 # sources to VDD and VL
-                dac_array_rect metal1 [expr {$x - 0.51}] [expr {$base + 3.6}] [expr {$x - 0.28}] [expr {$base + 5.21}]
+                part_analog::rect metal1 [expr {$x - 0.51}] [expr {$base + 3.6}] [expr {$x - 0.28}] [expr {$base + 5.21}]
                 dac_array_cut mcon [expr {$x - 0.48}] [expr {$base + 4.425}] [expr {$x - 0.31}] [expr {$base + 4.595}]
                 dac_array_via1 [expr {$x - 0.395}] [expr {$base + 5.05}]
-                dac_array_rect metal1 [expr {$x - 0.51}] [expr {$base + 0.94}] [expr {$x - 0.28}] [expr {$base + 1.8}]
+                part_analog::rect metal1 [expr {$x - 0.51}] [expr {$base + 0.94}] [expr {$x - 0.28}] [expr {$base + 1.8}]
                 dac_array_via1 [expr {$x - 0.395}] [expr {$base + 1.1}]
                 # drains joined on metal2, gates joined between the rows
                 dac_array_via1 [expr {$x + 0.395}] [expr {$base + 1.81}]
                 dac_array_via1 [expr {$x + 0.395}] [expr {$base + 3.58}]
-                dac_array_rect metal2 [expr {$x + 0.235}] [expr {$base + 1.68}] [expr {$x + 0.555}] [expr {$base + 3.71}]
-                dac_array_rect metal1 [expr {$x - 0.23}] [expr {$base + 2.18}] [expr {$x + 0.23}] [expr {$base + 3.165}]
+                part_analog::rect metal2 [expr {$x + 0.235}] [expr {$base + 1.68}] [expr {$x + 0.555}] [expr {$base + 3.71}]
+                part_analog::rect metal1 [expr {$x - 0.23}] [expr {$base + 2.18}] [expr {$x + 0.23}] [expr {$base + 3.165}]
                 # output up to its track
                 set slot [expr {($stage - 1) * $cols + $j}]
                 set y [expr {$base + $slot_base + $slot * $slot_pitch}]
-                dac_array_rect metal1 [expr {$x + 0.28}] [expr {$base + 3.58}] [expr {$x + 0.51}] $y
+                part_analog::rect metal1 [expr {$x + 0.28}] [expr {$base + 3.58}] [expr {$x + 0.51}] $y
                 dac_array_via1 [expr {$x + 0.395}] $y
             }
             # GON to the second inverter
-            dac_array_rect metal2 [expr {$first_x + 0.235}] [expr {$base + 2.57}] [expr {$second_x - 0.64}] [expr {$base + 2.83}]
-            dac_array_rect metal1 [expr {$second_x - 0.93}] [expr {$base + 2.6}] $second_x [expr {$base + 2.8}]
+            part_analog::rect metal2 [expr {$first_x + 0.235}] [expr {$base + 2.57}] [expr {$second_x - 0.64}] [expr {$base + 2.83}]
+            part_analog::rect metal1 [expr {$second_x - 0.93}] [expr {$base + 2.6}] $second_x [expr {$base + 2.8}]
             dac_array_via1 [expr {$second_x - 0.8}] [expr {$base + 2.7}]
 
             # LINE input
-            dac_array_rect metal1 [expr {$first_x - 0.87}] [expr {$base + 2.6}] $first_x [expr {$base + 2.8}]
+            part_analog::rect metal1 [expr {$first_x - 0.87}] [expr {$base + 2.6}] $first_x [expr {$base + 2.8}]
             set x [expr {$first_x - 0.8}]
             switch $kind {
                 dummy {
-                    dac_array_rect metal1 [expr {$x - 0.07}] [expr {$base + 0.5}] [expr {$x + 0.07}] [expr {$base + 2.8}]
+                    part_analog::rect metal1 [expr {$x - 0.07}] [expr {$base + 0.5}] [expr {$x + 0.07}] [expr {$base + 2.8}]
                 }
                 bias {
-                    dac_array_rect metal1 [expr {$x - 0.07}] [expr {$base + 2.6}] [expr {$x + 0.07}] [expr {$base + 5.21}]
+                    part_analog::rect metal1 [expr {$x - 0.07}] [expr {$base + 2.6}] [expr {$x + 0.07}] [expr {$base + 5.21}]
                     dac_array_via1 $x [expr {$base + 5.05}]
                 }
                 default {
                     set y [expr {$base + $slot_base + ($cols + $j) * $slot_pitch}]
-                    dac_array_rect metal1 [expr {$x - 0.07}] [expr {$base + 2.6}] [expr {$x + 0.07}] $y
+                    part_analog::rect metal1 [expr {$x - 0.07}] [expr {$base + 2.6}] [expr {$x + 0.07}] $y
                     dac_array_stack $x [expr {$x - 0.5}] $y
                     if {$kind eq "reference"} {
-                        dac_array_rect metal3 0.085 [expr {$y - 0.17}] [expr {$x - 0.335}] [expr {$y + 0.17}]
+                        part_analog::rect metal3 0.085 [expr {$y - 0.17}] [expr {$x - 0.335}] [expr {$y + 0.17}]
                         dac_array_via2 0.25 $y
                     } else {
                         set k [lindex [dict get $kinds $r,$j] 1]
-                        dac_array_rect metal3 0 [expr {$y - 0.17}] [expr {$x - 0.335}] [expr {$y + 0.17}]
-                        dac_array_port THERM$k metal3 0 [expr {$y - 0.17}] 0.6 [expr {$y + 0.17}]
+                        part_analog::rect metal3 0 [expr {$y - 0.17}] [expr {$x - 0.335}] [expr {$y + 0.17}]
+                        part_analog::pin ports THERM$k metal3 0 [expr {$y - 0.17}] 0.6 [expr {$y + 0.17}]
                     }
                 }
             }
@@ -247,8 +230,8 @@ proc draw_dac_array {} {
     # MS sits at the bottom of its unit, MON and MOFF above it, the MIM over the row's tracks.
     # Metal3 over the array is one VSS sheet that joins the bottom plates; SU climbs to its
     # top plate through a hole, 1.34 um clear of any capm (capm.11).
-    dac_array_rect nwell $array_x0 [expr {$y0 - 0.3}] $array_x1 $rows_top
-    dac_array_rect metal3 $array_x0 $y0 $sheet_x1 $height
+    part_analog::rect nwell $array_x0 [expr {$y0 - 0.3}] $array_x1 $rows_top
+    part_analog::rect metal3 $array_x0 $y0 $sheet_x1 $height
     for {set r 0} {$r < $rows} {incr r} {
         set base [expr {$y0 + $r * $row_pitch}]
         set slot_y {}
@@ -257,11 +240,11 @@ proc draw_dac_array {} {
         }
 
         # VDD tap rail
-        dac_array_rect nsd [expr {$array_x0 + 0.4}] [expr {$base + 0.1}] [expr {$array_x1 - 0.4}] [expr {$base + 0.52}]
-        dac_array_rect locali [expr {$array_x0 + 0.45}] [expr {$base + 0.145}] [expr {$array_x1 - 0.45}] [expr {$base + 0.475}]
+        part_analog::rect nsd [expr {$array_x0 + 0.4}] [expr {$base + 0.1}] [expr {$array_x1 - 0.4}] [expr {$base + 0.52}]
+        part_analog::rect locali [expr {$array_x0 + 0.45}] [expr {$base + 0.145}] [expr {$array_x1 - 0.45}] [expr {$base + 0.475}]
         dac_array_cut nsc [expr {$array_x0 + 0.55}] [expr {$base + 0.225}] [expr {$array_x1 - 0.55}] [expr {$base + 0.395}]
         dac_array_cut mcon [expr {$array_x0 + 0.55}] [expr {$base + 0.225}] [expr {$array_x1 - 0.55}] [expr {$base + 0.395}]
-        dac_array_rect metal1 [lindex $vdd_trunk 0] [expr {$base + 0.1}] [expr {$array_x1 - 0.4}] [expr {$base + 0.52}]
+        part_analog::rect metal1 [lindex $vdd_trunk 0] [expr {$base + 0.1}] [expr {$array_x1 - 0.4}] [expr {$base + 0.52}]
         set x [expr {[lindex $vdd_trunk 0] + 0.4}]
         dac_array_stack $x [expr {$x + 0.5}] [expr {$base + 0.31}]
 
@@ -276,21 +259,21 @@ proc draw_dac_array {} {
             dac_array_place $mim CSU_$name [expr {$middle + 0.73}] [expr {$base + 8.4}]
 
             # MS source to the tap rail
-            dac_array_rect metal1 [expr {$middle - 2.26}] [expr {$base + 0.45}] [expr {$middle - 2.03}] [expr {$base + 1.5}]
+            part_analog::rect metal1 [expr {$middle - 2.26}] [expr {$base + 0.45}] [expr {$middle - 2.03}] [expr {$base + 1.5}]
 
             # SU: MS drain, both switch sources and the MIM top plate
             dac_array_via1 [expr {$middle + 2.155}] [expr {$base + 2.0}]
             dac_array_via1 [expr {$middle - 0.505}] [expr {$base + 4.4}]
             dac_array_via1 [expr {$middle + 0.505}] [expr {$base + 4.4}]
-            dac_array_rect metal2 [expr {$middle + 1.995}] [expr {$base + 1.87}] [expr {$middle + 2.315}] [expr {$base + 4.53}]
-            dac_array_rect metal2 [expr {$middle - 0.665}] [expr {$base + 4.27}] [expr {$middle + 2.315}] [expr {$base + 4.53}]
+            part_analog::rect metal2 [expr {$middle + 1.995}] [expr {$base + 1.87}] [expr {$middle + 2.315}] [expr {$base + 4.53}]
+            part_analog::rect metal2 [expr {$middle - 0.665}] [expr {$base + 4.27}] [expr {$middle + 2.315}] [expr {$base + 4.53}]
             box [format %.3fum [expr {$middle + 0.25}]] [format %.3fum [expr {$base + 3.65}]] \
                 [format %.3fum [expr {$middle + 2.2}]] [format %.3fum [expr {$base + 5.15}]]
             erase metal3
-            dac_array_rect metal3 [expr {$middle + 0.7}] [expr {$base + 4.1}] [expr {$middle + 1.75}] [expr {$base + 4.7}]
+            part_analog::rect metal3 [expr {$middle + 0.7}] [expr {$base + 4.1}] [expr {$middle + 1.75}] [expr {$base + 4.7}]
             dac_array_via2 [expr {$middle + 0.95}] [expr {$base + 4.4}]
             dac_array_via3 [expr {$middle + 1.45}] [expr {$base + 4.4}]
-            dac_array_rect metal4 [expr {$middle + 1.25}] [expr {$base + 4.2}] [expr {$middle + 1.65}] [expr {$base + 6.8}]
+            part_analog::rect metal4 [expr {$middle + 1.25}] [expr {$base + 4.2}] [expr {$middle + 1.65}] [expr {$base + 6.8}]
 
             # OUT and RET stubs
             switch $kind {
@@ -300,15 +283,15 @@ proc draw_dac_array {} {
                 default {set out_slot $vret_slot}
             }
             set y [lindex $slot_y $out_slot]
-            dac_array_rect metal1 [expr {$middle - 1.75}] [expr {$base + 4.4}] [expr {$middle - 1.18}] [expr {$base + 4.9}]
-            dac_array_rect metal1 [expr {$middle - 1.75}] [expr {$base + 4.4}] [expr {$middle - 1.61}] $y
+            part_analog::rect metal1 [expr {$middle - 1.75}] [expr {$base + 4.4}] [expr {$middle - 1.18}] [expr {$base + 4.9}]
+            part_analog::rect metal1 [expr {$middle - 1.75}] [expr {$base + 4.4}] [expr {$middle - 1.61}] $y
             dac_array_via1 [expr {$middle - 1.68}] $y
             if {![dict exists $bus_start $out_slot]} {
                 dict set bus_start $out_slot [expr {$middle - 1.84}]
             }
             set y [lindex $slot_y $vret_slot]
-            dac_array_rect metal1 [expr {$middle + 1.18}] [expr {$base + 4.4}] [expr {$middle + 1.75}] [expr {$base + 4.9}]
-            dac_array_rect metal1 [expr {$middle + 1.61}] [expr {$base + 4.4}] [expr {$middle + 1.75}] $y
+            part_analog::rect metal1 [expr {$middle + 1.18}] [expr {$base + 4.4}] [expr {$middle + 1.75}] [expr {$base + 4.9}]
+            part_analog::rect metal1 [expr {$middle + 1.61}] [expr {$base + 4.4}] [expr {$middle + 1.75}] $y
             dac_array_via1 [expr {$middle + 1.68}] $y
             if {![dict exists $bus_start $vret_slot]} {
                 dict set bus_start $vret_slot [expr {$middle + 1.52}]
@@ -316,10 +299,10 @@ proc draw_dac_array {} {
 
             # MS gate: VBP, or tied to its source in a dummy
             if {$kind eq "dummy"} {
-                dac_array_rect metal1 [expr {$middle - 2.26}] [expr {$base + 2.9}] [expr {$middle - 1.9}] [expr {$base + 3.435}]
+                part_analog::rect metal1 [expr {$middle - 2.26}] [expr {$base + 2.9}] [expr {$middle - 1.9}] [expr {$base + 3.435}]
             } else {
                 set y [lindex $slot_y $vbp_slot]
-                dac_array_rect metal1 [expr {$middle - 0.07}] [expr {$base + 3.3}] [expr {$middle + 0.07}] $y
+                part_analog::rect metal1 [expr {$middle - 0.07}] [expr {$base + 3.3}] [expr {$middle + 0.07}] $y
                 dac_array_via1 $middle $y
                 if {![dict exists $bus_start $vbp_slot]} {
                     dict set bus_start $vbp_slot [expr {$middle - 0.16}]
@@ -331,9 +314,9 @@ proc draw_dac_array {} {
             set second_x [expr {$first_x + $inverter_offset}]
             foreach x [list [expr {$middle - 0.9}] [expr {$middle + 0.9}]] start [list $first_x $second_x] slot [list $c [expr {$cols + $c}]] {
                 set y [lindex $slot_y $slot]
-                dac_array_rect metal1 [expr {$x - 0.13}] [expr {$base + 5.2}] [expr {$x + 0.13}] $y
+                part_analog::rect metal1 [expr {$x - 0.13}] [expr {$base + 5.2}] [expr {$x + 0.13}] $y
                 dac_array_via1 $x $y
-                dac_array_rect metal2 [expr {$start + 0.395}] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
+                part_analog::rect metal2 [expr {$start + 0.395}] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
             }
         }
 
@@ -342,40 +325,40 @@ proc draw_dac_array {} {
             if {![dict exists $bus_start $slot]} continue
             set y [lindex $slot_y $slot]
             set x [expr {[lindex [dict get $bus_trunk $net] 0] + 0.5}]
-            dac_array_rect metal2 [dict get $bus_start $slot] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
+            part_analog::rect metal2 [dict get $bus_start $slot] [expr {$y - 0.07}] $x [expr {$y + 0.07}]
             dac_array_via1 $x $y
         }
     }
 
     # TRUNKS
     # The VSS trunk meets the sheet only along the top edge, above the VL and VDD trunks.
-    dac_array_rect metal3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] $height
-    dac_array_rect metal3 [lindex $vss_trunk 0] [expr {$rows_top + 0.2}] $sheet_x1 $height
-    dac_array_rect metal3 [lindex $vl_trunk 0] 0 [lindex $vl_trunk 1] $supply_top
-    dac_array_rect metal3 [lindex $vdd_trunk 0] 0 [lindex $vdd_trunk 1] $supply_top
-    dac_array_rect metal2 0 0 0.5 $height
+    part_analog::rect metal3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] $height
+    part_analog::rect metal3 [lindex $vss_trunk 0] [expr {$rows_top + 0.2}] $sheet_x1 $height
+    part_analog::rect metal3 [lindex $vl_trunk 0] 0 [lindex $vl_trunk 1] $supply_top
+    part_analog::rect metal3 [lindex $vdd_trunk 0] 0 [lindex $vdd_trunk 1] $supply_top
+    part_analog::rect metal2 0 0 0.5 $height
     set bus_top [expr {$y0 + ($rows - 1) * $row_pitch + $slot_base + $vret_slot * $slot_pitch + 0.3}]
     dict for {net span} $bus_trunk {
         lassign $span x1 x2
-        dac_array_rect metal1 $x1 0 $x2 $bus_top
-        dac_array_rect metal2 $x1 0 $x2 0.8
+        part_analog::rect metal1 $x1 0 $x2 $bus_top
+        part_analog::rect metal2 $x1 0 $x2 0.8
         dac_array_cut via1 [expr {$x1 + 0.06}] 0.06 [expr {$x2 - 0.06}] 0.74
     }
 
     # CUTS
     foreach cut $dac_array_cuts {
         lassign $cut layer x1 y1 x2 y2
-        dac_array_rect $layer $x1 $y1 $x2 $y2
+        part_analog::rect $layer $x1 $y1 $x2 $y2
     }
 
     # PORTS
-    dac_array_port VSS metal3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] 1.0
-    dac_array_port VL metal3 [lindex $vl_trunk 0] 0 [lindex $vl_trunk 1] 1.0
-    dac_array_port VDD metal3 [lindex $vdd_trunk 0] 0 [lindex $vdd_trunk 1] 1.0
+    part_analog::pin ports VSS metal3 [lindex $vss_trunk 0] 0 [lindex $vss_trunk 1] 1.0
+    part_analog::pin ports VL metal3 [lindex $vl_trunk 0] 0 [lindex $vl_trunk 1] 1.0
+    part_analog::pin ports VDD metal3 [lindex $vdd_trunk 0] 0 [lindex $vdd_trunk 1] 1.0
     dict for {net span} $bus_trunk {
-        dac_array_port $net metal2 [lindex $span 0] 0 [lindex $span 1] 0.8
+        part_analog::pin ports $net metal2 [lindex $span 0] 0 [lindex $span 1] 0.8
     }
-    dac_array_port EN metal2 0 0 0.5 $height
+    part_analog::pin ports EN metal2 0 0 0.5 $height
 
     snap $old_snap
     dict set ports size [list [format %.3f $width] [format %.3f $height]]
@@ -1052,19 +1035,11 @@ proc draw_dac_bias {} {
 # ports face the channel. Every net between blocks drops a metal3 stub to a metal2 track of
 # its own in the channel; stubs from above and below never share an x range.
 
-namespace eval dac_sink {
-    variable ports {}
-}
-
-proc dac_sink::rect {layer x1 y1 x2 y2} {
-    part_analog::rect $layer $x1 $y1 $x2 $y2
-}
+namespace eval dac_sink {}
 
 # Metal2 to metal3 over a whole crossing, cuts inset by the surround
 proc dac_sink::crossing {x1 y1 x2 y2} {
-    rect metal2 $x1 $y1 $x2 $y2
-    rect metal3 $x1 $y1 $x2 $y2
-    rect m3contact [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+    part_analog::via2 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
 }
 
 # A flipped block hangs from its upper edge, so its origin goes to (x, y + height).
@@ -1090,14 +1065,6 @@ proc dac_sink::at {blockPorts x y height flipped name} {
     return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
-proc dac_sink::pin {name layer x1 y1 x2 y2} {
-    variable ports
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
-    dict set ports $name [list $layer $x1 $y1 $x2 $y2]
-}
-
 proc draw_dac_sink {} {
     # BLOCKS
     set array [draw_dac_array]
@@ -1117,6 +1084,7 @@ proc draw_dac_sink {} {
     set bias_h [lindex [dict get $bias size] 1]
 
     part_analog::start dac_sink
+    set ports {}
     dac_sink::place sink xsink 0 0
     dac_sink::place dac_array xarray $array_x $upper_y
     dac_sink::place booster xboost $booster_x $upper_y $booster_h
@@ -1162,7 +1130,7 @@ proc draw_dac_sink {} {
             lassign [dac_sink::at $blockPorts $x $y $height $flipped $port] layer px1 py1 px2 py2
             # Ends off the channel edges get a lead of their own first.
             if {$block eq "sink" && $port eq "X2"} {
-                dac_sink::rect metal3 $px1 $py1 [expr {$px2 + 2.0}] $py2
+                part_analog::rect metal3 $px1 $py1 [expr {$px2 + 2.0}] $py2
                 set px1 [expr {$px2 + 1.0}]
                 set px2 [expr {$px2 + 2.0}]
                 set py2 $py1
@@ -1175,9 +1143,9 @@ proc draw_dac_sink {} {
                 dac_sink::crossing $px1 $py1 $px2 $py2
             }
             if {$py1 >= $y2} {
-                dac_sink::rect metal3 $px1 $y1 $px2 $py2
+                part_analog::rect metal3 $px1 $y1 $px2 $py2
             } else {
-                dac_sink::rect metal3 $px1 $py1 $px2 $y2
+                part_analog::rect metal3 $px1 $py1 $px2 $y2
             }
             dac_sink::crossing $px1 $y1 $px2 $y2
             lappend xs $px1 $px2
@@ -1187,16 +1155,16 @@ proc draw_dac_sink {} {
         if {$top} {
             set left $edge
         }
-        dac_sink::rect metal2 $left $y1 $right $y2
+        part_analog::rect metal2 $left $y1 $right $y2
         if {$top} {
-            dac_sink::pin $net metal2 $edge $y1 [expr {$edge + 1.0}] $y2
+            part_analog::pin ports $net metal2 $edge $y1 [expr {$edge + 1.0}] $y2
         }
         if {$net eq "VSS"} {
             # The mirror's VSS strap runs along its lower edge; a lead up the left side joins it.
             lassign [dac_sink::at $sink 0 0 0 0 VSS] layer sx1 sy1 sx2 sy2
-            dac_sink::rect metal2 $edge $sy1 [expr {$sx1 + 2.0}] $sy2
+            part_analog::rect metal2 $edge $sy1 [expr {$sx1 + 2.0}] $sy2
             dac_sink::crossing $edge $sy1 [expr {$edge + 2.0}] $sy2
-            dac_sink::rect metal3 $edge $sy1 [expr {$edge + 2.0}] $y2
+            part_analog::rect metal3 $edge $sy1 [expr {$edge + 2.0}] $y2
             dac_sink::crossing $edge $y1 [expr {$edge + 2.0}] $y2
         }
     }
@@ -1208,11 +1176,11 @@ proc draw_dac_sink {} {
     foreach name [dict keys $array] {
         if {![string match THERM* $name]} continue
         lassign [dac_sink::at $array $array_x $upper_y 0 0 $name] layer x1 y1 x2 y2
-        dac_sink::pin $name $layer $edge $y1 $x2 $y2
+        part_analog::pin ports $name $layer $edge $y1 $x2 $y2
     }
 
     select top cell
-    return $dac_sink::ports
+    return $ports
 }
 
 # MAIN
