@@ -8,6 +8,7 @@ IVERILOG ?= iverilog
 SIGNOFF ?= signoff
 MAGIC ?= magic
 PYTHON_EXE ?= python3
+OPENVAF ?= openvaf
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
@@ -19,10 +20,10 @@ SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
 SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
 
-.PHONY: all deps netlist layout layout-png rtl saves test pytest signoff pending pulse reset-run crossings \
-  mismatch supply-orders width-127 clean
+.PHONY: all deps netlist layout layout-png rtl saves model test pytest signoff pending pulse plots curve-runs reset-run \
+  crossings mismatch supply-orders width-127 model-record clean
 
-all: deps netlist layout rtl saves
+all: deps netlist layout rtl saves model
 
 # PYTHON PACKAGES
 deps:
@@ -71,6 +72,13 @@ build/rtl/wistim_cosim.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s wistim_cosim -o $@ $(RTL)
 
+# VERILOG-A MODEL
+model: build/model/wistim.osdi
+
+build/model/wistim.osdi: model/wistim.va
+	@mkdir -p $(dir $@)
+	$(OPENVAF) $< -o $@
+
 # SAVE LISTS
 saves: $(SAVE_LISTS)
 
@@ -109,6 +117,23 @@ pending:
 pulse: all
 	$(SIGNOFF) sim signoff/wistim.toml pulse --corner tt
 	$(PYTHON) -m wistim.plot --raw build/signoff/wistim.sim.pulse/spec/pulse/tt/pulse.raw --out doc/pulse_tt.png
+
+# DATASHEET CURVES
+# `make -j2 plots` runs the pulse beside the other benches, two simulations at a time.
+CURVE_BENCHES := inl codes knee compliance booster_loop
+curve_run = build/signoff/plots_$(1)/spec/$(1)/tt
+
+plots: pulse curve-runs layout-png
+	$(PYTHON) -m wistim.curves linearity --codes-raw $(call curve_run,codes)/codes.raw \
+	  --stairs-raw $(call curve_run,inl)/inl.raw --t0 4e-6 --step 2e-6 --out doc/linearity_tt.png
+	$(PYTHON) -m wistim.curves sink --knee-raw $(call curve_run,knee)/knee.raw \
+	  --compliance-raw $(call curve_run,compliance)/compliance.raw --out doc/sink_voltage_tt.png
+	$(PYTHON) -m wistim.curves loop --folder $(call curve_run,booster_loop) --out doc/booster_loop_tt.png
+
+curve-runs: all
+	@for bench in $(CURVE_BENCHES); do \
+	  $(SIGNOFF) sim runs/extra.toml $$bench --corner tt --samples 0 --out build/signoff/plots_$$bench || exit 1; \
+	done
 
 # RUNS OUTSIDE CI, RESULTS RECORDED IN THE README
 reset-run: all
@@ -175,6 +200,16 @@ WIDTH_RUNS := ff_hot:width=127,resistance=3000 fs_cross:width=127,resistance=300
 
 width-127: all build/save/pulse_long.spice
 	$(call run_list,pulse_long,$(WIDTH_RUNS),pulse_long)
+
+# MODEL RECORD: FIT AT EACH CORNER, THEN 2,000 PULSES WITHOUT DISCHARGE ON THE MODEL
+MODEL_CORNERS := tt ss_cold ff_hot
+
+model-record: all
+	@mkdir -p build/signoff
+	@printf '%s\n' $(MODEL_CORNERS) | xargs -P 3 -I CORNER sh -c '\
+	  $(SIGNOFF) sim runs/extra.toml model_record --corner CORNER --out build/signoff/model_record_CORNER \
+	    > build/signoff/model_record_CORNER.log 2>&1 || { echo "failed: model_record_CORNER"; exit 1; }'
+	@cat $(MODEL_CORNERS:%=build/signoff/model_record_%.log)
 
 clean:
 	rm -rf build

@@ -149,6 +149,8 @@ iprobe 0 g3 dc 0 ac {mode}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * CODE 1, SINK NODE 1.0 V
 alterparam code=1
@@ -174,6 +176,7 @@ let fc0 = crossover
 echo "pm_code1_1v0_deg = $&pm0"
 echo "crossover_code1_1v0_hz = $&fc0"
 echo "dc_gain_code1_1v0_db = $&dc_gain"
+wrdata loop_code1_1v0.txt loop_db loop_deg
 
 * CODE 1, SINK NODE 4.0 V
 alterparam code=1
@@ -199,6 +202,7 @@ let fc1 = crossover
 echo "pm_code1_4v0_deg = $&pm1"
 echo "crossover_code1_4v0_hz = $&fc1"
 echo "dc_gain_code1_4v0_db = $&dc_gain"
+wrdata loop_code1_4v0.txt loop_db loop_deg
 
 * CODE 63, SINK NODE 1.0 V
 alterparam code=63
@@ -224,6 +228,7 @@ let fc2 = crossover
 echo "pm_code63_1v0_deg = $&pm2"
 echo "crossover_code63_1v0_hz = $&fc2"
 echo "dc_gain_code63_1v0_db = $&dc_gain"
+wrdata loop_code63_1v0.txt loop_db loop_deg
 
 * CODE 63, SINK NODE 4.0 V
 alterparam code=63
@@ -249,6 +254,7 @@ let fc3 = crossover
 echo "pm_code63_4v0_deg = $&pm3"
 echo "crossover_code63_4v0_hz = $&fc3"
 echo "dc_gain_code63_4v0_db = $&dc_gain"
+wrdata loop_code63_4v0.txt loop_db loop_deg
 
 let margins = vector(4)
 let margins[0] = ac2.pm0

@@ -147,7 +147,10 @@ xdut vdd vls 0 iref sn en enhb g3 g3
 
 .control
 set num_threads=1
+option klu
+save v(sn) vsn#branch
 tran 0.5u 320u 20u
+write compliance.raw v(sn) vsn#branch
 let isink = -i(vsn)
 let i4 = isink[0]
 let error = abs(isink / i4 - 1) * 100

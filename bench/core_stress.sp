@@ -97,6 +97,7 @@ xcore vdd vls 0 iref sn en enhb g3 g3
 
 .control
 set num_threads=1
+option klu
 tran 20n 24u
 write core_stress.raw
 .endc

@@ -144,6 +144,7 @@ xdut vdd vls 0 iref sn en enhb g3 g3
 
 .control
 set num_threads=1
+option klu
 op
 let i63 = -i(vsn)
 alterparam code=1

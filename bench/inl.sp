@@ -156,6 +156,7 @@ xcore vdd vls 0 iref sn en enhb g3 g3
 
 .control
 set num_threads=1
+option klu
 save vel#branch v(e1) v(e2) v(sn)
 tran 50n 132u
 write inl.raw vel#branch v(e1) v(e2) v(sn)

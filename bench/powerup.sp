@@ -47,6 +47,7 @@ rdis dis_s dis 2k
 
 .control
 set num_threads=1
+option klu
 save vel#branch v(vhv) v(xdut.vfl) v(e1) v(e2) v(dis) v(xdut.dish) v(xdut.gh1) v(xdut.gh2)
 tran 50n 120u
 let electrode = abs(vel#branch)

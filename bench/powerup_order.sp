@@ -62,6 +62,7 @@ rdis dis_s dis 2k
 
 .control
 set num_threads=1
+option klu
 tran 50n $&stop
 write powerup_order.raw
 let electrode = abs(i(vel))

@@ -29,6 +29,7 @@ rdis dis_b dis 2k
 
 .control
 set num_threads=1
+option klu
 tran 50n 150u
 write pulse.raw
 .endc

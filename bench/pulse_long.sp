@@ -142,6 +142,7 @@ rdis dis_b dis 2k
 
 .control
 set num_threads=1
+option klu
 tran 50n $&stop
 write pulse_long.raw
 .endc

@@ -29,6 +29,7 @@ rdis dis_b dis 2k
 
 .control
 set num_threads=1
+option klu
 tran 50n 130u
 write reset_run.raw
 let hs_on = (v(xdut.gh1) lt (v(vhv) - 2)) or (v(xdut.gh2) lt (v(vhv) - 2))

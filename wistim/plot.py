@@ -1,5 +1,6 @@
 import argparse
 
+from wistim.curves import caption, save
 from wistim.raw import read_raw
 from wistim.report import run
 
@@ -23,10 +24,9 @@ def plot_pulse(raw, path, current="i(vel)", e1="v(e1)", e2="v(e2)", title=None):
     lower.set_xlabel("time (us)")
     lower.legend(loc="best", fontsize="small")
     lower.grid(True, alpha=0.3)
-    upper.set_title(title or f"{raw.path.name}: electrode current and voltage")
+    upper.set_title(title or f"{raw.path.name}: electrode current and voltage", fontsize="medium")
     figure.tight_layout()
-    figure.savefig(path, dpi=120)
-    plt.close(figure)
+    save(figure, path)
 
 
 def main(arguments=None):
@@ -38,7 +38,8 @@ def main(arguments=None):
     parser.add_argument("--e2", default="v(e2)")
     options = parser.parse_args(arguments)
 
-    plot_pulse(read_raw(options.raw), options.out, options.current, options.e1, options.e2)
+    title = f"Full-scale pulse, electrode current and voltage\n{caption([options.raw])}"
+    plot_pulse(read_raw(options.raw), options.out, options.current, options.e1, options.e2, title)
     print(f"wrote {options.out}")
 
 

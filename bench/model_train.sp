@@ -1,0 +1,35 @@
+* model_train: Verilog-A model of the channel, full-scale pulses at 1 kHz without discharge
+.include fit.spice
+.param pulses=200
+.csparam stop={pulses * 1m}
+.csparam last={(pulses - 1) * 1m + 122.5u}
+
+* SUPPLIES
+vhv vhv 0 {vhv}
+
+.include $ROOT/bench/include/electrode.spice
+
+* PHASES
+* The phase timing of model_pulse, once a millisecond. The discharge switches stay open.
+vcath cath 0 pulse(0 {vdd} 10.5u 1n 1n 50u 1m)
+vanod anod 0 pulse(0 {vdd} 70.5u 1n 1n 50u 1m)
+vdis dis 0 0
+
+nchannel vhv e1 e2 sn 0 cath anod dis channel code={code}
+csn sn 0 2p
+
+.control
+pre_osdi $ROOT/build/model/wistim.osdi
+set num_threads=1
+save v(e1) v(e2)
+tran 1u $&stop
+meas tran e1_last find v(e1) at=$&last
+meas tran e2_last find v(e2) at=$&last
+meas tran e1_first find v(e1) at=122.5u
+meas tran e2_first find v(e2) at=122.5u
+let accumulated = (e1_last - e2_last) * 1e3
+let first = (e1_first - e2_first) * 1e3
+echo "accumulated_mv = $&accumulated"
+echo "first_mv = $&first"
+.endc
+.end

@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from wistim import MeasurementError, fit
+
+UNIT = 25e-6
+
+
+# CODE TABLE
+
+def test_code_table_returns_gain_and_inl():
+    codes = np.arange(64)
+    bump = 0.3 * UNIT * np.sin(np.pi * codes / 63)
+    levels = 2e-9 + UNIT * codes * (1 - 0.02) + bump
+    table = fit.code_table(levels)
+    assert table["gain"] == pytest.approx(-0.02, abs=1e-12)
+    assert table["inl"] == pytest.approx(2e-9 + bump, abs=1e-15)
+    assert UNIT * codes * (1 + table["gain"]) + table["inl"] == pytest.approx(levels, abs=1e-15)
+
+
+def test_code_table_doubled_unit():
+    # A factor of 2 in the current is a gain of +100 %, not a rounding of it.
+    assert fit.code_table(2 * UNIT * np.arange(64))["gain"] == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("levels", [np.full(64, 1e-3), UNIT * np.arange(63), UNIT * np.arange(64)[::-1]])
+def test_code_table_unidentified(levels):
+    with pytest.raises(fit.FitError):
+        fit.code_table(levels)
+
+
+def test_code_table_garbled():
+    levels = UNIT * np.arange(64.0)
+    levels[5] = np.nan
+    with pytest.raises(MeasurementError):
+        fit.code_table(levels)
+
+
+# OUTPUT CONDUCTANCE
+
+def test_conductance_of_a_line():
+    voltage = np.linspace(4.0, 1.0, 301)
+    current = 1.575e-3 + 2e-9 * (voltage - 3.0)
+    result = fit.conductance(voltage, current, 3.0, 3.9)
+    assert result["gout"] == pytest.approx(2e-9, rel=1e-6)
+
+
+def test_conductance_sign():
+    voltage = np.linspace(4.0, 1.0, 301)
+    assert fit.conductance(voltage, 1.5e-3 - 5e-9 * voltage, 3.0, 3.9)["gout"] == pytest.approx(-5e-9, rel=1e-6)
+
+
+def test_conductance_without_points():
+    voltage = np.linspace(2.0, 1.0, 101)
+    with pytest.raises(fit.FitError):
+        fit.conductance(voltage, np.full_like(voltage, 1e-3), 3.0, 3.9)
+
+
+def test_conductance_of_a_curve():
+    voltage = np.linspace(4.0, 1.0, 301)
+    with pytest.raises(fit.FitError):
+        fit.conductance(voltage, 1e-3 * (1 + 0.01 * (voltage - 3.45) ** 2), 3.0, 3.9)
+
+
+# KNEE
+
+def test_knee_returns_its_parameters():
+    voltage = np.linspace(1.2, 0.0, 241)
+    current = 1.5e-3 * fit.knee_shape(voltage, 0.15, 1.4)
+    result = fit.knee(voltage, current, 1.5e-3)
+    assert result["vknee"] == pytest.approx(0.15, rel=1e-5)
+    assert result["nknee"] == pytest.approx(1.4, rel=1e-5)
+    assert result["rms"] < 1e-6
+
+
+def test_knee_shape_limits():
+    assert fit.knee_shape(np.array([0.0]), 0.15, 1.0)[0] < 0.01
+    assert fit.knee_shape(np.array([1.0]), 0.15, 1.0)[0] == pytest.approx(1.0, abs=1e-4)
+    steps = np.diff(fit.knee_shape(np.linspace(-0.5, 2.0, 500), 0.15, 1.2))
+    assert np.all(steps >= 0)
+
+
+def test_knee_outside_the_sweep():
+    # A sweep that stays above the knee cannot identify it.
+    voltage = np.linspace(1.2, 0.6, 121)
+    with pytest.raises(fit.FitError):
+        fit.knee(voltage, 1.5e-3 * fit.knee_shape(voltage, 0.15, 1.0), 1.5e-3)
+
+
+def test_knee_of_another_shape():
+    # A straight line from 0 to full scale at 1.2 V is no saturating knee.
+    voltage = np.linspace(1.2, 0.0, 241)
+    current = np.minimum(1.5e-3 * voltage / 0.6, 1.5e-3)
+    current[voltage < 0.02] = 0
+    with pytest.raises(fit.FitError):
+        fit.knee(voltage, current * (1 + 0.3 * np.sin(20 * voltage)), 1.5e-3)
+
+
+def test_knee_garbled():
+    voltage = np.linspace(1.2, 0.0, 241)
+    current = 1.5e-3 * fit.knee_shape(voltage, 0.15, 1.0)
+    current[3] = np.inf
+    with pytest.raises(MeasurementError):
+        fit.knee(voltage, current, 1.5e-3)
+    with pytest.raises(MeasurementError):
+        fit.knee(voltage, 1.5e-3 * fit.knee_shape(voltage, 0.15, 1.0), -1.5e-3)
+
+
+# PULSE TERMS
+
+def test_phase_gain():
+    assert fit.phase_gain(78.75e-9 * 1.01, 1.575e-3, 50e-6) == pytest.approx(1.01, rel=1e-12)
+    with pytest.raises(fit.FitError):
+        fit.phase_gain(-78.75e-9, 1.575e-3, 50e-6)
+
+
+def test_switch_resistance():
+    assert fit.switch_resistance(0.105, -1.5e-3, "hs2") == pytest.approx(70.0)
+    with pytest.raises(fit.FitError):
+        fit.switch_resistance(-0.105, 1.5e-3, "hs2")
+    with pytest.raises(fit.FitError):
+        fit.switch_resistance(0.105, 1e-9, "hs2")
+
+
+def lagged_phase(tau, sign=1.0):
+    time = np.concatenate([np.linspace(0, 9.99e-6, 101)[:-1], np.linspace(9.99e-6, 12e-6, 20101)[:-1],
+                           np.linspace(12e-6, 60e-6, 481)])
+    # The line crosses its mid-level at 10 us, with a 1 ns edge.
+    line = 1.8 * np.clip((time - 10e-6) / 1e-9 + 0.5, 0, 1) * (time < 59e-6)
+    current = np.where(time >= 10e-6, sign * 1.5e-3 * (1 - np.exp(-(time - 10e-6) / tau)), 0.0)
+    return time, current, line
+
+
+@pytest.mark.parametrize("tau, sign", [(100e-9, 1.0), (30e-9, -1.0)])
+def test_rise_time_constant(tau, sign):
+    time, current, line = lagged_phase(tau, sign)
+    assert fit.rise_time_constant(time, current, line, 0.9, 5e-6, 59e-6) == pytest.approx(tau, rel=0.01)
+
+
+def test_rise_without_an_edge():
+    time, current, line = lagged_phase(100e-9)
+    with pytest.raises(fit.FitError):
+        fit.rise_time_constant(time, current, np.zeros_like(line), 0.9, 5e-6, 59e-6)

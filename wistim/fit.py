@@ -1,0 +1,156 @@
+import numpy as np
+
+from wistim import MeasurementError
+from wistim.waveform import edges, mean, value_at
+
+CODES = 64
+UNIT = 25e-6
+
+
+class FitError(MeasurementError):
+    """A model parameter that the transistor runs do not identify."""
+
+
+def finite(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise FitError(f"{name} holds no values or values that are not numbers")
+    return values
+
+
+# CURRENT AGAINST CODE
+
+def code_table(levels, unit=UNIT):
+    """Gain and INL table such that unit * code * (1 + gain) + inl[code] gives every level."""
+    levels = finite("the code levels", levels)
+    if levels.size != CODES:
+        raise FitError(f"{levels.size} code levels, expected {CODES}")
+    span = levels[-1] - levels[0]
+    if span <= 0.5 * (CODES - 1) * unit:
+        raise FitError(f"full scale {levels[-1] * 1e6:.6g} uA over code 0's {levels[0] * 1e6:.6g} uA is less than "
+                       f"half the nominal span, so no gain can be taken from it")
+    gain = span / ((CODES - 1) * unit) - 1
+    inl = levels - unit * np.arange(CODES) * (1 + gain)
+    return {"gain": float(gain), "inl": inl}
+
+
+# OUTPUT CONDUCTANCE
+
+def conductance(voltage, current, low, high, points=10):
+    """Slope of a straight line through the current between two sink-node voltages."""
+    voltage, current = finite("the sink-node voltage", voltage), finite("the sink current", current)
+    inside = (voltage >= low) & (voltage <= high)
+    if inside.sum() < points:
+        raise FitError(f"{int(inside.sum())} points between {low:g} and {high:g} V, at least {points} needed")
+    voltage, current = voltage[inside], current[inside]
+    if np.ptp(voltage) < 0.5 * (high - low):
+        raise FitError(f"the points span {np.ptp(voltage):.3g} V of the {high - low:.3g} V asked for")
+    matrix = np.column_stack([np.ones_like(voltage), voltage - voltage.mean()])
+    (offset, slope), *_ = np.linalg.lstsq(matrix, current, rcond=None)
+    scatter = float(np.sqrt(np.mean((current - matrix @ [offset, slope]) ** 2)))
+    if scatter > 1e-4 * abs(offset):
+        raise FitError(f"the current scatters by {scatter * 1e9:.3g} nA about a straight line, "
+                       f"more than 0.01 % of {abs(offset) * 1e6:.6g} uA")
+    return {"gout": float(slope), "scatter": scatter}
+
+
+# SINK KNEE
+
+def knee_shape(voltage, vknee, nknee, vfloor=1e-3):
+    """s(V) = tanh((V / vknee) ** nknee) ** (1 / nknee), rounded below 0 V as in the model."""
+    positive = 0.5 * (voltage + np.sqrt(voltage * voltage + vfloor * vfloor))
+    # Overflow gives tanh of infinity, which is the right limit.
+    with np.errstate(over="ignore"):
+        return np.tanh((positive / vknee) ** nknee) ** (1 / nknee)
+
+
+def knee(voltage, current, full, iterations=100):
+    """vknee and nknee of s(V) fitted to current / full by damped Gauss-Newton steps."""
+    voltage, current = finite("the sink-node voltage", voltage), finite("the sink current", current)
+    if not np.isfinite(full) or full <= 0:
+        raise FitError(f"full-scale current {full} is not positive")
+    share = current / full
+    if share.min() > 0.3 or share.max() < 0.98 or voltage.min() > 0.05:
+        raise FitError(f"the sweep from {voltage.min():.3g} to {voltage.max():.3g} V gives {share.min():.3g} to "
+                       f"{share.max():.3g} of full scale, so it does not hold the knee from 0 V to saturation")
+
+    # Fitted in logarithms, so both stay positive.
+    parameters = np.log([0.1, 1.0])
+    damping = 1e-3
+
+    def residual(logs):
+        return knee_shape(voltage, *np.exp(logs)) - share
+
+    error = residual(parameters)
+    for _ in range(iterations):
+        jacobian = np.empty((voltage.size, 2))
+        for column in range(2):
+            step = np.zeros(2)
+            step[column] = 1e-6
+            jacobian[:, column] = (residual(parameters + step) - error) / 1e-6
+        normal = jacobian.T @ jacobian
+        trial = parameters - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ error)
+        trial_error = residual(trial)
+        if trial_error @ trial_error < error @ error:
+            converged = np.max(np.abs(trial - parameters)) < 1e-9
+            parameters, error, damping = trial, trial_error, damping / 3
+            if converged:
+                break
+        else:
+            damping *= 10
+    else:
+        raise FitError(f"the knee fit did not settle in {iterations} steps")
+
+    # IDENTIFIABILITY
+    singular = np.linalg.svd(jacobian, compute_uv=False)
+    if singular[-1] < 1e-6 * singular[0]:
+        raise FitError("vknee and nknee move the knee alike over this sweep, so neither is identified")
+    rms = float(np.sqrt(np.mean(error ** 2)))
+    worst = float(np.max(np.abs(error)))
+    if rms > 0.02 or worst > 0.05:
+        raise FitError(f"the knee misses the sweep by {rms * 100:.3g} % rms and {worst * 100:.3g} % at worst")
+    vknee, nknee = np.exp(parameters)
+    return {"vknee": float(vknee), "nknee": float(nknee), "rms": rms, "worst": worst}
+
+
+# PULSE TERMS
+
+def phase_gain(charge, full, width):
+    """Gain that gives a phase the transistors' charge from the code table's full-scale current."""
+    if not np.isfinite(charge) or charge <= 0:
+        raise FitError(f"phase charge {charge} is not positive")
+    if full <= 0 or width <= 0:
+        raise FitError("full-scale current and phase width must be positive")
+    return float(charge / (full * width))
+
+
+def switch_resistance(drop, current, name):
+    if not np.isfinite(drop) or not np.isfinite(current) or abs(current) < 10e-6:
+        raise FitError(f"{name}: {current * 1e6:.3g} uA at mid-phase is too little to give a resistance")
+    resistance = drop / abs(current)
+    if resistance <= 0:
+        raise FitError(f"{name}: the switch drops {drop:.4g} V against its current")
+    return float(resistance)
+
+
+def rise_time_constant(time, current, line, level, start, end, share=1 - np.exp(-1)):
+    """Time from the phase line's edge to 63 % of the settled current."""
+    rises = edges(time, line, level)[0]
+    rises = rises[(rises >= start) & (rises < end)]
+    if rises.size == 0:
+        raise FitError(f"no rising phase edge between {start * 1e6:.6g} and {end * 1e6:.6g} us")
+    edge = float(rises[0])
+    settled = abs(mean(time, current, end - 0.4 * (end - edge), end))
+    after = (time > edge) & (time < end) & (np.abs(current) >= share * settled)
+    if not after.any():
+        raise FitError(f"the current never reaches {share * 100:.3g} % of {settled * 1e6:.6g} uA after the edge")
+    reached = float(time[np.argmax(after)])
+    previous = time[time < reached][-1]
+    # Linear interpolation between the last sample below and the first at or above the level.
+    low, high = abs(value_at(time, current, previous)), abs(value_at(time, current, reached))
+    if high > low:
+        reached = previous + (share * settled - low) / (high - low) * (reached - previous)
+    constant = reached - edge
+    if not 0 < constant < 0.1 * (end - edge):
+        raise FitError(f"a rise time constant of {constant * 1e9:.4g} ns is not a settling of this phase")
+    return float(constant)

@@ -1,0 +1,301 @@
+import argparse
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from wistim import MeasurementError
+from wistim import fit
+from wistim.pulse import Pulse
+from wistim.raw import read_raw
+from wistim.report import Report, run
+
+# ngspice as signoff runs it
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+CODE = 63
+WIDTH = 50e-6
+VREF = 3.0                      # sink node of bench/codes.sp
+RAMP_START = 20e-6              # bench/compliance.sp and bench/knee.sp hold their start until here
+CONDUCTANCE_SPAN = (3.0, 3.9)   # V, near the compliance deck's 4 V reference
+KNEE_CHECKS = (0.2, 0.6)        # V, sink-node voltages below 1.0 V
+COMPARED_CODES = (1, 2, 4)
+MODEL_KEYS = ("gain", "kcath", "kanod", "tau", "vth", "vref", "gout", "vknee", "nknee",
+              "rhs1", "rhs2", "rls1", "rls2")
+
+
+class Simulator:
+    """Runs decks with ngspice in one folder, the kit's corner header and cell netlist included."""
+
+    def __init__(self, root, folder, header=None, netlist=None, program="ngspice"):
+        self.root = Path(root).resolve()
+        self.folder = Path(folder).resolve()
+        self.header = header
+        self.netlist = netlist
+        self.program = program
+        self.folder.mkdir(parents=True, exist_ok=True)
+        (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+
+    def run(self, source, name=None, cells=True, replace=None):
+        source = self.root / source
+        if not source.is_file():
+            raise MeasurementError(f"missing deck {source}")
+        name = name or source.stem
+        title, _, body = source.read_text().partition("\n")
+        body = body.replace("$ROOT", str(self.root))
+        for old, new in (replace or {}).items():
+            body, count = re.subn(old, new, body, flags=re.MULTILINE)
+            if count != 1:
+                raise MeasurementError(f"{source}: '{old}' matches {count} lines, expected one")
+        lines = [title]
+        if cells:
+            if not self.header or not self.netlist:
+                raise MeasurementError("a transistor deck needs $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
+            lines += [f".include {self.header}", f".include {self.netlist}"]
+        deck = self.folder / f"{name}.sp"
+        deck.write_text("\n".join(lines) + "\n" + body)
+
+        log = self.folder / f"{name}.log"
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder))
+        with log.open("w") as handle:
+            done = subprocess.run([self.program, "-b", deck.name], cwd=self.folder, env=env,
+                                  stdout=handle, stderr=subprocess.STDOUT)
+        text = log.read_text(errors="replace")
+        errors = [line for line in text.splitlines() if re.match(r"\s*Error\b", line)]
+        if done.returncode != 0 or errors:
+            detail = errors[0] if errors else "\n".join(text.splitlines()[-10:])
+            raise MeasurementError(f"ngspice failed on {deck} (exit {done.returncode}): {detail}")
+        return text
+
+    def raw(self, name):
+        path = self.folder / f"{name}.raw"
+        if not path.is_file():
+            raise MeasurementError(f"ngspice wrote no {path}")
+        return read_raw(path)
+
+
+def printed(text, name, source):
+    values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise MeasurementError(f"{source}: expected one line '{name} = X', found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise MeasurementError(f"{source}: can't read {name} from '{values[0]}'") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{source}: {name} is {values[0]}")
+    return value
+
+
+# TRANSISTOR RUNS
+
+def code_levels(raw):
+    raw.require(["vsn#branch"])
+    codes = raw.scale
+    if codes.size != fit.CODES or not np.allclose(codes, np.arange(fit.CODES)):
+        raise MeasurementError(f"{raw.path}: the sweep holds {codes.size} points, not codes 0 to {fit.CODES - 1}")
+    return -raw["vsn#branch"]
+
+
+def ramp(raw):
+    raw.require(["v(sn)", "vsn#branch"])
+    inside = raw.time >= RAMP_START
+    if inside.sum() < 10:
+        raise MeasurementError(f"{raw.path}: the run ends before its ramp")
+    return raw["v(sn)"][inside], -raw["vsn#branch"][inside]
+
+
+def knee_terms(raw):
+    voltage, current = ramp(raw)
+    held = raw.time < RAMP_START
+    if not held.any():
+        raise MeasurementError(f"{raw.path}: no sample before the ramp gives the full-scale current")
+    full = float(np.mean(-raw["vsn#branch"][held]))
+    return voltage, current, full
+
+
+def pulse_terms(raw, levels):
+    pulse = Pulse(raw, supplies=())
+    raw.require(["v(xdut.sn)"])
+    time, current = raw.time, raw["i(vel)"]
+    charge = pulse.charge(CODE, fit.UNIT, WIDTH)
+    full = levels[CODE]
+    terms = {
+        "kcath": fit.phase_gain(charge["cathodic"], full, pulse.cathodic.high_side.length),
+        "kanod": fit.phase_gain(charge["anodic"], full, pulse.anodic.high_side.length),
+    }
+
+    # Switch resistances at mid-phase: hs2 and ls1 carry the cathodic current, hs1 and ls2 the anodic.
+    for phase, high, low, near, far in ((pulse.cathodic, "rhs2", "rls1", "v(e2)", "v(e1)"),
+                                        (pulse.anodic, "rhs1", "rls2", "v(e1)", "v(e2)")):
+        middle = 0.5 * (phase.high_side.start + phase.high_side.end)
+        flowing = np.interp(middle, time, current)
+        terms[high] = fit.switch_resistance(np.interp(middle, time, raw["v(vhv)"] - raw[near]), flowing, high)
+        terms[low] = fit.switch_resistance(np.interp(middle, time, raw[far] - raw["v(xdut.sn)"]), flowing, low)
+
+    level = 0.5 * float(np.median(raw["v(vdd)"]))
+    constants = [fit.rise_time_constant(time, current, raw[line], level, phase.high_side.start - 1e-9,
+                                        phase.high_side.end)
+                 for phase, line in ((pulse.cathodic, "v(hs2)"), (pulse.anodic, "v(hs1)"))]
+    terms["tau"] = float(np.mean(constants))
+    return terms, pulse, charge
+
+
+# MODEL PARAMETERS
+
+def parameter_card(corner, supplies, values, inl):
+    lines = [f"* Verilog-A model parameters fitted at {corner}, written by wistim.modelbench",
+             ".param " + " ".join(f"{key}={value:.10g}" for key, value in supplies.items()),
+             f".param code={CODE} vref={VREF:g} vlow={KNEE_CHECKS[0]:g} vhigh={KNEE_CHECKS[1]:g}",
+             ".model channel wistim_model"]
+    lines += [f"+ {key}={values[key]:.10g}" for key in MODEL_KEYS if key in values]
+    lines += [f"+ inl{code}={value:.10g}" for code, value in enumerate(inl)]
+    return "\n".join(lines) + "\n"
+
+
+def defaults(supplies):
+    return {"vth": 0.5 * supplies["vdd"], "vref": VREF}
+
+
+# BENCHES
+
+def supplies_from_environment():
+    values = {}
+    for key in ("vdd", "vhv", "vls"):
+        text = os.environ.get(f"SIGNOFF_{key.upper()}")
+        if text is None:
+            raise MeasurementError(f"SIGNOFF_{key.upper()} is not set")
+        values[key] = float(text)
+    return values
+
+
+def model_pulse(simulator, corner, supplies, values, inl):
+    (simulator.folder / "fit.spice").write_text(parameter_card(corner, supplies, values, inl))
+    simulator.run("bench/model_pulse.sp", cells=False)
+    raw = simulator.raw("model_pulse")
+    return Pulse(raw, supplies=())
+
+
+def full_bench(simulator, corner, supplies, pulses, report):
+    # TRANSISTOR DECKS
+    simulator.run("bench/codes.sp")
+    levels = code_levels(simulator.raw("codes"))
+    simulator.run("bench/compliance.sp")
+    voltage, current = ramp(simulator.raw("compliance"))
+    simulator.run("bench/knee.sp")
+    knee_voltage, knee_current, knee_full = knee_terms(simulator.raw("knee"))
+    simulator.run("bench/channel_pulse.sp")
+    transistor_raw = simulator.raw("channel_pulse")
+
+    # FIT
+    table = fit.code_table(levels)
+    values = defaults(supplies)
+    values["gain"] = table["gain"]
+    values["gout"] = fit.conductance(voltage, current, *CONDUCTANCE_SPAN)["gout"]
+    shape = fit.knee(knee_voltage, knee_current, knee_full)
+    values.update(vknee=shape["vknee"], nknee=shape["nknee"])
+    terms, transistor, transistor_charge = pulse_terms(transistor_raw, levels)
+    values.update(terms)
+
+    # MODEL PULSE AGAINST THE TRANSISTORS
+    model = model_pulse(simulator, corner, supplies, values, table["inl"])
+    model_charge = model.charge(CODE, fit.UNIT, WIDTH)
+    errors = {name: abs(model_charge[name] / transistor_charge[name] - 1) * 100 for name in ("cathodic", "anodic")}
+    for name in ("cathodic", "anodic"):
+        report.figure(f"{name}_nc", model_charge[name] * 1e9)
+        report.figure(f"transistor_{name}_nc", transistor_charge[name] * 1e9)
+        report.figure(f"{name}_error_pct", errors[name])
+    report.figure("charge_error_pct", max(errors.values()))
+    model_residual, transistor_residual = model.residual() * 1e3, transistor.residual() * 1e3
+    report.figure("residual_mv", model_residual)
+    report.figure("transistor_residual_mv", transistor_residual)
+    report.figure("residual_error_mv", abs(model_residual - transistor_residual))
+
+    # CODES AND KNEE
+    text = simulator.run("bench/model_points.sp", cells=False)
+    model_codes = {code: printed(text, f"code{code}_a", "model_points") for code in (0, *COMPARED_CODES)}
+    code_errors = [abs(model_codes[code] / levels[code] - 1) * 100 for code in COMPARED_CODES]
+    for code, error in zip(COMPARED_CODES, code_errors):
+        report.figure(f"code{code}_ua", model_codes[code] * 1e6)
+        report.figure(f"transistor_code{code}_ua", levels[code] * 1e6)
+    report.figure("codes_error_pct", max(code_errors))
+    report.figure("code0_ua", abs(model_codes[0]) * 1e6)
+    order = np.argsort(knee_voltage)
+    knee_errors = []
+    for name, check in zip(("low", "high"), KNEE_CHECKS):
+        transistors = np.interp(check, knee_voltage[order], knee_current[order])
+        knee_errors.append(abs(printed(text, f"{name}_a", "model_points") - transistors) / knee_full * 100)
+        report.figure(f"knee_{int(round(check * 1e3))}mv_error_pct", knee_errors[-1])
+    report.figure("knee_error_pct", max(knee_errors))
+
+    # ACCUMULATION WITHOUT DISCHARGE
+    text = simulator.run("bench/model_train.sp", cells=False,
+                         replace={r"^\.param pulses=\d+$": f".param pulses={pulses}"})
+    report.figure("accumulated_mv", abs(printed(text, "accumulated_mv", "model_train")))
+    report.figure("first_mv", printed(text, "first_mv", "model_train"))
+    report.note(f"accumulation over {pulses} pulses at 1 kHz")
+
+    # FITTED PARAMETERS
+    report.figure("gain_pct", values["gain"] * 100)
+    report.figure("kcath", values["kcath"])
+    report.figure("kanod", values["kanod"])
+    report.figure("tau_ns", values["tau"] * 1e9)
+    report.figure("gout_ns", values["gout"] * 1e9)
+    report.figure("vknee_mv", values["vknee"] * 1e3)
+    report.figure("nknee", values["nknee"])
+    report.figure("knee_rms_pct", shape["rms"] * 100)
+    for key in ("rhs1", "rhs2", "rls1", "rls2"):
+        report.figure(f"{key}_ohm", values[key])
+
+
+def short_bench(simulator, corner, supplies, report):
+    # The gain deck's three operating points give the code table's end points; the pulse terms stay at
+    # their defaults, so the model's charge follows the circuit's full-scale current alone.
+    text = simulator.run("bench/gain.sp")
+    zero = printed(text, "i0_ua", "gain") * 1e-6
+    full = printed(text, "i63_ua", "gain") * 1e-6
+    table = fit.code_table(np.linspace(zero, full, fit.CODES))
+    values = defaults(supplies)
+    values["gain"] = table["gain"]
+
+    model = model_pulse(simulator, corner, supplies, values, table["inl"])
+    charge = model.charge(CODE, fit.UNIT, WIDTH)
+    report.figure("gain_pct", values["gain"] * 100)
+    report.figure("nominal_nc", charge["nominal"] * 1e9)
+    for name in ("cathodic", "anodic"):
+        report.figure(f"{name}_nc", charge[name] * 1e9)
+        report.figure(f"{name}_error_pct", charge[name + "_error"])
+    report.figure("charge_error_pct", charge["error"])
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m wistim.modelbench",
+                                     description="Fit the Verilog-A model from transistor runs and compare.")
+    parser.add_argument("mode", choices=("full", "short"))
+    parser.add_argument("--pulses", type=int, default=200, help="pulses of the accumulation run")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    options = parser.parse_args(arguments)
+    if not options.folder:
+        raise MeasurementError("no run folder (set SIGNOFF_DIR or give --folder)")
+    if options.pulses < 1:
+        raise MeasurementError("the accumulation needs at least one pulse")
+
+    root = Path.cwd()
+    if not (root / "build" / "model" / "wistim.osdi").is_file():
+        raise MeasurementError(f"missing {root / 'build/model/wistim.osdi'} (make model)")
+    simulator = Simulator(root, options.folder, os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST"))
+    corner = os.environ.get("SIGNOFF_CORNER", "unknown corner")
+    supplies = supplies_from_environment()
+
+    report = Report()
+    if options.mode == "full":
+        full_bench(simulator, corner, supplies, options.pulses, report)
+    else:
+        short_bench(simulator, corner, supplies, report)
+    report.print()
+
+
+if __name__ == "__main__":
+    run(main, "wistim.modelbench")
