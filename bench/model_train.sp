@@ -2,7 +2,6 @@
 .include fit.spice
 .param pulses=200
 .csparam stop={pulses * 1m}
-.csparam last={(pulses - 1) * 1m + 122.5u}
 
 * SUPPLIES
 vhv vhv 0 {vhv}
@@ -15,16 +14,22 @@ vcath cath 0 pulse(0 {vdd} 10.5u 1n 1n 50u 1m)
 vanod anod 0 pulse(0 {vdd} 70.5u 1n 1n 50u 1m)
 vdis dis 0 0
 
+* READ-OUT MARK
+* Rises where dis would, 2 us after each anodic phase. Found by its last edge, because a time printed
+* into a measure loses digits past the sixth.
+vmark mark 0 pulse(0 1 122.5u 1n 1n 10u 1m)
+rmark mark 0 1meg
+
 nchannel vhv e1 e2 sn 0 cath anod dis channel code={code}
 csn sn 0 2p
 
 .control
 pre_osdi $ROOT/build/model/wistim.osdi
 set num_threads=1
-save v(e1) v(e2)
-tran 1u $&stop
-meas tran e1_last find v(e1) at=$&last
-meas tran e2_last find v(e2) at=$&last
+save v(e1) v(e2) v(mark)
+tran 1u $&stop 0 5u
+meas tran e1_last find v(e1) when v(mark)=0.5 rise=last
+meas tran e2_last find v(e2) when v(mark)=0.5 rise=last
 meas tran e1_first find v(e1) at=122.5u
 meas tran e2_first find v(e2) at=122.5u
 let accumulated = (e1_last - e2_last) * 1e3
