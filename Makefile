@@ -23,7 +23,7 @@ SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/res
 .PHONY: all deps netlist layout layout-png rtl saves model test pytest signoff pending pulse plots curve-runs reset-run \
   crossings mismatch supply-orders width-127 model-record clean
 
-all: deps netlist layout rtl saves model
+all: deps netlist layout rtl saves model routed
 
 # PYTHON PACKAGES
 deps:
@@ -71,6 +71,25 @@ rtl: build/rtl/wistim_cosim.vvp
 build/rtl/wistim_cosim.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -s wistim_cosim -o $@ $(RTL)
+
+# ROUTED SEQUENCER
+# One run of the flow leaves the netlist, parasitics and reports that the flow bench reads.
+# It writes only below build/flow, so it runs beside the other build steps.
+ROUTED := $(addprefix build/flow/,6_final.v 6_final.spef final_sta.log 5_2_route.json 5_route_drc.rpt)
+KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+SEQUENCER_PORTS := clk rst_n trigger ramp code_low code_high width gap discharge therm \
+  sink_en dump hs1 hs2 ls1 ls2 dis code busy
+
+.PHONY: routed
+routed: build/routed/wistim_sequencer.spice
+
+$(ROUTED) &: rtl/wistim_sequencer.sv $(wildcard flow/*) scripts/flow.py
+	$(PYTHON) scripts/flow.py --out build/flow
+
+# The idle bench wires the subcircuit in this port order.
+build/routed/wistim_sequencer.spice: build/flow/6_final.v build/flow/6_final.spef wistim/routed.py
+	$(PYTHON) -m wistim.routed --verilog build/flow/6_final.v --spef build/flow/6_final.spef \
+	  --library $(KIT_CELLS) --ports $(SEQUENCER_PORTS) --out $@
 
 # VERILOG-A MODEL
 model: build/model/wistim.osdi

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 
+import argparse
 import json
 import os
 import re
@@ -8,13 +9,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "flow" / "config.mk"
-STA = ROOT / "flow" / "final_sta.tcl"
 STAGE_PATH = Path("sky130hd") / "wistim_sequencer" / "base"
 SEED = 20261
 PERIOD_NS = 1000.0
-PRODUCTS = ("6_final.v", "6_final.odb", "6_final.gds")
+PRODUCTS = ("6_final.v", "6_final.spef", "6_final.odb", "6_final.gds")
+TIMING_LOG = "final_sta.log"
+ROUTE_METRICS = "5_2_route.json"
+ROUTE_REPORT = "5_route_drc.rpt"
 SLACKS = ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns")
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
 
@@ -37,7 +38,8 @@ def environment(folder):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} not found on PATH")
 
-    env = dict(os.environ)
+    # The flow's make runs apart from the make that called this script, with none of its flags or job slots.
+    env = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env.update({
         "FLOW_HOME": str(flow_home),
@@ -49,7 +51,8 @@ def environment(folder):
 
 
 def make(flow_home, env, folder, log, *targets):
-    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", *targets]
+    config = Path("flow", "config.mk").resolve()
+    command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={config}", f"WORK_HOME={folder}", *targets]
     with log.open("w") as handle:
         run = subprocess.run(command, env=env, stdout=handle, stderr=subprocess.STDOUT)
     if run.returncode != 0:
@@ -92,37 +95,62 @@ def count_route_violations(metrics_path, report_path):
     return count
 
 
-def run(folder):
+def read_report(path):
+    if not path.is_file():
+        raise FlowError(f"missing {path}")
+    text = path.read_text(errors="replace")
+    if not text.strip():
+        raise FlowError(f"{path} is empty")
+    return text
+
+
+def judge(folder):
+    for name in ("6_final.v", "6_final.spef"):
+        read_report(folder / name)
+    slacks = parse_slacks(read_report(folder / TIMING_LOG))
+    violations = count_route_violations(folder / ROUTE_METRICS, folder / ROUTE_REPORT)
+    return slacks, violations
+
+
+def build(folder):
     flow_home, env = environment(folder)
     for name in FLOW_FOLDERS:
         shutil.rmtree(folder / name, ignore_errors=True)
-    for name in PRODUCTS:
+    for name in (*PRODUCTS, TIMING_LOG, ROUTE_METRICS, ROUTE_REPORT):
         (folder / name).unlink(missing_ok=True)
 
     make(flow_home, env, folder, folder / "flow.log", "all")
 
     results = folder / "results" / STAGE_PATH
-    for name in (*PRODUCTS, "6_final.spef"):
+    for name in PRODUCTS:
         if not (results / name).is_file():
             raise FlowError(f"the flow finished without {results / name}")
 
-    sta_log = folder / "final_sta.log"
-    make(flow_home, env, folder, sta_log, "run", f"RUN_SCRIPT={STA}", "RUN_LOG_NAME_STEM=final_sta")
-    slacks = parse_slacks(sta_log.read_text(errors="replace"))
-
-    violations = count_route_violations(folder / "logs" / STAGE_PATH / "5_2_route.json",
-                                        folder / "reports" / STAGE_PATH / "5_route_drc.rpt")
+    sta_script = Path("flow", "final_sta.tcl").resolve()
+    make(flow_home, env, folder, folder / TIMING_LOG, "run", f"RUN_SCRIPT={sta_script}", "RUN_LOG_NAME_STEM=final_sta")
 
     for name in PRODUCTS:
-        shutil.copy2(results / name, folder / name)
-    return slacks, violations
+        shutil.copy(results / name, folder / name)
+    shutil.copy(folder / "logs" / STAGE_PATH / ROUTE_METRICS, folder / ROUTE_METRICS)
+    shutil.copy(folder / "reports" / STAGE_PATH / ROUTE_REPORT, folder / ROUTE_REPORT)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description="Routes the sequencer, or judges a routed build, and prints "
+                                                 "its slacks and route violations.")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--out", default="build/flow", help="folder to run the flow in")
+    mode.add_argument("--judge", metavar="FOLDER", help="read the reports of a finished build and run nothing")
+    options = parser.parse_args(arguments)
+
     try:
-        slacks, violations = run(folder)
+        if options.judge:
+            folder = Path(options.judge)
+        else:
+            folder = Path(options.out).resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            build(folder)
+        slacks, violations = judge(folder)
     except FlowError as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1

@@ -282,8 +282,8 @@ def test_flow_rejects_bad_route_reports(tmp_path, metrics, report):
 
 
 def test_flow_fails_without_the_flow(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), FLOW_HOME=str(tmp_path / "nokit"))
-    run = subprocess.run([sys.executable, str(FLOW_SCRIPT)], cwd=ROOT, env=env,
+    env = dict(os.environ, FLOW_HOME=str(tmp_path / "nokit"))
+    run = subprocess.run([sys.executable, str(FLOW_SCRIPT), "--out", str(tmp_path)], cwd=ROOT, env=env,
                          capture_output=True, text=True)
     assert run.returncode != 0
     assert "no OpenROAD flow at" in run.stderr

@@ -48,3 +48,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 - **Raw file of 1 GB.** The first pulse run saved every vector (3750, of which 3072 are internal nodes of the kit's device models) at a 5 ns step. Fix: each bench that measures stress includes a save list of every transistor net, written from its netlist by scripts/save_list.py, and the step is 50 ns (33 MB, 2 minutes at tt).
 - **Icarus under d_cosim moves 32 bits a port.** A wrapper with one 35-bit input and one 77-bit output vector gave no output, and a 33-bit port hung ngspice. Fix: the wrapper has five ports of at most 32 bits, declared in the order of the single vectors, so the node lists in the decks are unchanged.
 - **Trapezoidal ringing.** ngspice's trapezoidal integration rang on latch edges in the block benches. Fix: the block benches use gear.
+
+## Routed sequencer
+
+- **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released.

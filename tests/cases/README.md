@@ -14,3 +14,7 @@ The waveform cases are written at test time by make_cases.py into each test's te
 | stress_undefined.sp, stress_ports.sp, stress_include.sp, stress_unclosed.sp | broken decks that must fail |
 | sample_values.csv | a small spec/values.csv of two rows at two corners, with its worst, mean and sigma in the test |
 | sample_values_cut.csv | the same kind of file cut off in the middle of a line, which must fail |
+| routed_tiny.v, routed_tiny.spef.txt | a routed netlist of four kit cells and its parasitics, with the instances and capacitors that the converter must write (the SPEF keeps a .txt name because parasitics files are ignored by git) |
+| routed_cells.spice | stand-ins for the kit cells that routed_tiny.v uses, with the kit's port order and resistors for bodies |
+| routed_unknown_cell.v | the same netlist with a cell that the library lacks, which must fail |
+| routed_cut.v | the same netlist cut off in the middle, which must fail |
