@@ -109,9 +109,12 @@ build/save/%.spice: bench/%.sp $(CHANNEL_NETLISTS) $(UPPER_NETLISTS) scripts/sav
 	$(PYTHON) scripts/save_list.py $< $(CHANNEL_NETLISTS) $(SAVE_EXTRA) --out $@
 
 # TESTS AND SIGN-OFF
-test: all pytest signoff pending
+# Under make -j, pytest runs beside the sequencer's flow and the sign-off, and the pending list is printed last.
+test: all pytest signoff
+	@$(MAKE) --no-print-directory pending
 
-pytest:
+# The save-list tests read the extraction and the lists written from it.
+pytest: saves
 	$(PYTHON) -m pytest -q tests
 
 # The configurations run side by side, each with its own log, printed once both have ended.

@@ -59,8 +59,8 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - A free-running 1 MHz clock in idle costs 0.8 to 2.4 uA that the RTL never shows.
      - moderate
      - therm is decoded from the code register, and every register but the trigger synchroniser, reset_held, reset_done and dis is behind a latch clock gate.
-     - idle bench with the routed netlist on transistor models
-     - not built; the idle figure lacks the logic (pending)
+     - idle bench with the routed netlist on transistor models, clock running, trigger low
+     - met; 2.36 uA at tt, of which 0.96 uA is the sequencer's, almost all of it the free-running clock's buffers (idle bench, routed sequencer with its wire capacitance, extracted core)
    * - R9
      - The overhead budget left out the dump.
      - moderate
@@ -84,7 +84,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - minor
      - None: the extracted netlist is stricter. Each datasheet figure names its netlist.
      - datasheet column
-     - dac_sink is drawn and every bench that holds it simulates the extraction; the datasheet is not written yet
+     - covered; the datasheet names the source and the run of every figure, and keeps the last schematic figures of gain and INL beside the extracted ones
    * - S1
      - A phase counter that reads the width pin makes the anodic phase 100 us if width changes in the interphase.
      - serious
@@ -114,7 +114,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - No cheap change in hbridge removes it: at 10 Ohm and width 127 the high side would need about 650 Ohm against its 200 Ohm budget. The channel is held to a load region instead, Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm), which at full scale with 150 nF is Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127; the 3 kOhm load lies inside at every width and code.
      - ``make width-127``: load sweep at ff_hot (3 kOhm, 1 kOhm, 300 Ohm, 10 Ohm; widths 50 and 127) and width 127 at ff_hot and fs
-     - load region stated (failure log); the sweep misses at 300 Ohm and 10 Ohm with width 127 (vd5_v 10.71 and 11.03 V, schematic) lie outside it and stay recorded; the datasheet must carry the region
+     - load region stated in the datasheet and the failure log; the sweep misses at 300 Ohm and 10 Ohm with width 127 (vd5_v 10.71 and 11.03 V, schematic) lie outside it and stay recorded
    * - L1
      - Save lists written from the schematic hierarchy miss every net of the flat extraction, so the stress script stops and the pulse rows print nothing.
      - serious
@@ -137,23 +137,23 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - An INL term fitted from the staircase would carry the code-1 settling into the model.
      - serious
      - I_inl is fitted from operating points at all 64 codes; the model is compared with the transistors at codes 1, 2 and 4.
-     - project row of the model bench
-     - not built; the model is pending
+     - project row model_codes of the model bench at every corner
+     - met; the model is within 0.074 % of the transistors at codes 1, 2 and 4 (ss_cold, model bench on the extracted core)
    * - L5
      - A model that divides by the current fails at code 0, and a knee of tanh form jumps or turns negative.
      - moderate
      - I_sink = I_code · s(V_sn) + (V_sn − V_ref)/R_out with s smooth and monotonic, fitted from a 0 to 1.2 V sweep.
-     - model run at code 0 and below 1.0 V
-     - not built; the model is pending
+     - model bench: model_code_zero, and model_knee at 0.2 and 0.6 V, every corner
+     - met; 0.0035 uA at code 0, knee within 0.21 % of full scale (tt); the fit stops the bench when a sweep cannot identify the knee (pytest cases)
    * - L6
      - One gain and one tau for both phases give the model no imbalance, so 200 pulses read 23.3 mV against about 32 mV.
      - moderate
      - Cathodic and anodic charge are fitted apart from the transistor pulse at the same corner.
-     - project row on the model's residual
-     - not built; the model is pending
+     - project row model_residual at every corner, and the 200-pulse accumulation
+     - met; the model's residual is within 0.031 mV of the transistors' (ss_cold), and 200 pulses read 20.7, 39.8 and 31.97 mV at tt, ss_cold and ff_hot
    * - L7
      - Layout, extraction, the model bench and its fault push CI to about 29 minutes when the configurations run one after the other.
      - moderate
-     - The two configurations run side by side in ``make test``; faults aim at short benches.
+     - The two configurations run side by side in ``make test``; faults aim at short benches; the routed netlist is built once in make and judged by the flow bench; the model fault aims at model_fit.
      - CI wall time in the README
-     - covered; a clean-clone .ci/run took 1362 s on 8 cores with the extracted core
+     - covered; a clean-clone .ci/run took 1698 s on 8 cores (f573a55) with the model bench, its fault and the routed sequencer in the idle bench; pytest now runs beside the build

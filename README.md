@@ -1,6 +1,6 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.4 uA between pulses (idle bench, transistors without the sequencer, extracted core). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 2.4 uA between pulses, 1.0 uA of it in the sequencer's running clock (idle bench at tt, routed sequencer on the kit's transistors, extracted core). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. A Verilog-A model fitted from the transistor runs at each corner carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
 
 The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.004 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
@@ -23,7 +23,7 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-The table is from one `.ci/run` on a clean clone on 2026-12-20 (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
+The table is from one `.ci/run` on a clean clone of commit f573a55 on 2026-12-21 (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
 | Row | Limit | Worst figure | Where | Source | State |
 |---|---|---|---|---|---|
@@ -34,15 +34,16 @@ The table is from one `.ci/run` on a clean clone on 2026-12-20 (both configurati
 | 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.161 V | tt | extracted | met |
 | 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.042 V | ff_hot | extracted | met |
 | 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.936 V | ff_hot | extracted | met |
-| Idle current, three supplies (idle_current) | ≤ 4 uA | 1.41 uA | tt | extracted | met, without the sequencer's own current |
+| Idle current, three supplies (idle_current) | ≤ 4 uA | 2.36 uA | tt | extracted, routed sequencer on transistors | met |
 | Active overhead (overhead, stretch) | ≤ 200 uA | 213.5 uA | tt | extracted | missed |
 | Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -3.17 to +1.87 % | ss_cold | extracted | met |
 | INL, 8 samples (inl) | ≤ 0.75 LSB | 0.653 LSB | tt | extracted | met |
 | Compliance, sink node 1.0 to 4 V (compliance, both configurations) | ≤ 1 % | 0.0040 % | ss_cold | extracted | met |
 | Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 79.0 deg | ff_hot | extracted | met |
 | Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | extracted | met |
-| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.35 uA | ss_cold | extracted | met |
-| Model against transistors (model_agreement) | ≤ 2 % |  |  |  | not built, pending |
+| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.34 uA | ss_cold | extracted | met |
+| Model against transistors, charge per phase (model_agreement) | ≤ 2 % | 0.0068 % | ss_cold | model against extracted | met |
+| Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 20.7 to 39.8 mV | tt to ss_cold | model | measured |
 | Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | met |
 | Setup and hold slack, slow corner | ≥ 0 ns | 795.16 / 0.437 ns | ss_100C_1v60 | routed netlist | met |
@@ -50,10 +51,17 @@ The table is from one `.ci/run` on a clean clone on 2026-12-20 (both configurati
 | Route violations | 0 | 0 | flow | routed netlist | met |
 | 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.937 V | ff_hot | extracted | met |
 | 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.178 V | tt | extracted | met |
+| Model against transistors at codes 1, 2 and 4 (project row model_codes) | ≤ 1 % | 0.074 % | ss_cold | model against extracted | met |
+| Model's residual against the transistors' (project row model_residual) | ≤ 0.05 mV | 0.031 mV | ss_cold | model against extracted | met |
+| Model's full-scale current at 0.2 and 0.6 V sink node, of full scale (project row model_knee) | ≤ 1 % | 0.21 % | tt | model against extracted | met |
+| Model's current at code 0 (project row model_code_zero) | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | met |
+| Model's charge per phase against nominal, gain fitted from the circuit (project row model_fit_charge) | ≤ 4 % | 0.34 % | ss_cold | model | met |
 
 Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. The worst 5 V gate-source figure is now MDIS3 at the pre-close edge after the interphase, because Magic names G3 as that device's source; the failure log has the detail.
 
-The stretch row for the active overhead is missed: 213.5 uA at tt and 207 to 221 uA at ss_cold and ff_hot (pulse bench, extracted). Over the 115 us window the dump carries 10.0 nC (87 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
+The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.21 uA from VHV, 0.13 uA from VLS and 1.03 uA from VDD, of which 0.96 uA is the sequencer's, nearly all of it its running clock. The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. Against the runs of 2026-12-20 with the default solver it changed no figure of the table beyond its last digit, except the power-up electrode current at ss_cold (0.348 to 0.338 uA), a matter of when a latch flips within the ramps. booster_loop keeps the default solver.
+
+The stretch row for the active overhead is missed: 213.5 uA at tt and 206 to 221 uA at ss_cold and ff_hot (pulse bench, extracted). Over the 115 us window the dump carries 10.0 nC (87 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
 
 ## Drawn core
 
@@ -76,6 +84,14 @@ Every port of dac_sink is labelled on metal in the top cell (the code lines at t
 `signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (2026-12-20). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 936 devices and 72 ports, and the extraction holds 7103 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0040 % at most, at ss_cold). The area is 84,725 um² (296.2 × 286.0 um), reported and not judged; the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
 
 Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves the deep n-well out of M3's isolated well, and LVS catches it (VSS gains M3's body). tests/faults/swapped_booster_inputs.patch swaps X1 and X2 at the booster in the layout script and in netlist/dac_sink.spice alike, its build remakes both, and the gain_error row catches it on the extraction (-100 % at tt).
+
+## Verilog-A model
+
+model/wistim.va is a continuous-time model of the channel between its electrodes, without events, which make compiles with OpenVAF into build/model/wistim.osdi. It gives the current against code from a table of all 64 codes, the sink current I_code · s(V_sn) + (V_sn − V_ref)/R_out with a smooth knee, a first-order lag at each phase edge, a gain for each phase, the switches' resistances and, in the benches, the electrode model. The datasheet lists its equations and the parameters fitted at each corner.
+
+The fit is product code (wistim/fit.py, run by wistim/modelbench.py) and takes every parameter from transistor runs at the corner that signoff sets. The model bench runs four decks on the extracted core: operating points at all 64 codes with the sink node at 3 V (bench/codes.sp, one DC sweep), the compliance deck, a 1.2 to 0 V sink-node ramp (bench/knee.sp) and one full-scale pulse of the whole channel with the sequencer's control timing from bench sources (bench/channel_pulse.sp, which gives the pulse bench's charge and residual to four digits without the 1 MHz clock). It then runs the model for the same pulse (bench/model_pulse.sp), at codes 0, 1, 2 and 4 and at two sink-node voltages below 1.0 V (bench/model_points.sp), and for 200 pulses at 1 kHz without discharge (bench/model_train.sp). A parameter that the runs cannot identify stops the bench. The model_fit bench fits the gain alone from the gain deck's three operating points and runs the model's pulse, so a change of the circuit's gain shows in the model's charge; tests/faults/m2_unit_off_output.patch wires one M2 unit as a dummy in the layout script and the sink schematic alike, and model_fit_charge catches it (5.2 % at tt against 4 %).
+
+The per-phase gains are fitted from the transistor pulse's charge per phase, so that the model carries the circuit's imbalance between the phases into the accumulation. model_agreement therefore checks the model's edges, switches, sink shape and electrode against that pulse, not an independent prediction of the charge, and model_fit_charge is the row that a change in the circuit moves.
 
 ## Runs outside CI
 
@@ -173,24 +189,39 @@ With the 3 kOhm test load the pulse of width 127 meets every limit at ff_hot and
 
 The misses at 300 Ohm and 10 Ohm with width 127 all come from the low-side electrode rising above VHV at the start of the anodic phase, when the voltage left on Cdl exceeds I·Rs. There the drain-well junction of hs2 conducts into VHV. At 10 Ohm the load current reached 4.1 mA at the anodic edge, so the anodic charge came out 11.4 % over and 153 mV stayed on Cdl, and vd5_v peaks on dis2, from E2 to VSS. At 10 Ohm and width 50 E2 peaks 0.41 V above VHV, which keeps vd5_v inside 10.5 V but is outside the VHV + 0.3 V bound. Design failures (section Bridge and channel, R13) gives the cause and the load region in which every electrode stays within VHV + 0.3 V and vd5_v within 10.5 V. At full scale with 150 nF that region is Rs·Cdl ≥ W - 38 us, so Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127. Two further runs of the same deck at ff_hot, outside the target, sit just inside that bound. At 100 Ohm and width 50 E2 peaked 0.270 V above VHV, with a charge error of 0.028 % and a residual of 0.43 mV, and at 600 Ohm and width 127 it peaked 0.273 V above, with 0.476 % and 7.88 mV. Both gave 10.27 V for vd5_v.
 
+### Model record
+
+`make model-record` runs the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge in place of 200, three corners at a time (runs/extra.toml, bench model_record). Each row is one run on 2026-12-21, with the model fitted from the extracted core at its corner.
+
+| Corner | After 200 pulses | After 2,000 pulses | One pulse's residual, model / transistors |
+|---|---|---|---|
+| tt | 20.7 mV | 28.0 mV | 0.190 / 0.170 mV |
+| ss_cold | 39.8 mV | 53.8 mV | 0.361 / 0.330 mV |
+| ff_hot | 32.0 mV | 43.3 mV | 0.292 / 0.280 mV |
+
+The electrode settles where the 1 MOhm leak (150 ms with 150 nF) takes out each pulse's imbalance, about 150 times one pulse's residual. A first record read 4.7 V; that came from the deck's read-out time, which the failure log (section Model) explains.
+
 ## Tools and commands
 
-The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim, xschem, Magic 8.3, Netgen, KLayout with its Python module, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
+The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim and OSDI, OpenVAF, xschem, Magic 8.3, Netgen, KLayout with its Python module, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
 
 | Command | What it does |
 |---|---|
 | `make pulse` | builds the netlists and the sequencer image, runs the full-scale pulse at typical, prints its figures and writes doc/pulse_tt.png (electrode current and voltage) |
 | `make layout` | draws dac_sink in batch Magic (build/layout/dac_sink.gds) and assembles its LVS schematic from the leaf netlists and the SPICE levels (build/lvs/dac_sink.spice) |
 | `make layout-png` | redraws doc/dac_sink_layout.png from the GDS |
-| `make test` | builds everything from source, runs pytest, runs `signoff run` on both configurations in signoff/ side by side and prints signoff/pending |
+| `make model` | compiles model/wistim.va with OpenVAF into build/model/wistim.osdi |
+| `make plots` | runs the pulse, inl, codes, knee, compliance and booster_loop benches at tt and redraws the datasheet's curves in doc/ |
+| `make test` | builds everything from source (the sequencer's flow included), runs pytest, runs `signoff run` on both configurations in signoff/ side by side and prints signoff/pending; with -j4 the build steps and pytest run beside the flow |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
 | `make crossings` | gain, compliance, booster_loop and pulse at four crossings of the ranges (outside CI) |
 | `make mismatch` | gain at tt, ss_cold and ff_hot and inl at tt with 100 mismatch samples each, and the worst sample, mean and sigma of each (outside CI) |
 | `make supply-orders` | power-up in all six supply orders at ss_cold, ff_hot, sf_cross and fs_cross, and with VDD held at 0 V for 200 us (outside CI) |
 | `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |
-| `.ci/run` | checks the tools, installs the Python packages, runs `make test` and prints the wall time |
+| `make model-record` | the model bench at tt, ss_cold and ff_hot with 2,000 pulses in place of 200 (outside CI) |
+| `.ci/run` | checks the tools, installs the Python packages, runs `make -j4 test` and prints the wall time |
 
-With the drawn core, a whole .ci/run on a clean clone of commit 22a0004 took 1362 s of wall time on 8 cores on 2026-12-20 with nothing else running, of which the two `signoff run` side by side took about 19 minutes and pytest 88 s (112 tests). An earlier pass on commit 13c7b0e took 1561 s while other runs shared the machine, and gave the same figures. The extracted core makes each transistor bench two to three times slower than on the schematic, where a pass took about 9 minutes. The results table above is from the 22a0004 run.
+A whole .ci/run on a clean clone of commit f573a55 took 1698 s of wall time on 8 cores on 2026-12-21 with nothing else running. The build took about 7 minutes, most of it the sequencer's flow with the layout and the netlists beside it, pytest 100 s (181 tests), and the two `signoff run` side by side about 20 minutes, of which the wistim configuration spent 914 s on its rows and 350 s on its three faults. Its longest runs are the idle bench (about 12 minutes, with the routed sequencer on transistors) and the model bench (about 7 minutes a corner). `make -j4 test` now runs pytest beside the flow and the sign-off.
 
 ## Layout of the tree
 
@@ -198,13 +229,14 @@ With the drawn core, a whole .ci/run on a clean clone of commit 22a0004 took 136
 |---|---|
 | xschem/ | leaf cells: dac_unit, dac_bias, sink, booster, gate_rail, float_rail, supply_monitor, level_shift_low, level_shift_high |
 | layout/ | the Magic script that draws dac_sink |
+| model/ | the Verilog-A model of the channel |
 | netlist/ | SPICE levels above the leaves: dac_array (written by scripts/gen_dac_array.py), dac_sink, hbridge, wistim_channel |
 | rtl/ | wistim_sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks, one per bench; bench/blocks/ holds the leaf cells' own short decks |
-| wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress |
+| wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress, the model's fit and bench, the datasheet's curves |
 | flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer, mismatch statistics |
 | signoff/ | configurations (wistim for the channel, dac_sink for the drawn core), locked limits and the pending list |
-| runs/ | configuration of the runs outside CI (reset run, crossings, long pulse, supply orders) |
-| doc/ | design review table, failure log, pulse plot, layout picture |
+| runs/ | configuration of the runs outside CI (reset run, crossings, long pulse, supply orders, the model's decks one at a time, the model record) |
+| doc/ | datasheet, design review table, failure log, curves and layout picture |
 
 The review table is doc/design_review.rst and the failure log is doc/failures.md.

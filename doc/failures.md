@@ -49,6 +49,10 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 - **Icarus under d_cosim moves 32 bits a port.** A wrapper with one 35-bit input and one 77-bit output vector gave no output, and a 33-bit port hung ngspice. Fix: the wrapper has five ports of at most 32 bits, declared in the order of the single vectors, so the node lists in the decks are unchanged.
 - **Trapezoidal ringing.** ngspice's trapezoidal integration rang on latch edges in the block benches. Fix: the block benches use gear.
 
+## Model
+
+- **Accumulation of 4.7 V after 2,000 pulses.** The first model record read 4,745 mV at tt after 2,000 pulses, against 20.7 mV after 200. The deck took its read-out time from a parameter through ngspice's `$&` substitution, which prints six significant digits, so 1999.1225 ms became 1999.12 ms, inside the last anodic phase, where the electrodes carry the full IR drop. Fix: a read-out mark rises 2 us after every anodic phase, where dis would, and the measures take the electrodes at its last edge. The record now reads 28.0 mV at tt, and the 200-pulse figure was unchanged (20.7 mV, model bench at tt).
+
 ## Routed sequencer
 
 - **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released.

@@ -1,0 +1,249 @@
+# Wistim stimulator channel
+
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator, built at transistor level on SKY130 (sky130A). It drives code × 25 uA, from 25 uA to 1.575 mA in 63 steps, through an electrode in either direction: a cathodic phase, an interphase gap and an anodic phase of the same width and code, then a discharge of both electrodes to VSS. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V), and draws about 2 uA between pulses.
+
+The current is set by a 6-bit thermometer DAC of 63 PMOS units of 1.25 uA, summed into the diode of a 1:20 mirror. The mirror's output is a gain-boosted cascode: a PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the current holds while the sink node swings. An H-bridge of drain-extended switches steers the sink current through the electrode. A SystemVerilog sequencer sets the phases and steps the code between two limits, one step a pulse.
+
+Every figure below names the run that made it and its source. "Extracted" means that dac_sink (DAC array, mirror, gain-boosted sink and booster) was simulated from its Magic extraction (capacitance only) and the other analog blocks from their schematics with junction areas. "Model" means the Verilog-A model of model/wistim.va, fitted at the same corner.
+
+## Block diagram
+
+```
+            VHV ──┬─────────────────────────────┬──
+                  │ hs2 (pfet_g5v0d10v5)        │ hs1
+   E2 ────────────┤                             ├──────────── E1
+   (3k + 150n||1M │ ls2 (nfet_g5v0d10v5)        │ ls1          between E1 and E2)
+                  └──────────┬── sink node ─────┘   dump: VLS to sink node
+                             │                      dis1, dis2: E1, E2 to VSS
+  IREF ── reference ── 63 units ── D ── M1/M1C   M3 ◄── booster (VLS)
+  10 uA   8 units       therm[62:0]      1:20 ── M2 (20 units)
+
+  gate_rail (VGD) · float_rail (VFL ≈ VHV/2) · supply_monitor (POK)
+  level_shift_low (VDD to VGD) · level_shift_high (VGD to VFL..VHV)
+  wistim_sequencer (SystemVerilog): phases, ramp, thermometer decoder
+```
+
+In the cathodic phase hs2 and ls1 are on and the sink draws the current from VHV through E2, the load and E1. The anodic phase uses hs1 and ls2. Around each phase edge the dump switch carries the sink current from VLS, so the booster is in regulation when an electrode takes over. The incoming low-side switch closes one clock cycle before its high-side switch, and a high-side switch opens one cycle before its low-side switch. After the anodic phase the discharge switches short both electrodes to VSS and stay on while idle.
+
+## Pins
+
+The channel (subcircuit wistim_channel):
+
+| Pin | Domain | Direction | Function |
+|---|---|---|---|
+| VHV | | supply | high-voltage rail, 9.0 to 10.0 V |
+| VLS | | supply | low-side rail, 4.5 to 5.5 V (booster, gate rail) |
+| VDD | | supply | logic supply, 1.62 to 1.98 V |
+| VSS | | supply | ground |
+| IREF | VDD | in | 10 uA drawn out of the reference diode (8 units) by an external reference |
+| E1, E2 | VHV | inout | electrodes; E1 is the stimulating one, cathodic first |
+| THERM0 to THERM62 | VDD | in | thermometer code, active high |
+| SINK_EN | VDD | in | enables reference, DAC, mirror and booster |
+| DUMP | VDD | in | sink current from VLS instead of an electrode |
+| HS1, HS2 | VDD | in | high-side switch on E1, E2 |
+| LS1, LS2 | VDD | in | low-side switch from E1, E2 to the sink node |
+| DIS | VDD | in | discharge switches on both electrodes |
+
+The hbridge interlock keeps the discharge switches open until both high-side gates have been off for about 0.4 us, whatever DIS does. The supply monitor holds HS1, HS2, LS1, LS2, DUMP and SINK_EN off and DIS on while VDD is below about 1 V.
+
+The sequencer (module wistim_sequencer, routed on sky130_fd_sc_hd):
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 1 MHz, one cycle is 1 us |
+| rst_n | in | 1 | asynchronous reset, active low |
+| trigger | in | 1 | starts one pulse, synchronised, ignored while busy |
+| ramp | in | 1 | 1 steps the code up after each pulse, 0 steps it down |
+| code_low, code_high | in | 6 each | code limits; if code_low exceeds code_high the code holds at code_high |
+| width | in | 7 | cathodic and anodic width in cycles; 0 skips the pulse |
+| gap | in | 5 | interphase in cycles, taken as 2 below 2 |
+| discharge | in | 7 | discharge time in cycles, taken as 1 when 0 |
+| therm, sink_en, dump, hs1, hs2, ls1, ls2, dis | out | 63, 1 each | channel controls |
+| code | out | 6 | present code |
+| busy | out | 1 | a pulse is in progress |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VHV | 9.0 | 9.5 | 10.0 | V |
+| VLS | 4.5 | 5.0 | 5.5 | V |
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| Temperature | 0 | 27 | 85 | C |
+| IREF | | 10 | | uA |
+| Clock | | 1 | | MHz |
+| Code | 0 | | 63 | |
+| Phase width | 1 | 50 | 127 | cycles |
+| Electrode load (test load) | | 3 kOhm + (150 nF ‖ 1 MOhm) | | |
+
+The corners of every run are tt (tt devices, 27 C, VDD 1.8 V, VLS 5.0 V, VHV 9.5 V, typical passives), ss_cold (ss, 0 C, 1.62 V, 4.5 V, 9.0 V, high passives) and ff_hot (ff, 85 C, 1.98 V, 5.5 V, 10.0 V, low passives).
+
+## Electrode load region
+
+The stress rows hold for the test load at every width and code. With a low-impedance electrode the voltage that the cathodic phase leaves on Cdl can exceed the drop across Rs, and then the low-side electrode starts the anodic phase above VHV. Every electrode stays within VHV + 0.3 V, and every 5 V drain within 10.5 V at VHV = 10 V, where
+
+Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm),
+
+with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_hot. At full scale with 150 nF this is Rs·Cdl ≥ W − 38 us, so Rs ≥ 81 Ohm at width 50 us and Rs ≥ 595 Ohm at width 127 us. Lower codes widen the region (at code 32 and width 127 us, Rs ≥ 410 Ohm, which follows from the expression and was not simulated). The region comes from the load sweep of `make width-127` at ff_hot (schematic, 2026-12-20): every run fell on the side of the bound that it predicts, and two runs just inside it, 100 Ohm at width 50 and 600 Ohm at width 127, peaked 0.270 V and 0.273 V above VHV with 10.27 V on the worst drain. Outside the region the drain-well junction of the high-side switch conducts. At 10 Ohm and width 127 the anodic charge came out 11.4 % over and the worst drain saw 11.03 V.
+
+## Electrical characteristics
+
+Unless the Run column says otherwise, every figure is from the CI run of commit f573a55 on 2026-12-21: `.ci/run` on a clean clone, both signoff configurations, the three corners, and the mismatch samples that a row asks for. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
+
+| Row | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| Charge per phase against 78.75 nC, typical | ≤ 2 % | 0.065 % | tt | extracted | CI |
+| Charge per phase against 78.75 nC, every corner | ≤ 4 % | 0.161 % | ss_cold | extracted | CI |
+| Residual electrode voltage before discharge | ≤ 15 mV (stretch 5 mV) | 0.330 mV | ss_cold | extracted | CI |
+| Current within 1 % of final 2 us after each phase edge | ≤ 1 % | 0.035 % | tt | extracted | CI |
+| 5 V device, gate to source, full cycle | ≤ 5.5 V | 5.161 V | tt | extracted | CI |
+| 5 V device, drain to source or body, full cycle | ≤ 10.5 V | 10.042 V | ff_hot | extracted | CI |
+| 1.8 V device, any two terminals, full cycle | ≤ 1.98 V | 1.936 V | ff_hot | extracted | CI |
+| Idle current, all three supplies | ≤ 4 uA | 2.364 uA | tt | extracted, routed sequencer on transistors | CI |
+| Active overhead beyond the load current, full scale (stretch) | ≤ 200 uA | 213.5 uA, missed | tt | extracted | CI |
+| Full-scale gain error, untrimmed, 20 samples a corner | ±4 % | -3.17 % (range -3.17 to +1.87 %) | ss_cold sample 12 | extracted | CI |
+| Full-scale gain error, 100 samples a corner | ±4 % | +2.156 % (range -2.137 to +2.156 %) | ss_cold sample 2 | schematic | `make mismatch`, 2026-12-20 |
+| Largest INL over 64 codes into the electrode at 9.5 V, 8 samples | ≤ 0.75 LSB | 0.653 LSB | tt sample 6 | extracted | CI |
+| The same, last schematic run | ≤ 0.75 LSB | 0.533 LSB | tt | schematic | `signoff run` before the layout, 2026-12-20 |
+| The same, 100 samples | ≤ 0.75 LSB | 0.559 LSB | tt sample 38 | schematic | `make mismatch`, 2026-12-20 |
+| Full-scale current change, sink node 1.0 to 4 V | ≤ 1 % | 0.0040 % | ss_cold | extracted | CI, both configurations |
+| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V | ≥ 60 deg | 79.0 deg | ff_hot | extracted | CI |
+| Floating rail settled after the supply ramps | ≤ 100 us | 55.7 us | ss_cold | extracted | CI |
+| Electrode current while the supplies ramp and the logic leaves reset | ≤ 10 uA | 0.338 uA | ss_cold | extracted | CI |
+| Charge per phase, model against transistors | ≤ 2 % | 0.0068 % | ss_cold | model | CI |
+| Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 20.7, 39.8, 32.0 mV | tt, ss_cold, ff_hot | model | CI |
+| Sequencer bench failures; outputs unknown after reset | 0; 0 | 0; 0 | Icarus | RTL | CI |
+| Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 795.16 / 0.437 ns | flow | routed netlist | CI |
+| Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.21 / 0.109 ns | flow | routed netlist | CI |
+| Route violations | 0 | 0 | flow | routed netlist | CI |
+
+The project's own rows:
+
+| Row | Limit | Worst | Where | Source | Run |
+|---|---|---|---|---|---|
+| 1.8 V device of dac_sink through enable, code and disable edges | ≤ 1.98 V | 1.937 V | ff_hot | extracted | CI |
+| 5 V gate to source in the same bench | ≤ 5.5 V | 5.178 V | tt | extracted | CI |
+| Model against the transistors' operating points at codes 1, 2 and 4 | ≤ 1 % | 0.074 % | ss_cold | model | CI |
+| Model's residual against the transistors' after one pulse | ≤ 0.05 mV | 0.031 mV | ss_cold | model | CI |
+| Model's full-scale current at 0.2 and 0.6 V sink node, of full scale | ≤ 1 % | 0.21 % | tt | model | CI |
+| Model's current at code 0 | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | CI |
+| Model's charge per phase against code × 25 uA × 50 us, gain fitted from the circuit | ≤ 4 % | 0.34 % | ss_cold | model | CI |
+
+signoff/dac_sink.toml judged the drawn core alone in the same run: SIGNOFF PASS, with zero DRC errors, an LVS match and the compliance row at 0.0040 % (ss_cold, extracted). signoff/wistim.toml also ended SIGNOFF PASS. The three planted faults were caught in that run: the swapped booster inputs by the gain row (-100 % at tt), the M2 unit wired as a dummy by model_fit_charge (5.32 % at ss_cold), and the anodic width taken from its pin by the sequencer bench.
+
+The specification names the gain and INL rows as schematic rows. Every bench that holds dac_sink simulates its extraction, which is the stricter source, so those rows are judged on the extraction in CI, and the schematic figures are kept beside them from the last runs that simulated the schematic.
+
+## Supply current
+
+Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, trigger low, routed sequencer on the kit's transistors with its wire capacitance, CI run of f573a55):
+
+| Supply | Current |
+|---|---|
+| VHV | 1.210 uA |
+| VLS | 0.126 uA |
+| VDD, channel | 0.072 uA |
+| VDD, sequencer | 0.956 uA |
+| Total | 2.364 uA |
+
+Almost all of the sequencer's current is its running clock: the leakage at the operating point is 6 nA, and the clock tree drives nine clkbuf_16 buffers on the ungated clock. The kit's standard cells carry no junction areas, so their junction leakage is left out.
+
+During a full-scale pulse (pulse bench, 115 us from the start of warm-up to the start of discharge, CI run of f573a55):
+
+| Corner | VHV | VLS | VDD | Load | Overhead |
+|---|---|---|---|---|---|
+| tt | 158.8 nC | 12.8 nC | 10.3 nC | 157.4 nC | 213.5 uA |
+| ss_cold | 158.2 nC | 12.5 nC | 10.3 nC | 157.3 nC | 206.1 uA |
+| ff_hot | 159.2 nC | 13.4 nC | 10.3 nC | 157.5 nC | 220.8 uA |
+
+The overhead is the supply charge less the load charge over the window. The dump carries 10.0 nC of it at tt (87 uA), the DAC units and the reference 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense the rest. The stretch row of 200 uA is missed. A one-cycle warm-up or a leaner booster is what it needs.
+
+## Curves
+
+All curves are from runs at tt on the extracted core, made by `make plots` on 2026-12-21.
+
+![Full-scale pulse](pulse_tt.png)
+
+The full-scale pulse (pulse bench, whole channel with the sequencer in d_cosim): 1.575 mA for 50 us each way, with 10 us between the phases and the discharge after the anodic phase.
+
+![INL and DNL](linearity_tt.png)
+
+INL and DNL against the line through codes 0 and 63. The upper panel is from operating points at every code (codes bench, dac_sink with the sink node at 3 V): 0.021 LSB at most, a smooth bow with its top at code 30, and 0.0014 LSB of DNL. The lower panel is the inl bench's staircase into the electrode, 2 us a code: 0.610 LSB at code 1 and 0.611 LSB of DNL into code 2. Its code 1 is still charging the diode node from code 0 when its step ends, and from code 2 on the staircase follows the operating points.
+
+![Sink current against sink-node voltage](sink_voltage_tt.png)
+
+Full-scale current against the sink-node voltage, from the knee bench (1.2 V down to 0 V) and the compliance bench (4 V down to 1.0 V), both slow ramps. The current is 1 % below its 4 V value at 0.344 V and 10 % below at 0.213 V, and it moves by 0.0021 % from 1.0 to 4 V. The step at the 4 V end is the start of the ramp, whose displacement current (about 20 nA) counts against the compliance figure.
+
+![Booster loop gain and phase](booster_loop_tt.png)
+
+Gain-boost loop gain by Tian's method, loop broken between the BOUT and G3 ports of the extracted dac_sink:
+
+| Code | Sink node | Gain at 10 kHz | Crossover | Phase margin |
+|---|---|---|---|---|
+| 1 | 1.0 V | 50.9 dB | 3.56 MHz | 80.5 deg |
+| 1 | 4.0 V | 51.3 dB | 3.73 MHz | 80.0 deg |
+| 63 | 1.0 V | 51.0 dB | 3.67 MHz | 82.9 deg |
+| 63 | 4.0 V | 51.2 dB | 3.81 MHz | 82.7 deg |
+
+The phase is already near -72 deg at 10 kHz, so the gain there is not the loop's DC gain.
+
+![dac_sink layout](dac_sink_layout.png)
+
+dac_sink as drawn by layout/dac_sink.tcl: 84,725 um² (296.2 × 286.0 um), clean in DRC (the kit's KLayout deck and Magic's full rules) and matched in LVS (936 devices, 72 ports). The area is reported, not judged.
+
+## Verilog-A model
+
+model/wistim.va models the channel between its electrodes, continuous in time and without events. Its inputs are the two phase lines (hs2 for cathodic, hs1 for anodic) and dis, as voltages, and the code is an instance parameter.
+
+| Term | Equation | Fitted from, at the same corner |
+|---|---|---|
+| current against code | I_code = 25 uA · code · (1 + gain) + I_inl(code) | operating points at all 64 codes (codes bench), which the table reproduces exactly |
+| sink current | I_sink = I_code · k · s(V_sn) + (V_sn − V_ref) · gout, with s = tanh((V_sn/vknee)^nknee)^(1/nknee) | knee ramp 1.2 to 0 V (vknee, nknee), compliance ramp 3.0 to 3.9 V (gout = 1/R_out), V_ref = 3 V |
+| edge settling | first-order lag of time constant tau on each phase | rise of the transistor pulse's current, both phases |
+| phase imbalance | k = kcath or kanod, fitted apart | the transistor pulse's charge per phase over I_code(63) × width |
+| switches and load | Ron of hs1, hs2, ls1, ls2 (resistors), discharge 1 kOhm, then the electrode model of the bench | electrode and sink-node voltages at mid-phase of the transistor pulse |
+
+No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs the four transistor decks at the corner that signoff sets, fits, and runs the model for one pulse, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. A fit that cannot identify a parameter (a knee outside the sweep, a code table without a span, a straight-line scatter of more than 0.01 %) stops the bench. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
+
+Fitted parameters (model bench in the CI run of f573a55, from the extracted core at each corner):
+
+| Parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gain | -0.104 % | -0.235 % | -0.030 % |
+| kcath, kanod | 1.00046, 1.00038 | 1.00074, 1.00097 | 1.00014, 1.00028 |
+| tau | 1.26 ns | 1.58 ns | 1.04 ns |
+| gout (1/R_out) | 5.1 nS | 8.8 nS | 2.7 nS |
+| vknee, nknee | 148 mV, 1.04 | 140 mV, 1.15 | 167 mV, 0.99 |
+| knee fit, rms | 0.31 % | 0.45 % | 0.19 % |
+| Ron hs1, hs2 | 67.2, 67.0 Ohm | 67.2, 66.8 Ohm | 71.8, 71.7 Ohm |
+| Ron ls1, ls2 (drop over current) | 1090, 1415 Ohm | 1158, 1484 Ohm | 985, 1308 Ohm |
+
+The low-side switch is a cascode in saturation, so its "Ron" is the drop from the electrode to the sink node over the current at mid-phase. It places the sink node where the transistors have it and carries no other meaning.
+
+Model rows at each corner (model bench, CI run of f573a55):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Charge per phase against the transistors | 0.0042 % | 0.0068 % | 0.0018 % |
+| Residual after one pulse, model / transistors | 0.190 / 0.170 mV | 0.361 / 0.330 mV | 0.292 / 0.280 mV |
+| Codes 1, 2 and 4, worst against the transistors | 0.046 % | 0.074 % | 0.015 % |
+| Full scale at 0.2 and 0.6 V sink node, of full scale | 0.21 % | 0.12 % | 0.13 % |
+| Code 0 | 0.0020 uA | 0.0016 uA | 0.0035 uA |
+| 200 pulses at 1 kHz without discharge | 20.7 mV | 39.8 mV | 32.0 mV |
+| model_fit: charge against nominal | 0.21 % | 0.34 % | 0.13 % |
+
+The model gives the code-1 current within 0.08 % at every corner because the code table comes from operating points, not from the staircase, whose code 1 still carries the settling from code 0. After 200 pulses the electrode is still rising, and `make model-record` runs 2,000 pulses to give the level in the next section.
+
+## Conditions outside the specification that were run
+
+These runs are make targets outside CI. The README gives their tables in full.
+
+| Run | Conditions | Result | Source, run |
+|---|---|---|---|
+| Crossings (`make crossings`) | gain, compliance, booster_loop and pulse at ss 0 C with VDD 1.98 V, VLS 5.5 V, VHV 10.0 V and low passives; ff 85 C with 1.62 V, 4.5 V, 9.0 V and high passives; sf and fs at 27 C | every limit of the CI corners met: gain error -0.300 to +0.016 %, compliance 0.0024 %, phase margin 81.1 deg or more, charge error 0.280 %, residual 0.43 mV, stress 5.039 V gate, 10.056 V drain, 1.805 V on 1.8 V devices | schematic, 2026-12-20 |
+| Supply orders (`make supply-orders`) | all six orders of VHV, VLS and VDD, 20 us ramps, latches preset unsafe, at ss_cold, ff_hot, sf and fs; VDD held at 0 V for 200 us at ss_cold and ff_hot | every run inside: electrode current 379 nA at most (limit 10 uA), rail settled 59.4 us after VHV's ramp at most (limit 100 us), stress 5.013 V gate, 10.121 V drain, 1.821 V. With VLS before VHV both electrodes rise up to 0.92 V above a VHV that is still at 0 V, and at sf with VHV, VDD, VLS the high-side shifters' flip lifts both floating electrodes 0.58 V above VHV for under 0.3 us | schematic, 2026-12-20 |
+| Reset runs (`make reset-run`) | rst_n asserted for 2.5 us mid-cathodic and, in the next pulse, mid-anodic, at ss_cold and ff_hot | no overlap of a high-side switch with the discharge switches, electrodes at least 0.086 V below VHV, stress 5.036 V gate, 10.150 V drain, 1.931 V | schematic, 2026-12-20 |
+| Width 127 (`make width-127`) | full scale, width 127 into the test load at ff_hot and fs; load sweep 3 kOhm to 10 Ohm at widths 50 and 127, ff_hot | test load inside every limit (charge 0.096 %, residual 2.83 mV, drain 10.042 V); at 1 kOhm and width 127 the residual (5.56 mV) misses only its stretch; 300 Ohm and 10 Ohm at width 127 lie outside the load region and miss the drain limit (10.71 and 11.03 V) | schematic, 2026-12-20 |
+| Mismatch (`make mismatch`) | gain at tt, ss_cold and ff_hot and inl at tt, 100 samples each at signoff's default seeds | all 400 samples inside: gain error -2.137 to +2.156 % (sigma 0.76 to 0.88 %), INL 0.399 to 0.559 LSB, worst at code 1 | schematic, 2026-12-20 |
+| Model record (`make model-record`) | the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge | 28.0, 53.8 and 43.3 mV at tt, ss_cold and ff_hot, against 20.7, 39.8 and 32.0 mV after 200 pulses. The electrode model's 1 MOhm leak (150 ms with 150 nF) sets the level, about 150 times one pulse's residual | model fitted on the extracted core, 2026-12-21 |
+
+The first five runs were made on the schematic of dac_sink, before its layout took the place of its leaf netlists in the benches, and they were not repeated on the extraction. The README gives each of them in full.
