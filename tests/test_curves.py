@@ -3,7 +3,8 @@ import pytest
 
 from wistim import MeasurementError
 from wistim.curves import (caption, current_at, drop_voltage, loop_figures, profile, read_loop, sink_curve,
-                           sink_figures, sweep_levels)
+                           sink_figures)
+from wistim.inl import sweep_levels
 from wistim.raw import read_raw, write_raw
 
 LSB = 25e-6

@@ -6,8 +6,7 @@ import numpy as np
 import pytest
 
 from wistim import MeasurementError, fit
-from wistim.modelbench import Simulator, code_levels, parameter_card, printed
-from wistim.raw import write_raw
+from wistim.modelbench import Simulator, parameter_card, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 FULL = 63 * 25e-6
@@ -101,19 +100,6 @@ def test_printed_figure():
     for text in ("a = 1\n", "b = 1\nb = 2\n", "b = many\n", "b = nan\n"):
         with pytest.raises(MeasurementError):
             printed(text, "b", "log")
-
-
-def test_code_sweep(tmp_path):
-    path = tmp_path / "codes.raw"
-    write_raw(path, {"v-sweep": np.arange(64.0), "vsn#branch": -25e-6 * np.arange(64.0)},
-              plotname="DC transfer characteristic")
-    from wistim.raw import read_raw
-    assert code_levels(read_raw(path)) == pytest.approx(25e-6 * np.arange(64.0))
-
-    write_raw(path, {"v-sweep": np.arange(32.0), "vsn#branch": -25e-6 * np.arange(32.0)},
-              plotname="DC transfer characteristic")
-    with pytest.raises(MeasurementError):
-        code_levels(read_raw(path))
 
 
 def test_parameter_card():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from wistim import MeasurementError
-from wistim.inl import linearity, staircase
+from wistim.inl import linearity, staircase, sweep_levels
 from wistim.raw import read_raw
 from wistim.report import Report, run
 
@@ -75,17 +75,6 @@ def save(figure, path):
 
 
 # LINEARITY
-
-def sweep_levels(raw, current="vsn#branch", codes=64, sign=-1.0):
-    """Current of each code from a DC sweep of the code from 0 to codes - 1."""
-    raw.require([current])
-    if raw.points != codes:
-        raise MeasurementError(f"{raw.path}: the sweep holds {raw.points} points, not one for each of {codes} codes")
-    if not np.allclose(raw.scale, np.arange(codes), rtol=0, atol=1e-6):
-        raise MeasurementError(f"{raw.path}: the sweep runs over {raw.names[0]} from {raw.scale[0]:g} "
-                               f"to {raw.scale[-1]:g}, not over the codes 0 to {codes - 1} in steps of 1")
-    return sign * raw[current]
-
 
 def profile(levels):
     """linearity() of the levels, with the INL of every code and the DNL of every step on its line."""

@@ -23,6 +23,17 @@ def staircase(time, current, start, step, codes, sign=1.0):
     return sign * np.array(levels)
 
 
+def sweep_levels(raw, current="vsn#branch", codes=64, sign=-1.0):
+    """Current of each code from a DC sweep of the code from 0 to codes - 1."""
+    raw.require([current])
+    if raw.points != codes:
+        raise MeasurementError(f"{raw.path}: the sweep holds {raw.points} points, not one for each of {codes} codes")
+    if not np.allclose(raw.scale, np.arange(codes), rtol=0, atol=1e-6):
+        raise MeasurementError(f"{raw.path}: the sweep runs over {raw.names[0]} from {raw.scale[0]:g} "
+                               f"to {raw.scale[-1]:g}, not over the codes 0 to {codes - 1} in steps of 1")
+    return sign * raw[current]
+
+
 def linearity(levels):
     """INL and DNL against the line through the first and last code, in LSB of that line."""
     levels = np.asarray(levels, dtype=float)

@@ -8,6 +8,7 @@ import numpy as np
 
 from wistim import MeasurementError
 from wistim import fit
+from wistim.inl import sweep_levels
 from wistim.pulse import Pulse
 from wistim.raw import read_raw
 from wistim.report import Report, run
@@ -91,14 +92,6 @@ def printed(text, name, source):
 
 # TRANSISTOR RUNS
 
-def code_levels(raw):
-    raw.require(["vsn#branch"])
-    codes = raw.scale
-    if codes.size != fit.CODES or not np.allclose(codes, np.arange(fit.CODES)):
-        raise MeasurementError(f"{raw.path}: the sweep holds {codes.size} points, not codes 0 to {fit.CODES - 1}")
-    return -raw["vsn#branch"]
-
-
 def ramp(raw):
     raw.require(["v(sn)", "vsn#branch"])
     inside = raw.time >= RAMP_START
@@ -181,7 +174,7 @@ def model_pulse(simulator, corner, supplies, values, inl):
 def full_bench(simulator, corner, supplies, pulses, report):
     # TRANSISTOR DECKS
     simulator.run("bench/codes.sp")
-    levels = code_levels(simulator.raw("codes"))
+    levels = sweep_levels(simulator.raw("codes"))
     simulator.run("bench/compliance.sp")
     voltage, current = ramp(simulator.raw("compliance"))
     simulator.run("bench/knee.sp")
