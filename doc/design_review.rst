@@ -156,4 +156,4 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - The two configurations run side by side in ``make test``; faults aim at short benches; the routed netlist is built once in make and judged by the flow bench; the model fault aims at model_fit.
      - CI wall time in the README
-     - covered; a clean-clone .ci/run took 1698 s on 8 cores (f573a55) with the model bench, its fault and the routed sequencer in the idle bench, and 1430 s (3f44dff) once pytest ran beside the build
+     - covered; a clean-clone .ci/run took 1698 s on 8 cores (f573a55) with the model bench, its fault and the routed sequencer in the idle bench, and 1430 s (3f44dff) and 1632 s (431715f) once pytest ran beside the build

@@ -221,7 +221,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make model-record` | the model bench at tt, ss_cold and ff_hot with 2,000 pulses in place of 200 (outside CI) |
 | `.ci/run` | checks the tools, installs the Python packages, runs `make -j4 test` and prints the wall time |
 
-A whole .ci/run on a clean clone of commit f573a55 took 1698 s of wall time on 8 cores on 2026-12-21 with nothing else running. The build took about 7 minutes, most of it the sequencer's flow with the layout and the netlists beside it, pytest 100 s (181 tests), and the two `signoff run` side by side about 20 minutes, of which the wistim configuration spent 914 s on its rows and 350 s on its three faults. Its longest runs are the idle bench (about 12 minutes, with the routed sequencer on transistors) and the model bench (about 7 minutes a corner). `make -j4 test` now runs pytest beside the flow and the sign-off, and a whole .ci/run on a clean clone of commit 3f44dff took 1430 s on 8 cores on 2026-12-21 (sign-off rows 782 s and faults 288 s in the wistim configuration). It gave the same figures as the f573a55 run, value for value, and both configurations again ended SIGNOFF PASS.
+A whole .ci/run on a clean clone of commit f573a55 took 1698 s of wall time on 8 cores on 2026-12-21 with nothing else running. The build took about 7 minutes, most of it the sequencer's flow with the layout and the netlists beside it, pytest 100 s (181 tests), and the two `signoff run` side by side about 20 minutes, of which the wistim configuration spent 914 s on its rows and 350 s on its three faults. Its longest runs are the idle bench (about 12 minutes, with the routed sequencer on transistors) and the model bench (about 7 minutes a corner). `make -j4 test` now runs pytest beside the flow and the sign-off, and a whole .ci/run on a clean clone of commit 3f44dff took 1430 s on 8 cores on 2026-12-21 (sign-off rows 782 s and faults 288 s in the wistim configuration). It gave the same figures as the f573a55 run, value for value, and both configurations again ended SIGNOFF PASS. A last run on commit 431715f, after two readers and two copies of the pulse's control lines were merged into one, took 1632 s with the same figures, value for value (sign-off rows 966 s, faults 340 s). The spread between these runs of one tree is about 3 minutes, so the margin to 30 minutes is small, and the idle bench (about 12 minutes) is the first run to shorten.
 
 ## Layout of the tree
 

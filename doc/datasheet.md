@@ -88,7 +88,7 @@ with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_ho
 
 ## Electrical characteristics
 
-Unless the Run column says otherwise, every figure is from the CI run of commit f573a55 on 2026-12-21: `.ci/run` on a clean clone, both signoff configurations, the three corners, and the mismatch samples that a row asks for. The CI run of commit 3f44dff, which changed only the order of the build and the documents, gave the same figures. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
+Unless the Run column says otherwise, every figure is from the CI run of commit f573a55 on 2026-12-21: `.ci/run` on a clean clone, both signoff configurations, the three corners, and the mismatch samples that a row asks for. The CI runs of commits 3f44dff and 431715f, which changed only the order of the build, the documents and how two decks share their control lines, gave the same figures. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
