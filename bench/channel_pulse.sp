@@ -88,7 +88,7 @@ xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis
 .control
 set num_threads=1
 option klu
-save i(vel) v(e1) v(e2) v(vhv) v(vdd) v(xdut.sn) v(sink_en) v(dump) v(hs1) v(hs2) v(ls1) v(ls2) v(dis)
+save i(vel) v(e1) v(e2) v(vhv) v(vdd) v(sink_en) v(dump) v(hs1) v(hs2) v(ls1) v(ls2) v(dis)
 tran 50n 130u
 write channel_pulse.raw
 .endc

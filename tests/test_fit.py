@@ -114,6 +114,32 @@ def test_phase_gain():
         fit.phase_gain(-78.75e-9, 1.575e-3, 50e-6)
 
 
+def test_held_current():
+    time = np.linspace(0, 60e-6, 6001)
+    current = np.where((time > 8e-6) & (time < 58e-6), 1.575e-3, 0.0)
+    assert fit.held_current(time, current, 8e-6, 58e-6) == pytest.approx(1.575e-3, rel=1e-9)
+    assert fit.held_current(time, 2 * current, 8e-6, 58e-6) == pytest.approx(3.15e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["ramp", "zero", "reversed", "nan", "empty"])
+def test_held_current_unidentified(change):
+    time = np.linspace(0, 60e-6, 6001)
+    current = np.full_like(time, 1.575e-3)
+    start, end = 8e-6, 58e-6
+    if change == "ramp":
+        current = current * (1 + time / 60e-6 * 0.01)
+    elif change == "zero":
+        current = 0 * current
+    elif change == "reversed":
+        current = -current
+    elif change == "nan":
+        current[3000] = np.nan
+    else:
+        start, end = end, start
+    with pytest.raises(fit.FitError):
+        fit.held_current(time, current, start, end)
+
+
 def test_switch_resistance():
     assert fit.switch_resistance(0.105, -1.5e-3, "hs2") == pytest.approx(70.0)
     with pytest.raises(fit.FitError):

@@ -124,6 +124,26 @@ def phase_gain(charge, full, width):
     return float(charge / (full * width))
 
 
+def held_current(time, current, start, end, share=0.5):
+    """Mean of a bench current over the middle share of a window, which must hold it steady."""
+    time, current = finite("the time", time), finite("the bench current", current)
+    if end <= start:
+        raise FitError(f"the window from {start * 1e6:.6g} to {end * 1e6:.6g} us is empty")
+    middle, half = 0.5 * (start + end), 0.5 * share * (end - start)
+    inside = (time >= middle - half) & (time <= middle + half)
+    if inside.sum() < 3:
+        raise FitError(f"{int(inside.sum())} samples of the bench current between {(middle - half) * 1e6:.6g} and "
+                       f"{(middle + half) * 1e6:.6g} us")
+    level = float(mean(time, current, middle - half, middle + half))
+    if not level > 0:
+        raise FitError(f"the bench current is {level * 1e6:.6g} uA, not positive")
+    spread = float(np.ptp(current[inside]))
+    if spread > 1e-3 * level:
+        raise FitError(f"the bench current moves by {spread * 1e9:.4g} nA inside the phase, more than 0.1 % "
+                       f"of {level * 1e6:.6g} uA")
+    return level
+
+
 def switch_resistance(drop, current, name):
     if not np.isfinite(drop) or not np.isfinite(current) or abs(current) < 10e-6:
         raise FitError(f"{name}: {current * 1e6:.3g} uA at mid-phase is too little to give a resistance")

@@ -12,6 +12,7 @@ from wistim.inl import sweep_levels
 from wistim.pulse import Pulse
 from wistim.raw import read_raw
 from wistim.report import Report, run
+from wistim.waveform import high_windows, integral, mean
 
 # ngspice as signoff runs it
 SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
@@ -23,6 +24,7 @@ RAMP_START = 20e-6              # bench/compliance.sp and bench/knee.sp hold the
 CONDUCTANCE_SPAN = (3.0, 3.9)   # V, near the compliance deck's 4 V reference
 KNEE_CHECKS = (0.2, 0.6)        # V, sink-node voltages below 1.0 V
 COMPARED_CODES = (1, 2, 4)
+BLOCK_DECKS = ("codes", "compliance", "knee", "bridge", "sink_pulse")
 MODEL_KEYS = ("gain", "kcath", "kanod", "tau", "vth", "vref", "gout", "vknee", "nknee",
               "rhs1", "rhs2", "rls1", "rls2")
 
@@ -109,16 +111,12 @@ def knee_terms(raw):
     return voltage, current, full
 
 
-def pulse_terms(raw, levels):
+def bridge_terms(raw):
+    """Switch resistances, edge lag and per-phase gains from the bridge deck's pulse."""
     pulse = Pulse(raw, supplies=())
-    raw.require(["v(xdut.sn)"])
+    raw.require(["v(sn)", "i(vbench)"])
     time, current = raw.time, raw["i(vel)"]
-    charge = pulse.charge(CODE, fit.UNIT, WIDTH)
-    full = levels[CODE]
-    terms = {
-        "kcath": fit.phase_gain(charge["cathodic"], full, pulse.cathodic.high_side.length),
-        "kanod": fit.phase_gain(charge["anodic"], full, pulse.anodic.high_side.length),
-    }
+    terms = {}
 
     # Switch resistances at mid-phase: hs2 and ls1 carry the cathodic current, hs1 and ls2 the anodic.
     for phase, high, low, near, far in ((pulse.cathodic, "rhs2", "rls1", "v(e2)", "v(e1)"),
@@ -126,14 +124,38 @@ def pulse_terms(raw, levels):
         middle = 0.5 * (phase.high_side.start + phase.high_side.end)
         flowing = np.interp(middle, time, current)
         terms[high] = fit.switch_resistance(np.interp(middle, time, raw["v(vhv)"] - raw[near]), flowing, high)
-        terms[low] = fit.switch_resistance(np.interp(middle, time, raw[far] - raw["v(xdut.sn)"]), flowing, low)
+        terms[low] = fit.switch_resistance(np.interp(middle, time, raw[far] - raw["v(sn)"]), flowing, low)
+
+    # Per-phase gains: the electrode's charge against the bench current over the high-side window.
+    charge = pulse.charge(CODE, fit.UNIT, WIDTH)
+    for phase, key in ((pulse.cathodic, "kcath"), (pulse.anodic, "kanod")):
+        bench = fit.held_current(time, raw["i(vbench)"], phase.high_side.start, phase.high_side.end)
+        terms[key] = fit.phase_gain(charge[phase.name], bench, phase.high_side.length)
 
     level = 0.5 * float(np.median(raw["v(vdd)"]))
     constants = [fit.rise_time_constant(time, current, raw[line], level, phase.high_side.start - 1e-9,
                                         phase.high_side.end)
                  for phase, line in ((pulse.cathodic, "v(hs2)"), (pulse.anodic, "v(hs1)"))]
     terms["tau"] = float(np.mean(constants))
-    return terms, pulse, charge
+    return terms, charge
+
+
+def sink_terms(raw, full, gout):
+    """Per-phase gains of the sink alone through the pulse sequence, against its operating point."""
+    raw.require(["i(vsense)", "v(sn)", "v(vdd)", "v(hs1)", "v(hs2)"])
+    time, current = raw.time, raw["i(vsense)"]
+    level = 0.5 * float(np.median(raw["v(vdd)"]))
+    terms = {}
+    for line, key in (("v(hs2)", "kcath"), ("v(hs1)", "kanod")):
+        windows = [window for window in high_windows(time, raw[line], level) if window.closed]
+        if not windows:
+            raise fit.FitError(f"{raw.path}: {line} is never high for a whole window")
+        start, end = windows[0].start, windows[0].end
+        # The operating point's current moved to the sink node's level in this run
+        reference = full + gout * (mean(time, raw["v(sn)"], start, end) - VREF)
+        # The sink draws its current out of the held node, against the sense source's direction.
+        terms[key] = fit.phase_gain(-integral(time, current, start, end), reference, end - start)
+    return terms
 
 
 # MODEL PARAMETERS
@@ -171,34 +193,56 @@ def model_pulse(simulator, corner, supplies, values, inl):
     return Pulse(raw, supplies=())
 
 
-def full_bench(simulator, corner, supplies, pulses, report):
-    # TRANSISTOR DECKS
-    simulator.run("bench/codes.sp")
-    levels = sweep_levels(simulator.raw("codes"))
-    simulator.run("bench/compliance.sp")
-    voltage, current = ramp(simulator.raw("compliance"))
-    simulator.run("bench/knee.sp")
-    knee_voltage, knee_current, knee_full = knee_terms(simulator.raw("knee"))
-    simulator.run("bench/channel_pulse.sp")
-    transistor_raw = simulator.raw("channel_pulse")
+def fit_blocks(raws, supplies):
+    """Every model parameter from the block decks' runs, and nothing else."""
+    missing = sorted(set(BLOCK_DECKS) - set(raws))
+    extra = sorted(set(raws) - set(BLOCK_DECKS))
+    if missing or extra:
+        raise MeasurementError(f"the fit takes the runs of {', '.join(BLOCK_DECKS)}; "
+                               f"missing {missing or 'none'}, not block decks {extra or 'none'}")
+    levels = sweep_levels(raws["codes"])
+    voltage, current = ramp(raws["compliance"])
+    knee_voltage, knee_current, knee_full = knee_terms(raws["knee"])
 
-    # FIT
     table = fit.code_table(levels)
     values = defaults(supplies)
     values["gain"] = table["gain"]
     values["gout"] = fit.conductance(voltage, current, *CONDUCTANCE_SPAN)["gout"]
     shape = fit.knee(knee_voltage, knee_current, knee_full)
     values.update(vknee=shape["vknee"], nknee=shape["nknee"])
-    terms, transistor, transistor_charge = pulse_terms(transistor_raw, levels)
+    terms, bridge_charge = bridge_terms(raws["bridge"])
     values.update(terms)
 
-    # MODEL PULSE AGAINST THE TRANSISTORS
-    model = model_pulse(simulator, corner, supplies, values, table["inl"])
+    # The bridge's gains hand the bench current over; the sink's own settle and recover it.
+    sink = sink_terms(raws["sink_pulse"], levels[CODE], values["gout"])
+    gains = {key: {"bridge": terms[key], "sink": sink[key]} for key in ("kcath", "kanod")}
+    for key in gains:
+        values[key] = terms[key] * sink[key]
+    return {"values": values, "inl": table["inl"], "levels": levels, "shape": shape, "gains": gains,
+            "knee": (knee_voltage, knee_current, knee_full), "bridge_charge": bridge_charge}
+
+
+def full_bench(simulator, corner, supplies, pulses, report):
+    # BLOCK DECKS AND FIT
+    for name in BLOCK_DECKS:
+        simulator.run(f"bench/{name}.sp")
+    fitted = fit_blocks({name: simulator.raw(name) for name in BLOCK_DECKS}, supplies)
+    values, levels, shape = fitted["values"], fitted["levels"], fitted["shape"]
+    knee_voltage, knee_current, knee_full = fitted["knee"]
+    model = model_pulse(simulator, corner, supplies, values, fitted["inl"])
+
+    # TRANSISTOR PULSE, COMPARED ONLY
+    # The channel pulse runs once the model's card is written, so none of it can reach the fit.
+    simulator.run("bench/channel_pulse.sp")
+    transistor = Pulse(simulator.raw("channel_pulse"), supplies=())
+    transistor_charge = transistor.charge(CODE, fit.UNIT, WIDTH)
+
     model_charge = model.charge(CODE, fit.UNIT, WIDTH)
     errors = {name: abs(model_charge[name] / transistor_charge[name] - 1) * 100 for name in ("cathodic", "anodic")}
     for name in ("cathodic", "anodic"):
         report.figure(f"{name}_nc", model_charge[name] * 1e9)
         report.figure(f"transistor_{name}_nc", transistor_charge[name] * 1e9)
+        report.figure(f"bridge_{name}_nc", fitted["bridge_charge"][name] * 1e9)
         report.figure(f"{name}_error_pct", errors[name])
     report.figure("charge_error_pct", max(errors.values()))
     model_residual, transistor_residual = model.residual() * 1e3, transistor.residual() * 1e3
@@ -232,8 +276,10 @@ def full_bench(simulator, corner, supplies, pulses, report):
 
     # FITTED PARAMETERS
     report.figure("gain_pct", values["gain"] * 100)
-    report.figure("kcath", values["kcath"])
-    report.figure("kanod", values["kanod"])
+    for key in ("kcath", "kanod"):
+        report.figure(key, values[key])
+        for part in ("bridge", "sink"):
+            report.figure(f"{key}_{part}", fitted["gains"][key][part])
     report.figure("tau_ns", values["tau"] * 1e9)
     report.figure("gout_ns", values["gout"] * 1e9)
     report.figure("vknee_mv", values["vknee"] * 1e3)
