@@ -154,11 +154,13 @@ def test_command_line(command, tmp_path, binary):
     assert figures["window_us"] == pytest.approx(115, rel=1e-9)
     assert figures["lift_v"] == pytest.approx(0.35, abs=1e-9)
     assert figures["sink_min_v"] == pytest.approx(1.2, abs=1e-9)
-    # Gates at 4.5 V under a 9.5 V rail, and E2's spike of 9.85 V over the grounded body of xmls2.
-    assert figures["vgs5_v"] == pytest.approx(5.0, abs=1e-9)
+    # E2's spike of 9.85 V is hs2's source over its gate at 4.6 V, and lies over the grounded body of xmls2.
+    assert figures["vgs5_v"] == pytest.approx(5.25, abs=1e-9)
     assert figures["vd5_v"] == pytest.approx(9.85, abs=1e-9)
     assert figures["v18_v"] == pytest.approx(1.2, abs=1e-9)
-    assert "vd5_v peak: xdut.xhb.xmls2 (sky130_fd_pr__nfet_g5v0d10v5, d to b) at 68 us" in outcome.notes
+    assert "vgs5_v peak: xdut.xhb.xmhs2 (sky130_fd_pr__pfet_g5v0d10v5, g to d, xdut.gp2 to e2) at 68 us" \
+        in outcome.notes
+    assert "vd5_v peak: xdut.xhb.xmls2 (sky130_fd_pr__nfet_g5v0d10v5, d to b, e2 to gnd) at 68 us" in outcome.notes
     assert "worst phase: cathodic" in outcome.notes
 
 

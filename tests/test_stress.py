@@ -1,3 +1,4 @@
+import dataclasses
 import shutil
 import subprocess
 
@@ -28,6 +29,23 @@ def deck_devices():
     return flatten(read_netlist([CASES / "stress_deck.sp"]))
 
 
+def swapped(devices, names=None):
+    """The devices with drain and source written the other way round."""
+    return [dataclasses.replace(device, nets=(device.nets[2], device.nets[1], device.nets[0], device.nets[3]))
+            if len(device.nets) == 4 and (names is None or device.name in names) else device
+            for device in devices]
+
+
+def case_raw(tmp_path, order):
+    path = tmp_path / f"stress_{order}.raw"
+    write_raw(path, make_cases.stress(order))
+    return read_raw(path)
+
+
+def peaks_of(raw, devices):
+    return {peak.figure: peak for peak in stress.peaks(raw, devices)[0]}
+
+
 # NETLIST
 
 def test_flattened_names():
@@ -56,9 +74,7 @@ def test_missing_netlist():
 
 @pytest.mark.parametrize("order", ["first", "second"])
 def test_peaks_both_orders(tmp_path, order):
-    path = tmp_path / f"stress_{order}.raw"
-    write_raw(path, make_cases.stress(order))
-    found, rated, unrated = stress.peaks(read_raw(path), deck_devices())
+    found, rated, unrated = stress.peaks(case_raw(tmp_path, order), deck_devices())
     assert len(rated["5v"]) == 4 and len(rated["1v8"]) == 4
     assert unrated == {"sky130_fd_pr__res_xhigh_po_0p35": 2}
     peaks = {peak.figure: peak for peak in found}
@@ -71,13 +87,67 @@ def test_peaks_both_orders(tmp_path, order):
     assert peaks["v18_v"].terminals == "g to b"
 
 
-def test_peaks_in_small_chunks(tmp_path, monkeypatch):
-    path = tmp_path / "stress.raw"
-    write_raw(path, make_cases.stress("second"))
-    raw = read_raw(path)
+@pytest.mark.parametrize("devices", [1, 3])
+def test_peaks_in_small_chunks(tmp_path, monkeypatch, devices):
+    raw = case_raw(tmp_path, "second")
     whole = stress.peaks(raw, deck_devices())[0]
-    monkeypatch.setattr(stress, "CHUNK", 1)
+    monkeypatch.setattr(stress, "CHUNK", devices * raw.points)
     assert stress.peaks(raw, deck_devices())[0] == whole
+
+
+# SOURCE BY POTENTIAL
+
+@pytest.mark.parametrize("order", ["first", "second", "source", "body"])
+def test_drain_and_source_swapped(tmp_path, order):
+    raw = case_raw(tmp_path, order)
+    written = peaks_of(raw, deck_devices())
+    turned = peaks_of(raw, swapped(deck_devices()))
+    flip = {"d": "s", "s": "d", "g": "g", "b": "b"}
+
+    def named(peak):
+        return set(zip(peak.terminals.split(" to "), peak.nets.split(" to ")))
+
+    for figure, peak in written.items():
+        other = turned[figure]
+        assert (other.value, other.device, other.time) == (peak.value, peak.device, peak.time), figure
+        assert named(other) == {(flip[terminal], net) for terminal, net in named(peak)}, figure
+
+
+def test_gate_to_lower_terminal(tmp_path):
+    peaks = peaks_of(case_raw(tmp_path, "source"), deck_devices())
+    # xmls2's netlist source 5.76 V above its gate and drain at 50 us is no gate stress.
+    assert peaks["vgs5_v"].value == pytest.approx(5.6, abs=1e-9)
+    assert peaks["vgs5_v"].device == "xdut.xhb.xmls1"
+    assert peaks["vgs5_v"].time == pytest.approx(30 * US, abs=1e-12)
+    assert (peaks["vgs5_v"].terminals, peaks["vgs5_v"].nets) == ("g to d", "xdut.gn1 to e1")
+
+
+def test_source_above_body(tmp_path):
+    devices = swapped(deck_devices(), {"xdut.xhb.xmls1"})
+    assert next(device for device in devices if device.name == "xdut.xhb.xmls1").nets[2] == "e1"
+    peak = peaks_of(case_raw(tmp_path, "body"), devices)["vd5_v"]
+    assert peak.value == pytest.approx(10.6, abs=1e-9)
+    assert (peak.device, peak.terminals, peak.nets) == ("xdut.xhb.xmls1", "s to b", "e1 to 0")
+    assert peak.time == pytest.approx(60 * US, abs=1e-12)
+
+
+def test_pfet_source_is_higher(tmp_path):
+    # E2 at 10.7 V over gp2 at 5.0 V, while xmhs2's netlist source stays at VHV.
+    vectors = make_cases.stress("body")
+    vectors["v(e2)"] = np.where(np.isclose(vectors["time"], 70 * US), 10.7, vectors["v(e2)"])
+    path = tmp_path / "pfet.raw"
+    write_raw(path, vectors)
+    peak = peaks_of(read_raw(path), deck_devices())["vgs5_v"]
+    assert peak.value == pytest.approx(5.7, abs=1e-9)
+    assert (peak.device, peak.terminals, peak.nets) == ("xdut.xhb.xmhs2", "g to d", "xdut.gp2 to e2")
+
+
+def test_unknown_polarity(tmp_path):
+    devices = [dataclasses.replace(device, model="sky130_fd_pr__xfet_g5v0d10v5")
+               if device.name == "xdut.xhb.xmls2" else device for device in deck_devices()]
+    with pytest.raises(MeasurementError, match=r"stress_cells.spice:\d+: xdut.xhb.xmls2 "
+                                               r"\(sky130_fd_pr__xfet_g5v0d10v5\) is neither an nfet nor a pfet"):
+        stress.peaks(case_raw(tmp_path, "first"), devices)
 
 
 def test_missing_net(tmp_path):
@@ -96,8 +166,10 @@ def test_command_line(command, tmp_path):
     outcome = command("stress", "--raw", path, "--netlist", CASES / "stress_deck.sp")
     assert outcome.code == 0, outcome.stderr
     assert outcome.figures == pytest.approx({"vgs5_v": 5.3, "vd5_v": 10.2, "v18_v": 1.95}, abs=1e-9)
-    assert "vgs5_v peak: xdut.xhb.xmhs1 (sky130_fd_pr__pfet_g5v0d10v5, g to s) at 20 us" in outcome.notes
-    assert "v18_v peak: xdut.xdac.xu2.xmsw (sky130_fd_pr__pfet_01v8, g to b) at 80 us" in outcome.notes
+    assert "vgs5_v peak: xdut.xhb.xmhs1 (sky130_fd_pr__pfet_g5v0d10v5, g to s, xdut.gp1 to vhv) at 20 us" \
+        in outcome.notes
+    assert "v18_v peak: xdut.xdac.xu2.xmsw (sky130_fd_pr__pfet_01v8, g to b, xdut.xdac.xu2.sel to vdd) at 80 us" \
+        in outcome.notes
     assert "not rated: 2 x sky130_fd_pr__res_xhigh_po_0p35" in outcome.notes
 
     outcome = command("stress", "--raw", path, "--netlist", CASES / "stress_undefined.sp")
@@ -127,8 +199,10 @@ def test_ngspice_flat_names(command, tmp_path):
     for name, (model, nets) in DEVICES.items():
         drain, gate, source, body = map(voltage, nets) if len(nets) == 4 else (None,) * 4
         if "g5v0d10v5" in model:
-            candidates["vgs5_v"][name] = np.max(np.abs(gate - source))
-            candidates["vd5_v"][name] = max(np.max(np.abs(drain - source)), np.max(np.abs(drain - body)))
+            channel = np.maximum(drain, source) if "pfet" in model else np.minimum(drain, source)
+            candidates["vgs5_v"][name] = np.max(np.abs(gate - channel))
+            candidates["vd5_v"][name] = max(np.max(np.abs(one - other))
+                                            for one, other in ((drain, source), (drain, body), (source, body)))
         elif "01v8" in model:
             terminals = [drain, gate, source, body]
             candidates["v18_v"][name] = max(np.max(np.abs(one - other)) for index, one in enumerate(terminals)

@@ -10,7 +10,13 @@ from wistim.raw import read_raw
 from wistim.report import Report, run
 
 TERMINALS = ("d", "g", "s", "b")
+DRAIN, GATE, SOURCE, BODY = range(4)
+CHANNEL = -1  # the source by potential: the lower diffusion terminal of an NMOS, the higher of a PMOS
 PAIRS_1V8 = [(first, second) for first in range(4) for second in range(first + 1, 4)]
+CHECKS = {
+    "5v": [("vgs5_v", [(GATE, CHANNEL)]), ("vd5_v", [(DRAIN, SOURCE), (DRAIN, BODY), (SOURCE, BODY)])],
+    "1v8": [("v18_v", PAIRS_1V8)],
+}
 CHUNK = 4_000_000  # samples held at once per difference array
 
 
@@ -22,6 +28,7 @@ class Peak:
     model: str
     time: float
     terminals: str
+    nets: str
 
 
 def device_class(model):
@@ -31,6 +38,16 @@ def device_class(model):
     if "_01v8" in model:
         return "1v8"
     return None
+
+
+def is_pmos(device):
+    model = device.model.lower()
+    if "pfet" in model:
+        return True
+    if "nfet" in model:
+        return False
+    raise MeasurementError(f"{device.source}: {device.name} ({device.model}) is neither an nfet nor a pfet, "
+                           f"so its source cannot be told")
 
 
 def rated_devices(devices):
@@ -43,6 +60,7 @@ def rated_devices(devices):
         if len(device.nets) != 4:
             raise MeasurementError(f"{device.source}: {device.name} ({device.model}) has {len(device.nets)} "
                                    f"terminals, not d g s b")
+        is_pmos(device)
         rated[kind].append(device)
     return rated, unrated
 
@@ -62,19 +80,40 @@ def _voltages(raw, devices):
     return table, terminals
 
 
-def _peak(table, terminals, pairs):
+def _levels(table, chunk, terminal, pmos):
+    if terminal != CHANNEL:
+        return table[chunk[:, terminal]]
+    drain, source = table[chunk[:, DRAIN]], table[chunk[:, SOURCE]]
+    higher = np.maximum(drain[pmos], source[pmos])
+    level = np.minimum(drain, source, out=drain)
+    level[pmos] = higher
+    return level
+
+
+def _peak(table, terminals, pmos, pairs):
     """Largest |v(a) - v(b)| over the given terminal pairs, as (value, device, pair, sample)."""
     best = (-1.0, 0, 0, 0)
     count = max(1, CHUNK // max(1, table.shape[1]))
     for first in range(0, len(terminals), count):
-        chunk = terminals[first:first + count]
+        chunk, polarity = terminals[first:first + count], pmos[first:first + count]
         for pair, (one, other) in enumerate(pairs):
-            stress = np.abs(table[chunk[:, one]] - table[chunk[:, other]])
+            stress = _levels(table, chunk, one, polarity) - _levels(table, chunk, other, polarity)
+            np.abs(stress, out=stress)
             flat = int(np.argmax(stress))
             device, sample = divmod(flat, stress.shape[1])
             if stress[device, sample] > best[0]:
                 best = (float(stress[device, sample]), first + device, pair, sample)
     return best
+
+
+def _terminal(device, terminal, table, rows, sample):
+    """Netlist terminal that the given one stands for at the sample."""
+    if terminal != CHANNEL:
+        return terminal
+    drain, source = table[rows[DRAIN], sample], table[rows[SOURCE], sample]
+    if is_pmos(device):
+        return DRAIN if drain > source else SOURCE
+    return DRAIN if drain < source else SOURCE
 
 
 def peaks(raw, devices, start=None, end=None):
@@ -89,21 +128,19 @@ def peaks(raw, devices, start=None, end=None):
     if not select.any():
         raise MeasurementError(f"{raw.path}: no sample inside the stress window")
     found = []
-    checks = {
-        "5v": [("vgs5_v", [(1, 2)]), ("vd5_v", [(0, 2), (0, 3)])],
-        "1v8": [("v18_v", PAIRS_1V8)],
-    }
-    for kind, figures in checks.items():
+    for kind, figures in CHECKS.items():
         if not rated[kind]:
             continue
         table, terminals = _voltages(raw, rated[kind])
         table = table if select.all() else table[:, select]
+        pmos = np.array([is_pmos(device) for device in rated[kind]])
         for figure, pairs in figures:
-            value, index, pair, sample = _peak(table, terminals, pairs)
+            value, index, pair, sample = _peak(table, terminals, pmos, pairs)
             device = rated[kind][index]
-            one, other = pairs[pair]
+            one, other = (_terminal(device, terminal, table, terminals[index], sample) for terminal in pairs[pair])
             found.append(Peak(figure, value, device.name, device.model, float(time[select][sample]),
-                              f"{TERMINALS[one]} to {TERMINALS[other]}"))
+                              f"{TERMINALS[one]} to {TERMINALS[other]}",
+                              f"{device.nets[one]} to {device.nets[other]}"))
     return found, rated, unrated
 
 
@@ -115,7 +152,7 @@ def report_stress(report, raw, devices):
             report.note(f"no {label} device in the netlist, so its stress figures are not given")
     for peak in found:
         report.figure(peak.figure, peak.value)
-        report.note(f"{peak.figure} peak: {peak.device} ({peak.model}, {peak.terminals}) "
+        report.note(f"{peak.figure} peak: {peak.device} ({peak.model}, {peak.terminals}, {peak.nets}) "
                     f"at {peak.time * 1e6:.6g} us")
     for model, count in sorted(unrated.items()):
         report.note(f"not rated: {count} x {model}")

@@ -159,12 +159,22 @@ BASELINE = {
     "xdut.xdac.xu1.mid": 1.5, "xdut.xdac.xu1.sel": 0.6, "xdut.xdac.xu2.mid": 1.5, "xdut.xdac.xu2.sel": 0.6,
 }
 
-# (net, time in us, level at the peak) for each order, and what each order must report.
+# The high-side gates sit at 5.0 V here, so an electrode at 10.2 V puts 5.2 V on its high-side switch
+# (the electrode is then that PMOS's source) and a gate event decides vgs5_v.
+STRESS_BASELINE = {**BASELINE, "xdut.gp1": 5.0, "xdut.gp2": 5.0}
+
+# (net, time in us, level at the peak) for each case, and what each order must report.
 STRESS_EVENTS = {
     "first": [("xdut.gp1", 20, 4.2), ("xdut.gn2", 40, 7.6), ("e1", 60, 10.2), ("e2", 70, 9.9),
               ("xdut.xdac.xu2.sel", 80, -0.15), ("xdut.xdac.xu1.sel", 90, -0.05)],
     "second": [("xdut.gp1", 20, 4.4), ("xdut.gn2", 40, 7.8), ("e1", 60, 9.9), ("e2", 70, 10.2),
                ("xdut.xdac.xu2.sel", 80, -0.05), ("xdut.xdac.xu1.sel", 90, -0.15)],
+    # xmls1's drain falls below its netlist source under a high gate (5.6 V from gate to the lower
+    # terminal), and at 50 us xmls2's netlist source rises 5.76 V above a gate that equals its drain.
+    "source": [("e1", 30, 0.3), ("xdut.gn1", 30, 5.9), ("e2", 50, 0.0), ("xdut.gn2", 50, 0.0),
+               ("xdut.sink", 50, 5.76)],
+    # E1 at 10.6 V over the grounded body of xmls1.
+    "body": [("e1", 60, 10.6)],
 }
 STRESS_PEAKS = {
     "first": {"vgs5_v": (5.3, "xdut.xhb.xmhs1", 20), "vd5_v": (10.2, "xdut.xhb.xmls1", 60),
@@ -178,7 +188,7 @@ def stress(order):
     events = STRESS_EVENTS[order]
     time = grid(100 * US, [at * US + shift for _, at, _ in events for shift in (-0.1 * US, 0, 0.1 * US)], step=0.1 * US)
     vectors = {"time": time}
-    for net, level in BASELINE.items():
+    for net, level in STRESS_BASELINE.items():
         corners = [(0.0, level)]
         for name, at, peak in events:
             if name == net:
@@ -229,7 +239,7 @@ def write_all(folder):
     folder.mkdir(parents=True, exist_ok=True)
     write_raw(folder / "pulse.raw", pulse())
     write_raw(folder / "pulse_ascii.raw", pulse(), binary=False)
-    for order in STRESS_EVENTS:
+    for order in STRESS_PEAKS:
         write_raw(folder / f"stress_{order}.raw", stress(order))
     write_raw(folder / "inl_bow.raw", staircase(bow=0.5)[0])
     return sorted(folder.iterdir())
