@@ -28,6 +28,12 @@ export PRE_DETAIL_PLACE_TCL = $(WISTIM_FLOW)padding.tcl
 export PRE_CTS_TCL = $(WISTIM_FLOW)padding.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(WISTIM_FLOW)padding.tcl
 
+# CLOCK TREE
+# Only the gated branch gets a tree. The free-running clock reaches the clock gate and the six flops
+# that stay on it as a plain net from the port, because every buffer there switches in idle.
+# Nothing balances the two branches, so hold repair pads the paths into the gated flops instead.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gate.gated_clk
+
 # TIMING REPAIR
 # The tree moves the port budgets, so the SDC is read again after it and repair runs there.
 export SKIP_CTS_REPAIR_TIMING = 1

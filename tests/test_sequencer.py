@@ -147,6 +147,28 @@ def test_reset_test_catches_register_left_unreset(tmp_path, register, line, repl
     assert figure(out, "unknown_registers") > 0, register
 
 
+def test_reset_test_catches_output_left_unreset(tmp_path):
+    rtl = planted(tmp_path, "      busy <= 1'b0;\n", "")
+    out = simulate("tb_sequencer_reset", tmp_path, rtl)
+    assert verdict(out).startswith("FAIL")
+    assert figure(out, "unknown_outputs") > 0
+
+
+def test_bench_catches_gate_open_in_idle(tmp_path):
+    rtl = planted(tmp_path, ".enable   (trigger_rise || step != IDLE),", ".enable   (1'b1),")
+    out = simulate("tb_sequencer_check", tmp_path, rtl)
+    assert verdict(out).startswith("FAIL")
+    assert "gated clock ran while idle" in out
+
+
+def test_bench_catches_trigger_lost_at_closed_gate(tmp_path):
+    rtl = planted(tmp_path, ".enable   (trigger_rise || step != IDLE),", ".enable   (step != IDLE),")
+    out = simulate("tb_sequencer_check", tmp_path, rtl)
+    assert verdict(out).startswith("FAIL")
+    assert "gated clock missed an edge" in out
+    assert "mismatch at" in out
+
+
 def test_bench_catches_short_interphase(tmp_path):
     rtl = planted(tmp_path, "gap > 5'd2 ? gap - 5'd2 : 5'd0", "gap > 5'd1 ? gap - 5'd1 : 5'd0")
     out = simulate("tb_sequencer_check", tmp_path, rtl)
