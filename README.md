@@ -89,9 +89,28 @@ Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves th
 
 model/wistim.va is a continuous-time model of the channel between its electrodes, without events, which make compiles with OpenVAF into build/model/wistim.osdi. It gives the current against code from a table of all 64 codes, the sink current I_code · s(V_sn) + (V_sn − V_ref)/R_out with a smooth knee, a first-order lag at each phase edge, a gain for each phase, the switches' resistances and, in the benches, the electrode model. The datasheet lists its equations and the parameters fitted at each corner.
 
-The fit is product code (wistim/fit.py, run by wistim/modelbench.py) and takes every parameter from transistor runs at the corner that signoff sets. The model bench runs four decks on the extracted core: operating points at all 64 codes with the sink node at 3 V (bench/codes.sp, one DC sweep), the compliance deck, a 1.2 to 0 V sink-node ramp (bench/knee.sp) and one full-scale pulse of the whole channel with the sequencer's control timing from bench sources (bench/channel_pulse.sp, which gives the pulse bench's charge and residual to four digits without the 1 MHz clock). It then runs the model for the same pulse (bench/model_pulse.sp), at codes 0, 1, 2 and 4 and at two sink-node voltages below 1.0 V (bench/model_points.sp), and for 200 pulses at 1 kHz without discharge (bench/model_train.sp). A parameter that the runs cannot identify stops the bench. The model_fit bench fits the gain alone from the gain deck's three operating points and runs the model's pulse, so a change of the circuit's gain shows in the model's charge; tests/faults/m2_unit_off_output.patch wires one M2 unit as a dummy in the layout script and the sink schematic alike, and model_fit_charge catches it (5.2 % at tt against 4 %).
+The fit is product code (wistim/fit.py, run by wistim/modelbench.py) and takes every parameter from block decks at the corner that signoff sets. No parameter comes from the whole channel. The model bench runs five block decks on the extracted core:
 
-The per-phase gains are fitted from the transistor pulse's charge per phase, so that the model carries the circuit's imbalance between the phases into the accumulation. model_agreement therefore checks the model's edges, switches, sink shape and electrode against that pulse, not an independent prediction of the charge, and model_fit_charge is the row that a change in the circuit moves.
+| Deck | Circuit | Parameters |
+|---|---|---|
+| bench/codes.sp | dac_sink, operating points at all 64 codes with the sink node at 3 V (one DC sweep) | gain and the I_inl table |
+| bench/compliance.sp | dac_sink at full scale, sink node ramped from 4 V to 1 V | gout (1/R_out) |
+| bench/knee.sp | dac_sink at full scale, sink node ramped from 1.2 V to 0 V | vknee, nknee |
+| bench/bridge.sp | hbridge alone with gate_rail and float_rail, the test load, its gate inputs redrawn from the pulse's control lines at the shifters' levels (VGD, or VFL to VHV) through 3 kOhm and 1 kOhm, and the sink node held by a full-scale bench current of 1.575 mA that is lowered only while the dump conducts | Ron of hs1, hs2, ls1 and ls2 from the mid-phase drops, tau from the electrode current's rise after each hand-over, and each phase's hand-over gain from its charge against the bench current |
+| bench/sink_pulse.sp | dac_sink at full scale through the pulse's enable and code timing, its sink node held at 2.7 V through 10 Ohm while the dump or a low-side switch would conduct and left open otherwise | each phase's sink gain, from the mean sink current over the phase against the code table's full scale |
+
+kcath and kanod are the products of the bridge's and the sink's gains. The bridge deck alone gives the model no phase imbalance beyond the hand-overs, while the sink deck shows that the cathodic phase still carries the tail of the sink's start-up (0.9 uA above its operating point at the start of the phase and 0.3 uA at its end, sink deck at tt) and that the anodic phase begins with the booster's recovery from the interphase, in which the sink has no path. The failure log (section Model) gives the figures of the bridge alone.
+
+The model bench then runs the model for one pulse (bench/model_pulse.sp), at codes 0, 1, 2 and 4 and at two sink-node voltages below 1.0 V (bench/model_points.sp), and for 200 pulses at 1 kHz without discharge (bench/model_train.sp). Only after the parameter card is written does it run the whole channel for one full-scale pulse with the sequencer's control timing from bench sources (bench/channel_pulse.sp), whose charge per phase and residual are compared with the model's. model_agreement is therefore a prediction from block decks, and a pytest case shows that the fit reads the five block decks' raw files and nothing else, and that the channel pulse runs after the card is written. A parameter that the runs cannot identify stops the bench.
+
+| Figure (model bench, CIRUN) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Cathodic charge, model / transistors | 78.693 / 78.705 nC | 78.607 / 78.623 nC | 78.730 / 78.738 nC |
+| Anodic charge, model / transistors | 78.688 / 78.699 nC | 78.624 / 78.641 nC | 78.741 / 78.749 nC |
+| model_agreement, worst phase | 0.014 % | 0.022 % | 0.0099 % |
+| Residual after one pulse, model / transistors | 0.176 / 0.170 mV | 0.326 / 0.330 mV | 0.280 / 0.280 mV |
+
+The model_fit bench fits the gain alone from the gain deck's three operating points and runs the model's pulse, so a change of the circuit's gain shows in the model's charge. tests/faults/m2_unit_off_output.patch wires one M2 unit as a dummy in the layout script and the sink schematic alike, and model_fit_charge catches it.
 
 ## Runs outside CI
 

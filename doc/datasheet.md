@@ -198,40 +198,44 @@ model/wistim.va models the channel between its electrodes, continuous in time an
 |---|---|---|
 | current against code | I_code = 25 uA · code · (1 + gain) + I_inl(code) | operating points at all 64 codes (codes bench), which the table reproduces exactly |
 | sink current | I_sink = I_code · k · s(V_sn) + (V_sn − V_ref) · gout, with s = tanh((V_sn/vknee)^nknee)^(1/nknee) | knee ramp 1.2 to 0 V (vknee, nknee), compliance ramp 3.0 to 3.9 V (gout = 1/R_out), V_ref = 3 V |
-| edge settling | first-order lag of time constant tau on each phase | rise of the transistor pulse's current, both phases |
-| phase imbalance | k = kcath or kanod, fitted apart | the transistor pulse's charge per phase over I_code(63) × width |
-| switches and load | Ron of hs1, hs2, ls1, ls2 (resistors), discharge 1 kOhm, then the electrode model of the bench | electrode and sink-node voltages at mid-phase of the transistor pulse |
+| edge settling | first-order lag of time constant tau on each phase | bridge deck: the electrode current's rise after each hand-over from the dump, both phases |
+| phase imbalance | k = kcath or kanod, fitted apart, each the product of a bridge gain and a sink gain | bridge deck: each phase's electrode charge against its full-scale bench current; sink deck: dac_sink's mean current over each phase against the code table's full scale |
+| switches and load | Ron of hs1, hs2, ls1, ls2 (resistors), discharge 1 kOhm, then the electrode model of the bench | bridge deck: electrode and sink-node voltages at mid-phase |
 
-No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs the four transistor decks at the corner that signoff sets, fits, and runs the model for one pulse, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. A fit that cannot identify a parameter (a knee outside the sweep, a code table without a span, a straight-line scatter of more than 0.01 %) stops the bench. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
+No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs five block decks at the corner that signoff sets (codes, compliance, knee, the bridge deck of hbridge alone with a full-scale bench current on its sink node, and the sink deck of dac_sink alone through the pulse's timing), fits, and runs the model for one pulse, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. Only then does it run the whole channel's transistor pulse, with which it compares the model's charge per phase and residual, so model_agreement is a prediction from block decks. A fit that cannot identify a parameter (a knee outside the sweep, a code table without a span, a straight-line scatter of more than 0.01 %) stops the bench. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
 
-Fitted parameters (model bench in the CI run of f573a55, from the extracted core at each corner):
+Fitted parameters (model bench in CIRUN, from the extracted core's block decks at each corner):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gain | -0.104 % | -0.235 % | -0.030 % |
-| kcath, kanod | 1.00046, 1.00038 | 1.00074, 1.00097 | 1.00014, 1.00028 |
-| tau | 1.26 ns | 1.58 ns | 1.04 ns |
+| kcath, kanod | 1.00034, 1.00026 | 1.00057, 1.00076 | 1.00005, 1.00018 |
+| of which bridge (hand-overs) | 1.00003, 1.00005 | 1.00003, 1.00004 | 1.00004, 1.00020 |
+| of which sink (start-up tail, interphase recovery) | 1.00031, 1.00021 | 1.00054, 1.00072 | 1.00001, 0.99999 |
+| tau | 0.16 ns | 0.20 ns | 0.12 ns |
 | gout (1/R_out) | 5.1 nS | 8.8 nS | 2.7 nS |
 | vknee, nknee | 148 mV, 1.04 | 140 mV, 1.15 | 167 mV, 0.99 |
 | knee fit, rms | 0.31 % | 0.45 % | 0.19 % |
-| Ron hs1, hs2 | 67.2, 67.0 Ohm | 67.2, 66.8 Ohm | 71.8, 71.7 Ohm |
-| Ron ls1, ls2 (drop over current) | 1090, 1415 Ohm | 1158, 1484 Ohm | 985, 1308 Ohm |
+| Ron hs1, hs2 | 66.7, 66.7 Ohm | 66.8, 66.7 Ohm | 71.6, 71.6 Ohm |
+| Ron ls1, ls2 (drop over current) | 1087, 1411 Ohm | 1151, 1476 Ohm | 984, 1306 Ohm |
 
-The low-side switch is a cascode in saturation, so its "Ron" is the drop from the electrode to the sink node over the current at mid-phase. It places the sink node where the transistors have it and carries no other meaning.
+The low-side switch is a cascode in saturation, so its "Ron" is the drop from the electrode to the sink node over the current at mid-phase. It places the sink node where the transistors have it and carries no other meaning. tau comes from a bench current that is already in regulation when the hand-over starts, so it holds only the switches' own delay. The channel's booster recovery at the anodic edge is carried by the sink gain as charge, not as a lag.
 
-Model rows at each corner (model bench, CI run of f573a55):
+Model rows at each corner (model bench, CIRUN):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge per phase against the transistors | 0.0042 % | 0.0068 % | 0.0018 % |
-| Residual after one pulse, model / transistors | 0.190 / 0.170 mV | 0.361 / 0.330 mV | 0.292 / 0.280 mV |
-| Codes 1, 2 and 4, worst against the transistors | 0.046 % | 0.074 % | 0.015 % |
-| Full scale at 0.2 and 0.6 V sink node, of full scale | 0.21 % | 0.12 % | 0.13 % |
+| Charge per phase against the transistors (model_agreement), a prediction from block decks | 0.014 % | 0.022 % | 0.0099 % |
+| Cathodic charge, model / transistors | 78.693 / 78.705 nC | 78.607 / 78.623 nC | 78.730 / 78.738 nC |
+| Anodic charge, model / transistors | 78.688 / 78.699 nC | 78.624 / 78.641 nC | 78.741 / 78.749 nC |
+| Residual after one pulse, model / transistors | 0.176 / 0.170 mV | 0.326 / 0.330 mV | 0.280 / 0.280 mV |
+| Codes 1, 2 and 4, worst against the transistors | 0.034 % | 0.057 % | 0.0049 % |
+| Full scale at 0.2 and 0.6 V sink node, of full scale | 0.20 % | 0.099 % | 0.14 % |
 | Code 0 | 0.0020 uA | 0.0016 uA | 0.0035 uA |
-| 200 pulses at 1 kHz without discharge | 20.7 mV | 39.8 mV | 32.0 mV |
-| model_fit: charge against nominal | 0.21 % | 0.34 % | 0.13 % |
+| 200 pulses at 1 kHz without discharge | 19.3 mV | 36.0 mV | 31.0 mV |
+| model_fit: charge against nominal | MFTT | MFSS | MFFF |
 
-The model gives the code-1 current within 0.08 % at every corner because the code table comes from operating points, not from the staircase, whose code 1 still carries the settling from code 0. After 200 pulses the electrode is still rising, and `make model-record` runs 2,000 pulses to give the level in the next section.
+The model gives the code-1 current within 0.06 % at every corner because the code table comes from operating points, not from the staircase, whose code 1 still carries the settling from code 0. After 200 pulses the electrode is still rising, and `make model-record` runs 2,000 pulses to give the level in the next section.
 
 ## Conditions outside the specification that were run
 

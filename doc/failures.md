@@ -53,6 +53,8 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 - **Accumulation of 4.7 V after 2,000 pulses.** The first model record read 4,745 mV at tt after 2,000 pulses, against 20.7 mV after 200. The deck took its read-out time from a parameter through ngspice's `$&` substitution, which prints six significant digits, so 1999.1225 ms became 1999.12 ms, inside the last anodic phase, where the electrodes carry the full IR drop. Fix: a read-out mark rises 2 us after every anodic phase, where dis would, and the measures take the electrodes at its last edge. The record now reads 28.0 mV at tt, and the 200-pulse figure was unchanged (20.7 mV, model bench at tt).
 
+- **Model residual from the bridge deck alone.** Once the model was fitted from block decks only, with the per-phase gains taken from the bridge deck's charge against its ideal bench current (attempt 1), the model's residual after one pulse read 0.228 mV at tt against the transistors' 0.170 mV, 0.057 mV apart against the 0.05 mV of model_residual (model bench at tt, `signoff sim`, 2026-12-21, extracted core). model_agreement read 0.045 %. The bridge's gains were 1.000033 and 1.000050, so the model had almost no imbalance between the phases, while the channel's cathodic charge exceeded its anodic by 6 pC. The cause is the sink itself, which an ideal bench current does not have. The cathodic phase starts 3 us after sink_en, while the sink's bias is still settling, and its current falls from 0.75 uA above the operating point to 0.15 uA above it through the phase. The anodic phase starts with the booster's recovery from the interphase, where the sink has no path (1605 uA, then 1555 uA, within 0.5 us of the edge). Fix (attempt 2): a second block deck, bench/sink_pulse.sp, runs dac_sink alone through the pulse's enable and code timing with its sink node held while a path would exist and open in the interphase, and each phase's gain becomes the bridge's times the sink's (1.000307 and 1.000208 at tt). The model's residual now reads 0.176 mV at tt against 0.170 mV, and model_agreement 0.014 %. At ss_cold and ff_hot the residual error is 0.0039 and 0.0006 mV (model bench at each corner, `signoff sim`, 2026-12-21).
+
 ## Routed sequencer
 
 - **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released.
