@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
+The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. M1 to M5 come from runs of the landed tree (a clean-clone CI run, the model rerun with its per-phase gains at 1, and whole-channel runs at other loads, codes, widths and corners on the extracted core) and from a review of the model's plan. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +131,8 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - A circuit fault patched into netlist/dac_sink.spice leaves the simulated extraction unchanged, so it catches nothing.
      - serious
      - The swapped-booster fault patches the layout script and the schematic source with the same slip, and its build remakes both (``make layout``).
-     - faults check in CI (gain_error)
-     - fixed; caught by gain_error on the extraction (-100 % at tt), and the layout fault no_deep_nwell is caught by LVS
+     - faults check in CI (compliance)
+     - fixed; caught by the compliance row on the extraction (2.18 % at tt, ``signoff sim`` with the patch applied; it was caught by gain_error at -100 % until CI time moved it to compliance), and the layout fault no_deep_nwell is caught by LVS
    * - L4
      - An INL term fitted from the staircase would carry the code-1 settling into the model.
      - serious
@@ -148,12 +148,42 @@ The channel plan was reviewed before any circuit was designed, and again later b
    * - L6
      - One gain and one tau for both phases give the model no imbalance, so 200 pulses read 23.3 mV against about 32 mV.
      - moderate
-     - Cathodic and anodic charge are fitted apart from the transistor pulse at the same corner.
+     - Cathodic and anodic charge are fitted apart, from block decks at the same corner (M1, M5).
      - project row model_residual at every corner, and the 200-pulse accumulation
-     - met; the model's residual is within 0.031 mV of the transistors' (ss_cold), and 200 pulses read 20.7, 39.8 and 31.97 mV at tt, ss_cold and ff_hot
+     - met; see M5
    * - L7
      - Layout, extraction, the model bench and its fault push CI to about 29 minutes when the configurations run one after the other.
      - moderate
      - The two configurations run side by side in ``make test``; faults aim at short benches; the routed netlist is built once in make and judged by the flow bench; the model fault aims at model_fit.
      - CI wall time in the README
      - covered; a clean-clone .ci/run took 1698 s on 8 cores (f573a55) with the model bench, its fault and the routed sequencer in the idle bench, and 1430 s (3f44dff) and 1632 s (431715f) once pytest ran beside the build
+   * - M1
+     - The model bench fitted kcath, kanod, tau and the switch resistances from the whole-channel pulse and compared the model with that same pulse, so model_agreement read 0.002 to 0.007 % whatever the model did.
+     - serious
+     - No parameter comes from the channel pulse, which runs only after the model's card is written and is only compared. The switches, the edge lag and the hand-over gains come from bench/bridge.sp (hbridge alone with the test load and a full-scale bench current on its sink node).
+     - model bench at three corners; pytest case that the fit reads the block decks' raw files alone and that the channel pulse runs after the card is written
+     - fixed; model_agreement 0.014, 0.022 and 0.0099 % at tt, ss_cold and ff_hot, a prediction from block decks (MODELRUN)
+   * - M5
+     - Without the pulse's own per-phase gains the model has no imbalance between the phases, and model_residual would miss its 0.05 mV.
+     - serious
+     - The per-phase gains come from block decks: the bridge deck's charge per phase against its bench current, times the sink deck's (bench/sink_pulse.sp, dac_sink alone through the pulse's timing) mean current per phase against its operating point, which carries the sink's start-up tail and its recovery from the interphase.
+     - model_residual at three corners; attempts in the failure log (section Model)
+     - met at the second attempt; the bridge alone gave 0.057 mV at tt, the bridge and sink decks give 0.0057, 0.0039 and 0.0006 mV at tt, ss_cold and ff_hot (MODELRUN)
+   * - M2
+     - Clock-tree synthesis built the free-running branch from nine clkbuf_16, three delay buffers and a load cell for six flops, 0.96 of the 2.36 uA idle current.
+     - moderate
+     - Clock-tree synthesis takes the gated clock alone (``CTS_ARGS`` in flow/config.mk). The free-running clock reaches the clock gate and its six flops as one routed net with no buffer, and hold is repaired on the paths into the gated flops.
+     - idle bench with the routed netlist at tt; flow slack rows at both corners; Icarus cases that the gate stays closed in idle, that a trigger opens it and that reset still clears every output
+     - fixed; the sequencer draws 0.083 uA of 1.49 uA (idle bench at tt, extracted core, routed sequencer on transistors, IDLERUN); slack 795.12 / 0.436 ns slow and 798.20 / 0.108 ns fast, 0 route violations
+   * - M3
+     - CI took 1,574 s on 8 cores and 115 CPU-minutes, near an hour on two cores before any further block is drawn, and the swapped-booster fault alone reran 60 gain samples.
+     - moderate
+     - The swapped-booster fault aims at compliance. .ci/run prints its CPU time (user plus system of every process it waited for) beside the wall time. The idle bench sees the smaller clock tree.
+     - .ci/run output; the README's CI section with one run on 8 cores and one under ``taskset -c 0,1``
+     - CPUSTATE
+   * - M4
+     - At fs, 0 C, VDD 1.62 V, VLS 5.5 V and VHV 9.5 V with width 90 the pulse bench printed vgs5_v = 5.76 V on the enable pull-down of G3, whose netlist source (G3) was kicked above VLS while its real gate-source voltage was 0 V.
+     - moderate
+     - wistim.stress takes each 5 V transistor's source at every sample as its lower diffusion terminal (NMOS) or higher (PMOS), and the drain figure checks each diffusion terminal against the other and against the body.
+     - pytest cases with drain and source swapped, a real gate-source overstress and a netlist source 10.6 V above its body; make crossings with the fs corner at 0 C and width 90
+     - STRESSSTATE

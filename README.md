@@ -210,13 +210,13 @@ The misses at 300 Ohm and 10 Ohm with width 127 all come from the low-side elect
 
 ### Model record
 
-`make model-record` runs the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge in place of 200, three corners at a time (runs/extra.toml, bench model_record). Each row is one run on 2026-12-21, with the model fitted from the extracted core at its corner.
+`make model-record` runs the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge in place of 200, three corners at a time (runs/extra.toml, bench model_record). Each row is one run on 2026-12-21 on commit c768a92, with the model fitted from the extracted core's block decks at its corner. The 200-pulse column is the model bench's own figure at the same commit (`signoff sim`, one corner at a time).
 
 | Corner | After 200 pulses | After 2,000 pulses | One pulse's residual, model / transistors |
 |---|---|---|---|
-| tt | 20.7 mV | 28.0 mV | 0.190 / 0.170 mV |
-| ss_cold | 39.8 mV | 53.8 mV | 0.361 / 0.330 mV |
-| ff_hot | 32.0 mV | 43.3 mV | 0.292 / 0.280 mV |
+| tt | 19.3 mV | 26.2 mV | 0.176 / 0.170 mV |
+| ss_cold | 36.0 mV | 48.7 mV | 0.326 / 0.330 mV |
+| ff_hot | 31.0 mV | 41.9 mV | 0.280 / 0.280 mV |
 
 The electrode settles where the 1 MOhm leak (150 ms with 150 nF) takes out each pulse's imbalance, about 150 times one pulse's residual. A first record read 4.7 V; that came from the deck's read-out time, which the failure log (section Model) explains.
 

@@ -248,6 +248,6 @@ These runs are make targets outside CI. The README gives their tables in full.
 | Reset runs (`make reset-run`) | rst_n asserted for 2.5 us mid-cathodic and, in the next pulse, mid-anodic, at ss_cold and ff_hot | no overlap of a high-side switch with the discharge switches, electrodes at least 0.086 V below VHV, stress 5.036 V gate, 10.150 V drain, 1.931 V | schematic, 2026-12-20 |
 | Width 127 (`make width-127`) | full scale, width 127 into the test load at ff_hot and fs; load sweep 3 kOhm to 10 Ohm at widths 50 and 127, ff_hot | test load inside every limit (charge 0.096 %, residual 2.83 mV, drain 10.042 V); at 1 kOhm and width 127 the residual (5.56 mV) misses only its stretch; 300 Ohm and 10 Ohm at width 127 lie outside the load region and miss the drain limit (10.71 and 11.03 V) | schematic, 2026-12-20 |
 | Mismatch (`make mismatch`) | gain at tt, ss_cold and ff_hot and inl at tt, 100 samples each at signoff's default seeds | all 400 samples inside: gain error -2.137 to +2.156 % (sigma 0.76 to 0.88 %), INL 0.399 to 0.559 LSB, worst at code 1 | schematic, 2026-12-20 |
-| Model record (`make model-record`) | the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge | 28.0, 53.8 and 43.3 mV at tt, ss_cold and ff_hot, against 20.7, 39.8 and 32.0 mV after 200 pulses. The electrode model's 1 MOhm leak (150 ms with 150 nF) sets the level, about 150 times one pulse's residual | model fitted on the extracted core, 2026-12-21 |
+| Model record (`make model-record`) | the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge | 26.2, 48.7 and 41.9 mV at tt, ss_cold and ff_hot, against 19.3, 36.0 and 31.0 mV after 200 pulses. The electrode model's 1 MOhm leak (150 ms with 150 nF) sets the level, about 150 times one pulse's residual | model fitted from the extracted core's block decks, commit c768a92, 2026-12-21 |
 
 The first five runs were made on the schematic of dac_sink, before its layout took the place of its leaf netlists in the benches, and they were not repeated on the extraction. The README gives each of them in full.
