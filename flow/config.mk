@@ -39,3 +39,9 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -clk_nets clock_gat
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(WISTIM_FLOW)post_cts.tcl
 export HOLD_SLACK_MARGIN = 0.1
+
+# PLACEMENT
+# At 1 MHz every path has over 700 ns of slack, and the core is under half full, so the placer's
+# timing and routability loops only cost time.
+export GPL_TIMING_DRIVEN = 0
+export GPL_ROUTABILITY_DRIVEN = 0
