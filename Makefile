@@ -163,15 +163,18 @@ reset-run: all
 	  $(SIGNOFF) sim runs/extra.toml reset_run --corner $$corner --out build/signoff/reset_run_$$corner || exit 1; \
 	done
 
-CROSSINGS := ss_cold_high ff_hot_low sf_cross fs_cross
+CROSSINGS := ss_cold_high ff_hot_low sf_cross fs_cross fs_cold_cross
 
-crossings: all
+# At fs_cold_cross a pulse of width 90 also runs, the case in which G3 is kicked above VLS.
+crossings: all build/save/pulse_long.spice
 	@for corner in $(CROSSINGS); do \
 	  for bench in gain compliance booster_loop pulse; do \
 	    $(SIGNOFF) sim runs/extra.toml $$bench --corner $$corner --samples 0 \
 	      --out build/signoff/cross_$${bench}_$$corner || exit 1; \
 	  done; \
 	done
+	$(SIGNOFF) sim runs/extra.toml pulse_long --corner fs_cold_cross --samples 0 --at width=90 --at resistance=3000 \
+	  --out build/signoff/cross_pulse_long_fs_cold_cross_width90
 
 # MISMATCH, 100 SAMPLES AT THE DEFAULT SEED
 MISMATCH_VALUES := $(foreach corner,tt ss_cold ff_hot,build/signoff/mismatch_gain_$(corner)/spec/values.csv) \
