@@ -174,7 +174,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - Clock-tree synthesis takes the gated clock alone (``CTS_ARGS`` in flow/config.mk). The free-running clock reaches the clock gate and its six flops as one routed net with no buffer, and hold is repaired on the paths into the gated flops.
      - idle bench with the routed netlist at tt; flow slack rows at both corners; Icarus cases that the gate stays closed in idle, that a trigger opens it and that reset still clears every output
-     - fixed; the sequencer draws 0.083 uA of 1.49 uA (idle bench at tt, extracted core, routed sequencer on transistors, IDLERUN); slack 795.12 / 0.436 ns slow and 798.20 / 0.108 ns fast, 0 route violations
+     - fixed; the sequencer draws 0.077 uA of 1.485 uA (idle bench at tt, extracted core, routed sequencer on transistors, CIRUN); slack 794.98 / 0.423 ns slow and 798.13 / 0.111 ns fast, 0 route violations
    * - M3
      - CI took 1,574 s on 8 cores and 115 CPU-minutes, near an hour on two cores before any further block is drawn, and the swapped-booster fault alone reran 60 gain samples.
      - moderate

@@ -1,6 +1,6 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 2.4 uA between pulses, 1.0 uA of it in the sequencer's running clock (idle bench at tt, routed sequencer on the kit's transistors, extracted core). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. A Verilog-A model fitted from the transistor runs at each corner carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.49 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CIRUN). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
 
 The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.004 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 

@@ -58,4 +58,4 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 ## Routed sequencer
 
 - **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released.
-- **Clock tree on the free-running clock.** The flow's clock-tree synthesis gave the clock gate and the six flops that stay on the free clock (trigger synchroniser, reset_held, reset_done, dis) a tree of their own and matched its latency to the gated branch with three delay buffers. That made nine clkbuf_16 and a clkbuf_1 load cell, all switching at 1 MHz between pulses, and the sequencer drew 0.956 of the 2.364 uA idle current (CI run of f573a55). Fix: clock-tree synthesis builds the gated branch alone (`-clk_nets clock_gate.gated_clk`), so the free clock reaches the clock gate and the six flops as one routed net from the port, with no buffer or load cell. The gated branch keeps its five clkbuf_16. With the branches unbalanced, hold repair puts two of its five hold buffers on paths from the free flops into the gated ones, and the flow still routes with no violation and positive slack at both corners. The clock pin's load went from 24.8 to 26.8 fF (wire and pins), so the clock source is charged about as before. The idle current fell to 1.491 uA, of which 0.083 uA is the sequencer's (idle bench at tt on 2026-12-21, commit eca15a5, extracted core with the routed sequencer on the kit's transistors).
+- **Clock tree on the free-running clock.** The flow's clock-tree synthesis gave the clock gate and the six flops that stay on the free clock (trigger synchroniser, reset_held, reset_done, dis) a tree of their own and matched its latency to the gated branch with three delay buffers. That made nine clkbuf_16 and a clkbuf_1 load cell, all switching at 1 MHz between pulses, and the sequencer drew 0.956 of the 2.364 uA idle current (CI run of f573a55). Fix: clock-tree synthesis builds the gated branch alone (`-clk_nets clock_gate.gated_clk`), so the free clock reaches the clock gate and the six flops as one routed net from the port, with no buffer or load cell. The gated branch keeps its five clkbuf_16. With the branches unbalanced, hold repair puts two of its five hold buffers on paths from the free flops into the gated ones, and the flow still routes with no violation and positive slack at both corners. The clock pin's load went from 24.8 to 26.8 fF (wire and pins), so the clock source is charged about as before. The idle current fell to 1.491 uA, of which 0.083 uA is the sequencer's (idle bench at tt on 2026-12-21, commit eca15a5, extracted core with the routed sequencer on the kit's transistors). The placer's timing and routability loops were then turned off to shorten the flow, which moved the cells but not the tree, and the idle current is 1.485 uA, of which 0.077 uA is the sequencer's (idle bench at tt on 2026-12-21, commit dffcb5d).
