@@ -135,21 +135,23 @@ Every crossing meets the limits that hold at the CI corners. The leaf cells' own
 
 | Corner | High-side and discharge on together | Highest electrode above VHV | 5 V gate / drain | 1.8 V |
 |---|---|---|---|---|
-| ss_cold | 0 ns | -0.086 V | 4.526 / 9.045 V | 1.506 V |
-| ff_hot | 0 ns | -0.104 V | 5.036 / 10.150 V | 1.931 V |
+| ss_cold | 0 ns | -0.085 V | 4.542 / 9.045 V | 1.362 V |
+| ff_hot | 0 ns | -0.104 V | 5.053 / 10.144 V | 1.936 V |
+
+The table is from one run on 2026-12-21 on commit 2c71845, with dac_sink simulated from its extraction and the stress taken by potential. The schematic run of 2026-12-20 gave the same overlap and lift, and 5.036 / 10.150 V and 1.931 V at ff_hot.
 
 ### Mismatch, 100 samples
 
-`make mismatch` runs the gain bench with 100 mismatch samples at each of tt, ss_cold and ff_hot, and the inl bench with 100 samples at tt, all at signoff's default seed, so sample n has seed n and the first 20 (gain) or 8 (inl) samples are the ones that CI runs. scripts/sample_statistics.py reads the per-sample values that signoff leaves in each run's spec/values.csv and gives the worst sample, the mean and the sigma (with n - 1 in the divisor). Each row is one run on 2026-12-20 on the schematic, where the core was still its xschem leaf netlists with estimated wire loads.
+`make mismatch` runs the gain bench with 100 mismatch samples at each of tt, ss_cold and ff_hot, and the inl bench with 100 samples at tt, all at signoff's default seed, so sample n has seed n and the first 20 (gain) or 8 (inl) samples are the ones that CI runs. scripts/sample_statistics.py reads the per-sample values that signoff leaves in each run's spec/values.csv and gives the worst sample, the mean and the sigma (with n - 1 in the divisor). The table is from one run on 2026-12-21 on commit 8753bbb, whose circuits and benches are those of this tree, with dac_sink simulated from its extraction. The last two columns keep the schematic run of 2026-12-20 for comparison.
 
-| Figure | Corner | Limit | Range | Worst sample | Mean | Sigma | Mean ± 3 sigma | Samples outside the limit |
-|---|---|---|---|---|---|---|---|---|
-| Full-scale gain error (gain.error_pct) | tt | ±4 % | -1.882 to +1.944 % | +1.944 % (sample 30) | -0.147 % | 0.826 % | -2.63 to +2.33 % | none |
-| Full-scale gain error (gain.error_pct) | ss_cold | ±4 % | -2.137 to +2.156 % | +2.156 % (sample 2) | -0.313 % | 0.884 % | -2.96 to +2.34 % | none |
-| Full-scale gain error (gain.error_pct) | ff_hot | ±4 % | -1.635 to +1.979 % | +1.979 % (sample 30) | -0.058 % | 0.758 % | -2.33 to +2.22 % | none |
-| INL (inl.inl_lsb) | tt | 0.75 LSB | 0.399 to 0.559 LSB | 0.559 LSB (sample 38) | 0.495 LSB | 0.030 LSB | up to 0.586 LSB | none |
+| Figure | Corner | Limit | Range | Worst sample | Mean | Sigma | Mean ± 3 sigma | Samples outside the limit | Schematic range |
+|---|---|---|---|---|---|---|---|---|---|
+| Full-scale gain error (gain.error_pct) | tt | ±4 % | -2.709 to +1.938 % | -2.709 % (sample 12) | -0.165 % | 0.894 % | -2.85 to +2.52 % | none | -1.882 to +1.944 % |
+| Full-scale gain error (gain.error_pct) | ss_cold | ±4 % | -3.170 to +1.913 % | -3.170 % (sample 12) | -0.305 % | 0.981 % | -3.25 to +2.64 % | none | -2.137 to +2.156 % |
+| Full-scale gain error (gain.error_pct) | ff_hot | ±4 % | -2.330 to +1.824 % | -2.330 % (sample 12) | -0.083 % | 0.805 % | -2.50 to +2.33 % | none | -1.635 to +1.979 % |
+| INL (inl.inl_lsb) | tt | 0.75 LSB | 0.482 to 0.677 LSB | 0.677 LSB (sample 94) | 0.602 LSB | 0.032 LSB | up to 0.698 LSB | none | 0.399 to 0.559 LSB |
 
-Every one of the 400 samples meets its limit. In all 100 inl samples the largest INL is at code 1, where the diode node charges from code 0 within its 2 us step (Design failures, section Core, INL of 3.4 LSB), so mismatch moves the figure by little.
+Every one of the 400 samples meets its limit. The extraction widens the gain spread (sigma 0.81 to 0.98 % against 0.76 to 0.88 %) and moves the INL up by about 0.1 LSB, as the CI rows showed once the core was drawn. Sample 12 is the worst gain sample at every corner, and it is one of the 20 that CI runs. In all 100 inl samples the largest INL is at code 1, where the diode node charges from code 0 within its 2 us step (Design failures, section Core, INL of 3.4 LSB). Its mean ± 3 sigma stays 0.05 LSB inside the limit. The run took 101 minutes of wall time and 275 CPU-minutes, three samples at a time on a machine shared with other runs.
 
 ### Power-up in every supply order
 

@@ -102,10 +102,10 @@ Unless the Run column says otherwise, every figure is from the CI run of commit 
 | Idle current, all three supplies | ≤ 4 uA | 2.364 uA | tt | extracted, routed sequencer on transistors | CI |
 | Active overhead beyond the load current, full scale (stretch) | ≤ 200 uA | 213.5 uA, missed | tt | extracted | CI |
 | Full-scale gain error, untrimmed, 20 samples a corner | ±4 % | -3.17 % (range -3.17 to +1.87 %) | ss_cold sample 12 | extracted | CI |
-| Full-scale gain error, 100 samples a corner | ±4 % | +2.156 % (range -2.137 to +2.156 %) | ss_cold sample 2 | schematic | `make mismatch`, 2026-12-20 |
+| Full-scale gain error, 100 samples a corner | ±4 % | -3.170 % (range -3.170 to +1.938 %) | ss_cold sample 12 | extracted | `make mismatch`, commit 8753bbb, 2026-12-21 |
 | Largest INL over 64 codes into the electrode at 9.5 V, 8 samples | ≤ 0.75 LSB | 0.653 LSB | tt sample 6 | extracted | CI |
 | The same, last schematic run | ≤ 0.75 LSB | 0.533 LSB | tt | schematic | `signoff run` before the layout, 2026-12-20 |
-| The same, 100 samples | ≤ 0.75 LSB | 0.559 LSB | tt sample 38 | schematic | `make mismatch`, 2026-12-20 |
+| The same, 100 samples | ≤ 0.75 LSB | 0.677 LSB | tt sample 94 | extracted | `make mismatch`, commit 8753bbb, 2026-12-21 |
 | Full-scale current change, sink node 1.0 to 4 V | ≤ 1 % | 0.0040 % | ss_cold | extracted | CI, both configurations |
 | Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V | ≥ 60 deg | 79.0 deg | ff_hot | extracted | CI |
 | Floating rail settled after the supply ramps | ≤ 100 us | 55.7 us | ss_cold | extracted | CI |
@@ -245,9 +245,9 @@ These runs are make targets outside CI. The README gives their tables in full.
 |---|---|---|---|
 | Crossings (`make crossings`) | gain, compliance, booster_loop and pulse at ss 0 C with VDD 1.98 V, VLS 5.5 V, VHV 10.0 V and low passives; ff 85 C with 1.62 V, 4.5 V, 9.0 V and high passives; sf and fs at 27 C | every limit of the CI corners met: gain error -0.300 to +0.016 %, compliance 0.0024 %, phase margin 81.1 deg or more, charge error 0.280 %, residual 0.43 mV, stress 5.039 V gate, 10.056 V drain, 1.805 V on 1.8 V devices | schematic, 2026-12-20 |
 | Supply orders (`make supply-orders`) | all six orders of VHV, VLS and VDD, 20 us ramps, latches preset unsafe, at ss_cold, ff_hot, sf and fs; VDD held at 0 V for 200 us at ss_cold and ff_hot | every run inside: electrode current 379 nA at most (limit 10 uA), rail settled 59.4 us after VHV's ramp at most (limit 100 us), stress 5.013 V gate, 10.121 V drain, 1.821 V. With VLS before VHV both electrodes rise up to 0.92 V above a VHV that is still at 0 V, and at sf with VHV, VDD, VLS the high-side shifters' flip lifts both floating electrodes 0.58 V above VHV for under 0.3 us | schematic, 2026-12-20 |
-| Reset runs (`make reset-run`) | rst_n asserted for 2.5 us mid-cathodic and, in the next pulse, mid-anodic, at ss_cold and ff_hot | no overlap of a high-side switch with the discharge switches, electrodes at least 0.086 V below VHV, stress 5.036 V gate, 10.150 V drain, 1.931 V | schematic, 2026-12-20 |
+| Reset runs (`make reset-run`) | rst_n asserted for 2.5 us mid-cathodic and, in the next pulse, mid-anodic, at ss_cold and ff_hot | no overlap of a high-side switch with the discharge switches, electrodes at least 0.085 V below VHV, stress 5.053 V gate, 10.144 V drain, 1.936 V | extracted, commit 2c71845, 2026-12-21 |
 | Width 127 (`make width-127`) | full scale, width 127 into the test load at ff_hot and fs; load sweep 3 kOhm to 10 Ohm at widths 50 and 127, ff_hot | test load inside every limit (charge 0.096 %, residual 2.83 mV, drain 10.042 V); at 1 kOhm and width 127 the residual (5.56 mV) misses only its stretch; 300 Ohm and 10 Ohm at width 127 lie outside the load region and miss the drain limit (10.71 and 11.03 V) | schematic, 2026-12-20 |
-| Mismatch (`make mismatch`) | gain at tt, ss_cold and ff_hot and inl at tt, 100 samples each at signoff's default seeds | all 400 samples inside: gain error -2.137 to +2.156 % (sigma 0.76 to 0.88 %), INL 0.399 to 0.559 LSB, worst at code 1 | schematic, 2026-12-20 |
+| Mismatch (`make mismatch`) | gain at tt, ss_cold and ff_hot and inl at tt, 100 samples each at signoff's default seeds | all 400 samples inside: gain error -3.170 to +1.938 % (sigma 0.81 to 0.98 %), INL 0.482 to 0.677 LSB, worst at code 1. The schematic run of 2026-12-20 gave -2.137 to +2.156 % and 0.399 to 0.559 LSB | extracted, commit 8753bbb, 2026-12-21 |
 | Model record (`make model-record`) | the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge | 26.2, 48.7 and 41.9 mV at tt, ss_cold and ff_hot, against 19.3, 36.0 and 31.0 mV after 200 pulses. The electrode model's 1 MOhm leak (150 ms with 150 nF) sets the level, about 150 times one pulse's residual | model fitted from the extracted core's block decks, commit c768a92, 2026-12-21 |
 
 The first five runs were made on the schematic of dac_sink, before its layout took the place of its leaf netlists in the benches, and they were not repeated on the extraction. The README gives each of them in full.
