@@ -114,7 +114,7 @@ The model_fit bench fits the gain alone from the gain deck's three operating poi
 
 ## Runs outside CI
 
-These runs are make targets, and since the core was drawn they simulate its extraction like the CI benches. The results recorded here are from runs on 2026-12-20 on the schematic, before the drawn core took the place of its leaf netlists, with nominal devices except in `make mismatch`.
+These runs are make targets. They simulate dac_sink from its extraction like the CI benches, with nominal devices except in `make mismatch`, and every table below comes from a run of 2026-12-21 on the extracted core, whose commit each section names. Where a table keeps a figure of the schematic runs of 2026-12-20 for comparison, its column says so.
 
 ### Crossings
 
@@ -240,7 +240,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make supply-orders` | power-up in all six supply orders at ss_cold, ff_hot, sf_cross and fs_cross, and with VDD held at 0 V for 200 us (outside CI) |
 | `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |
 | `make model-record` | the model bench at tt, ss_cold and ff_hot with 2,000 pulses in place of 200 (outside CI) |
-| `.ci/run` | checks the tools, installs the Python packages, runs `make -j4 test` and prints the wall time |
+| `.ci/run` | checks the tools, installs the Python packages, runs `make -j4 test` and prints the wall time and the CPU time (user plus system) |
 
 A whole .ci/run on a clean clone of commit f573a55 took 1698 s of wall time on 8 cores on 2026-12-21 with nothing else running. The build took about 7 minutes, most of it the sequencer's flow with the layout and the netlists beside it, pytest 100 s (181 tests), and the two `signoff run` side by side about 20 minutes, of which the wistim configuration spent 914 s on its rows and 350 s on its three faults. Its longest runs are the idle bench (about 12 minutes, with the routed sequencer on transistors) and the model bench (about 7 minutes a corner). `make -j4 test` now runs pytest beside the flow and the sign-off, and a whole .ci/run on a clean clone of commit 3f44dff took 1430 s on 8 cores on 2026-12-21 (sign-off rows 782 s and faults 288 s in the wistim configuration). It gave the same figures as the f573a55 run, value for value, and both configurations again ended SIGNOFF PASS. A last run on commit 431715f, after two readers and two copies of the pulse's control lines were merged into one, took 1632 s with the same figures, value for value (sign-off rows 966 s, faults 340 s). The spread between these runs of one tree is about 3 minutes, so the margin to 30 minutes is small, and the idle bench (about 12 minutes) is the first run to shorten.
 
