@@ -29,7 +29,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - With VHV and VLS up before VDD, shifters settle by mismatch and can short VHV through hs2 and dis2.
      - serious
      - supply_monitor (21 nA at tt) forces every low-side shifter to its safe state while VDD is below about 1.1 V; every shifter has a safe default.
-     - powerup bench at three corners with every latch preset unsafe; ``make supply-orders``: six orders at ss_cold, ff_hot, sf_cross and fs_cross and VDD held at 0 for 200 us (largest electrode current 379 nA, schematic)
+     - powerup bench at three corners with every latch preset unsafe; ``make supply-orders``: six orders at ss_cold, ff_hot, sf_cross and fs_cross and VDD held at 0 for 200 us (largest electrode current 353 nA, extracted)
      - covered
    * - R4
      - Reset mid-cathodic clears hs2 and sets dis in the same instant, so both conduct for 100 to 150 ns across 10 V.
@@ -41,7 +41,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - hs1 closing before ls2 lifts the floating E2 above VHV.
      - serious
      - The incoming low-side switch closes one cycle first (pre-close) and a high-side switch opens one cycle before its low-side switch.
-     - pulse bench prints lift_v (max of E1, E2 minus VHV): -0.10 V at the three corners (extracted); ``make width-127`` at ff_hot and fs_cross into 3 kOhm (-0.104 V, vd5_v 10.042 V, schematic)
+     - pulse bench prints lift_v (max of E1, E2 minus VHV): -0.10 V at the three corners (extracted); ``make width-127`` at ff_hot and fs_cross into 3 kOhm (-0.104 V, vd5_v 10.042 V, extracted)
      - covered for the specified load; low-impedance loads are R13
    * - R6
      - At ff_hot VLS and VDD equal the device ratings, so a device across a whole rail fails on any edge.
@@ -114,7 +114,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - No cheap change in hbridge removes it: at 10 Ohm and width 127 the high side would need about 650 Ohm against its 200 Ohm budget. The channel is held to a load region instead, Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm), which at full scale with 150 nF is Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127; the 3 kOhm load lies inside at every width and code.
      - ``make width-127``: load sweep at ff_hot (3 kOhm, 1 kOhm, 300 Ohm, 10 Ohm; widths 50 and 127) and width 127 at ff_hot and fs
-     - load region stated in the datasheet and the failure log; the sweep misses at 300 Ohm and 10 Ohm with width 127 (vd5_v 10.71 and 11.03 V, schematic) lie outside it and stay recorded
+     - load region stated in the datasheet and the failure log; the sweep misses at 300 Ohm and 10 Ohm with width 127 (vd5_v 10.710 and 11.032 V, extracted) lie outside it and stay recorded
    * - L1
      - Save lists written from the schematic hierarchy miss every net of the flat extraction, so the stress script stops and the pulse rows print nothing.
      - serious

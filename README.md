@@ -57,7 +57,7 @@ The table is from one `.ci/run` on a clean clone of commit f573a55 on 2026-12-21
 | Model's current at code 0 (project row model_code_zero) | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | met |
 | Model's charge per phase against nominal, gain fitted from the circuit (project row model_fit_charge) | ≤ 4 % | 0.34 % | ss_cold | model | met |
 
-Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. The worst 5 V gate-source figure is now MDIS3 at the pre-close edge after the interphase, because Magic names G3 as that device's source; the failure log has the detail.
+Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. The worst 5 V gate-source figure of that run is MDIS3 at the pre-close edge after the interphase, because Magic names G3 as that device's source and the stress script then took the netlist's source. The script now takes each device's source by potential, and the pulse at tt gives 4.795 V instead of 5.161 V (`signoff sim signoff/wistim.toml pulse --corner tt`, extracted, commit da737f6, 2026-12-21). The failure log (section Drawn core) has the detail.
 
 The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.21 uA from VHV, 0.13 uA from VLS and 1.03 uA from VDD, of which 0.96 uA is the sequencer's, nearly all of it its running clock. The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. Against the runs of 2026-12-20 with the default solver it changed no figure of the table beyond its last digit, except the power-up electrode current at ss_cold (0.348 to 0.338 uA), a matter of when a latch flips within the ramps. booster_loop keeps the default solver.
 
@@ -118,16 +118,22 @@ These runs are make targets. They simulate dac_sink from its extraction like the
 
 ### Crossings
 
-`make crossings` runs gain, compliance, booster_loop and pulse at four crossings of the ranges: ss at 0 C with VDD 1.98, VLS 5.5, VHV 10.0 and low passives (ss_cold_high); ff at 85 C with VDD 1.62, VLS 4.5, VHV 9.0 and high passives (ff_hot_low); sf and fs at 27 C with VDD and VLS at opposite ends.
+`make crossings` runs gain, compliance, booster_loop and pulse at five crossings of the ranges: ss at 0 C with VDD 1.98, VLS 5.5, VHV 10.0 and low passives (ss_cold_high), ff at 85 C with VDD 1.62, VLS 4.5, VHV 9.0 and high passives (ff_hot_low), sf and fs at 27 C with VDD and VLS at opposite ends (sf_cross, fs_cross), and fs at 0 C with VDD 1.62, VLS 5.5 and VHV 9.5 (fs_cold_cross). At fs_cold_cross it also runs pulse_long with width 90 into the 3 kOhm test load. The rows are from one run of `make crossings` on 2026-12-21 at commit da737f6, with dac_sink from its Magic extraction and the other blocks from their schematics. The target ran its 21 simulations one after another in 2511 s.
 
-| Crossing | Gain error | Compliance | Phase margin | Charge error | Residual | 5 V gate / drain | 1.8 V |
-|---|---|---|---|---|---|---|---|
-| ss_cold_high | +0.016 % | 0.0006 % | 81.1 deg | 0.043 % | 0.18 mV | 5.039 / 10.056 V | 1.805 V |
-| ff_hot_low | -0.300 % | 0.0024 % | 83.9 deg | 0.280 % | 0.43 mV | 4.524 / 9.047 V | 1.579 V |
-| sf_cross | -0.108 % | 0.0007 % | 83.3 deg | 0.084 % | 0.17 mV | 4.785 / 9.551 V | 1.537 V |
-| fs_cross | -0.090 % | 0.0019 % | 82.9 deg | 0.067 % | 0.24 mV | 4.779 / 9.537 V | 1.759 V |
+| Crossing | Gain error | Compliance | Phase margin | Charge error | Residual | Overhead | 5 V gate / drain | 1.8 V |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_high | +0.015 % | 0.0011 % | 77.6 deg | 0.048 % | 0.17 mV | 219.4 uA | 5.056 / 10.056 V | 1.694 V |
+| ff_hot_low | -0.299 % | 0.0050 % | 80.9 deg | 0.273 % | 0.44 mV | 206.8 uA | 4.546 / 9.047 V | 1.586 V |
+| sf_cross | -0.107 % | 0.0013 % | 80.1 deg | 0.079 % | 0.17 mV | 216.5 uA | 4.809 / 9.551 V | 1.482 V |
+| fs_cross | -0.090 % | 0.0041 % | 80.0 deg | 0.060 % | 0.25 mV | 211.6 uA | 4.786 / 9.537 V | 1.756 V |
+| fs_cold_cross | -0.494 % | 0.0011 % | 79.8 deg | 0.429 % | 0.09 mV | 220.3 uA | 5.056 / 9.555 V | 1.351 V |
+| fs_cold_cross, width 90 | not run | not run | not run | 0.422 % | 0.90 mV | 185.5 uA | 5.056 / 9.556 V | 1.351 V |
 
-Every crossing meets the limits that hold at the CI corners. The leaf cells' own decks in bench/blocks/ were run at the same four crossings while the cells were designed; the largest stress there was 5.03 V gate-source and 10.05 V drain, in level_shift_high.
+Every crossing meets the limits of the charge, residual, settling, stress, gain, compliance and stability rows. The active overhead misses its 200 uA stretch at every crossing at width 50, as it does at the CI corners. At width 90 the dump's fixed charge is spread over a longer window, and the figure is 185.5 uA.
+
+The largest gate-source figure, 5.056 V, comes up twice. At ss_cold_high it is on xmc1 in the high-side shifter xhvhs2 (g to d in the netlist, VFL to drain_set) at the edge where hs2 closes, 10.5 us into the run. At fs_cold_cross it is on the sink's M3 (xdut.xcore.x40, one of its fingers in the extraction, g to s, G3 to the sink node) through the interphase, at both widths. There the sink node is at VSS and the booster holds G3 at its clamp level. At the pre-close edge that follows, G3 is kicked 0.26 V above VLS, to 5.76 V, which lies between the gate and the drain of MDIS3 (ENHB and its other terminal are at VSS). The failure log (section Core) gives the cause. G3 also rises above VLS at ss_cold_high, ff_hot_low and fs_cross, by 0.05, 0.12 and 0.37 V.
+
+The leaf cells' own decks in bench/blocks/ were run at the first four crossings while the cells were designed, before the stress script took each device's source by potential. The largest stress there was 5.03 V gate-source and 10.05 V drain, in level_shift_high.
 
 ### Reset run
 
@@ -155,60 +161,60 @@ Every one of the 400 samples meets its limit. The extraction widens the gain spr
 
 ### Power-up in every supply order
 
-`make supply-orders` runs the power-up bench in all six orders of VHV, VLS and VDD, each ramping in 20 us after the one before, at ss_cold and ff_hot and at the crossings sf_cross and fs_cross. It also runs the order VHV, VLS, VDD with VDD held at 0 V for a further 200 us, at ss_cold and ff_hot. The order and the hold are parameters of bench/powerup_order.sp, which keeps the powerup bench's latches preset to their unsafe state, starts the clock once VDD is up, releases reset 10 us after the last ramp and ends 140 us after it. Each row is one run on 2026-12-20 on the schematic, where the core was still its xschem leaf netlists with estimated wire loads. The rail columns give the time at which VHV less the floating rail last left a band of 50 mV around its final value, counted from the end of VHV's ramp (as in the powerup bench) and from the end of the last ramp. A negative time means the rail was already inside the band when that ramp ended.
+`make supply-orders` runs the power-up bench in all six orders of VHV, VLS and VDD, each ramping in 20 us after the one before, at ss_cold and ff_hot and at the crossings sf_cross and fs_cross. It also runs the order VHV, VLS, VDD with VDD held at 0 V for a further 200 us, at ss_cold and ff_hot. The order and the hold are parameters of bench/powerup_order.sp, which keeps the powerup bench's latches preset to their unsafe state, starts the clock once VDD is up, releases reset 10 us after the last ramp and ends 140 us after it. The rows are from one run of `make supply-orders` on 2026-12-21 at commit da737f6, with dac_sink from its Magic extraction and the other blocks from their schematics. The target ran its 26 simulations three at a time in 2917 s. The rail columns give the time at which VHV less the floating rail last left a band of 50 mV around its final value, counted from the end of VHV's ramp (as in the powerup bench) and from the end of the last ramp. A negative time means the rail was already inside the band when that ramp ended.
 
 | Corner | Order | Largest electrode current | Rail settled after VHV's ramp | After the last ramp | Highest electrode above VHV | 5 V gate / drain | 1.8 V |
 |---|---|---|---|---|---|---|---|
-| ss_cold | VHV, VLS, VDD | 379 nA at 35.5 us | 59.4 us | 19.4 us | 0.106 V | 4.498 / 9.106 V | 1.394 V |
-| ss_cold | VHV, VDD, VLS | 0.00383 nA at 50.3 us | -0.2 us | -40.2 us | 0.000 V | 4.500 / 9.000 V | 1.551 V |
-| ss_cold | VLS, VHV, VDD | 0.26 nA at 15.4 us | -0.2 us | -20.2 us | 0.923 V | 4.504 / 9.059 V | 1.394 V |
-| ss_cold | VLS, VDD, VHV | 0.26 nA at 15.4 us | -0.2 us | -0.2 us | 0.923 V | 4.500 / 9.000 V | 1.394 V |
-| ss_cold | VDD, VHV, VLS | 0.00236 nA at 23.5 us | -0.2 us | -20.2 us | 0.000 V | 4.500 / 9.000 V | 1.534 V |
-| ss_cold | VDD, VLS, VHV | 0.000277 nA at 21.5 us | -0.2 us | -0.2 us | 0.028 V | 4.500 / 9.000 V | 1.534 V |
-| ff_hot | VHV, VLS, VDD | 130 nA at 30.2 us | 30.2 us | -9.8 us | 0.121 V | 5.000 / 10.121 V | 1.808 V |
-| ff_hot | VHV, VDD, VLS | 73.8 nA at 48.1 us | -0.2 us | -40.2 us | 0.000 V | 5.000 / 10.000 V | 1.813 V |
-| ff_hot | VLS, VHV, VDD | 0.451 nA at 10.3 us | -0.2 us | -20.2 us | 0.721 V | 5.012 / 10.074 V | 1.808 V |
-| ff_hot | VLS, VDD, VHV | 0.451 nA at 10.3 us | -0.2 us | -0.2 us | 0.721 V | 5.000 / 10.000 V | 1.817 V |
-| ff_hot | VDD, VHV, VLS | 99.8 nA at 48.1 us | -0.2 us | -20.2 us | 0.000 V | 5.000 / 10.000 V | 1.818 V |
-| ff_hot | VDD, VLS, VHV | 0.000882 nA at 21.5 us | -0.2 us | -0.2 us | 0.000 V | 5.000 / 10.000 V | 1.821 V |
-| sf_cross | VHV, VLS, VDD | 336 nA at 31.8 us | -0.05 us | -40.0 us | 0.115 V | 4.750 / 9.615 V | 1.390 V |
-| sf_cross | VHV, VDD, VLS | 223 nA at 50.0 us | 54.6 us | 14.6 us | 0.576 V | 4.750 / 10.076 V | 1.487 V |
-| sf_cross | VLS, VHV, VDD | 0.249 nA at 11.7 us | -0.2 us | -20.2 us | 0.859 V | 4.758 / 9.570 V | 1.390 V |
-| sf_cross | VLS, VDD, VHV | 0.249 nA at 11.7 us | -0.2 us | -0.2 us | 0.859 V | 4.750 / 9.500 V | 1.393 V |
-| sf_cross | VDD, VHV, VLS | 0.000194 nA at 21.5 us | -0.2 us | -20.2 us | 0.000 V | 4.750 / 9.500 V | 1.429 V |
-| sf_cross | VDD, VLS, VHV | 0.000701 nA at 28.2 us | -0.2 us | -0.2 us | 0.487 V | 4.750 / 9.500 V | 1.429 V |
-| fs_cross | VHV, VLS, VDD | 0.0177 nA at 33.7 us | -0.06 us | -40.1 us | 0.000 V | 4.761 / 9.590 V | 1.705 V |
-| fs_cross | VHV, VDD, VLS | 0.00894 nA at 51.6 us | 48.3 us | 8.3 us | 0.000 V | 4.750 / 9.768 V | 1.706 V |
-| fs_cross | VLS, VHV, VDD | 0.246 nA at 14.4 us | -0.2 us | -20.2 us | 0.837 V | 4.757 / 9.563 V | 1.705 V |
-| fs_cross | VLS, VDD, VHV | 0.246 nA at 14.4 us | -0.2 us | -0.2 us | 0.837 V | 4.750 / 9.500 V | 1.706 V |
-| fs_cross | VDD, VHV, VLS | 0.00123 nA at 8.8 us | -0.2 us | -20.2 us | 0.000 V | 4.750 / 9.500 V | 1.707 V |
-| fs_cross | VDD, VLS, VHV | 0.00123 nA at 8.8 us | -0.2 us | -0.2 us | 0.000 V | 4.750 / 9.500 V | 1.706 V |
-| ss_cold | VHV, VLS, VDD held 200 us | 379 nA at 35.5 us | 60.4 us | -179.6 us | 0.106 V | 4.506 / 9.106 V | 1.394 V |
-| ff_hot | VHV, VLS, VDD held 200 us | 130 nA at 30.2 us | 30.2 us | -209.8 us | 0.121 V | 5.013 / 10.121 V | 1.808 V |
+| ss_cold | VHV, VLS, VDD | 338 nA at 35.5 us | 63.3 us | 23.3 us | 0.100 V | 4.498 / 9.100 V | 1.442 V |
+| ss_cold | VHV, VDD, VLS | 0.00284 nA at 50.3 us | -0.2 us | -40.2 us | 0.000 V | 4.500 / 9.000 V | 1.446 V |
+| ss_cold | VLS, VHV, VDD | 0.277 nA at 15.4 us | -0.2 us | -20.2 us | 0.924 V | 4.504 / 9.059 V | 1.442 V |
+| ss_cold | VLS, VDD, VHV | 0.277 nA at 15.4 us | -0.2 us | -0.2 us | 0.924 V | 4.500 / 9.000 V | 1.442 V |
+| ss_cold | VDD, VHV, VLS | 0.00296 nA at 23.6 us | -0.2 us | -20.2 us | 0.000 V | 4.500 / 9.000 V | 1.446 V |
+| ss_cold | VDD, VLS, VHV | 0.000275 nA at 21.5 us | -0.2 us | -0.2 us | 0.041 V | 4.500 / 9.000 V | 1.446 V |
+| ff_hot | VHV, VLS, VDD | 139 nA at 30.2 us | 30.2 us | -9.8 us | 0.120 V | 5.000 / 10.120 V | 1.790 V |
+| ff_hot | VHV, VDD, VLS | 76.3 nA at 48.1 us | -0.2 us | -40.2 us | 0.000 V | 5.000 / 10.000 V | 1.792 V |
+| ff_hot | VLS, VHV, VDD | 0.537 nA at 10.3 us | -0.2 us | -20.2 us | 0.724 V | 5.012 / 10.075 V | 1.790 V |
+| ff_hot | VLS, VDD, VHV | 0.537 nA at 10.3 us | -0.2 us | -0.2 us | 0.724 V | 5.000 / 10.000 V | 1.799 V |
+| ff_hot | VDD, VHV, VLS | 103 nA at 48.1 us | -0.2 us | -20.2 us | 0.000 V | 5.000 / 10.000 V | 1.794 V |
+| ff_hot | VDD, VLS, VHV | 0.000883 nA at 21.5 us | -0.2 us | -0.2 us | 0.000 V | 5.000 / 10.000 V | 1.800 V |
+| sf_cross | VHV, VLS, VDD | 353 nA at 31.8 us | -0.05 us | -40.0 us | 0.115 V | 4.750 / 9.615 V | 1.360 V |
+| sf_cross | VHV, VDD, VLS | 249 nA at 50.0 us | 56.9 us | 16.9 us | 0.186 V | 4.750 / 9.810 V | 1.364 V |
+| sf_cross | VLS, VHV, VDD | 0.317 nA at 11.7 us | -0.2 us | -20.2 us | 0.861 V | 4.758 / 9.570 V | 1.360 V |
+| sf_cross | VLS, VDD, VHV | 0.317 nA at 11.7 us | -0.2 us | -0.2 us | 0.861 V | 4.750 / 9.500 V | 1.364 V |
+| sf_cross | VDD, VHV, VLS | 0.000193 nA at 21.5 us | -0.2 us | -20.2 us | 0.000 V | 4.750 / 9.500 V | 1.368 V |
+| sf_cross | VDD, VLS, VHV | 0.000821 nA at 28.2 us | -0.2 us | -0.2 us | 0.487 V | 4.750 / 9.500 V | 1.368 V |
+| fs_cross | VHV, VLS, VDD | 0.0226 nA at 33.7 us | -0.06 us | -40.1 us | 0.000 V | 4.761 / 9.577 V | 1.659 V |
+| fs_cross | VHV, VDD, VLS | 96.2 nA at 51.6 us | 48.3 us | 8.3 us | 0.000 V | 4.750 / 9.767 V | 1.663 V |
+| fs_cross | VLS, VHV, VDD | 0.294 nA at 14.4 us | -0.2 us | -20.2 us | 0.837 V | 4.757 / 9.563 V | 1.659 V |
+| fs_cross | VLS, VDD, VHV | 0.294 nA at 14.4 us | -0.2 us | -0.2 us | 0.837 V | 4.750 / 9.500 V | 1.663 V |
+| fs_cross | VDD, VHV, VLS | 0.00124 nA at 8.8 us | -0.2 us | -20.2 us | 0.000 V | 4.750 / 9.500 V | 1.667 V |
+| fs_cross | VDD, VLS, VHV | 0.00124 nA at 8.8 us | -0.2 us | -0.2 us | 0.000 V | 4.750 / 9.500 V | 1.667 V |
+| ss_cold | VHV, VLS, VDD held 200 us | 338 nA at 35.5 us | 64.5 us | -175.6 us | 0.100 V | 4.506 / 9.100 V | 1.442 V |
+| ff_hot | VHV, VLS, VDD held 200 us | 139 nA at 30.2 us | 30.2 us | -209.8 us | 0.120 V | 5.013 / 10.120 V | 1.790 V |
 
-Every run meets the power-up rows and the stress limits. The largest electrode current is 379 nA (limit 10 uA), at ss_cold in the order of the CI bench while VLS ramps, and the floating rail settles 59.4 us after VHV's ramp at most (limit 100 us), in the same run. The CI powerup bench gave 52.4 us for that case on the schematic because it ends at 120 us and takes its final swing there, 14 mV short of the swing at 200 us. Holding VDD at 0 V for 200 us moves the figures by 1.0 us and 13 mV at most, since the largest current comes during the VLS ramp and the rail settles without VDD. The largest stresses are 5.013 V gate-source, 10.121 V drain and 1.821 V on a 1.8 V device, all at ff_hot.
+Every run meets the power-up rows and the stress limits. The largest electrode current is 353 nA (limit 10 uA), at sf_cross in the order of the CI bench while VLS ramps. The floating rail settles 63.3 us after VHV's ramp at most in the six orders (limit 100 us), at ss_cold in the order of the CI bench. The CI powerup bench gives 55.7 us for that case because it ends at 120 us and takes its final swing there. Holding VDD at 0 V for 200 us moves the figures by 1.2 us and 13 mV at most, since the largest current comes during the VLS ramp and the rail settles without VDD. The largest stresses are all at ff_hot: 5.013 V gate-source on xmpo in the high-side shifter xhvhs2 (g to s, hs2f to VHV) with VDD held, 10.120 V drain on the discharge switch dis1 (E1 to VSS, while VLS ramps) and 1.800 V on the bias unit's steering device (IB to its well at VDD) in the order VDD, VLS, VHV.
 
-Some orders leave both electrodes above VHV for a while, which the 5 V limits allow at these supplies. When VLS comes before VHV, the sink node rises to about 0.9 V and reaches both electrodes through the low-side switches, whose latches start in the unsafe state, while VHV is still at 0 V (up to 0.92 V above it). With VHV, VDD, VLS at sf_cross, the high-side gates jump from VFL to VHV as the high-side shifters flip to their safe state, which lifts both floating electrodes 0.58 V above VHV for less than 0.3 us. A further run of that case with VHV at 10.0 V, outside the target, gave a lift of 0.19 V, a drain stress of 10.308 V and an electrode current of 252 nA, with the rail settled 53.1 us after VHV's ramp.
+Some orders leave both electrodes above VHV for a while, which the 5 V limits allow at these supplies. When VLS comes before VHV, the sink node rises to about 0.9 V and reaches both electrodes through the low-side switches, whose latches start in the unsafe state, while VHV is still at 0 V (up to 0.92 V above it). With VHV, VDD, VLS at sf_cross, the high-side gates jump from VFL to VHV as the high-side shifters flip to their safe state during the VLS ramp, which lifts both floating electrodes 0.19 V above VHV for a few nanoseconds. In that order at sf_cross and fs_cross both electrodes float at VHV until the discharge switches close during the VLS ramp and take them to VSS together, and the small difference between the two is the electrode current of 249 and 96.2 nA in those rows.
 
 ### Pulse of width 127 and load sweep
 
-`make width-127` runs the whole channel with one full-scale pulse of width 127 cycles into the 3 kOhm test load at ff_hot and at the fs crossing (fs_cross), and sweeps the series resistance at ff_hot through 3 kOhm, 1 kOhm, 300 Ohm and 10 Ohm, each with 150 nF parallel 1 MOhm, at widths 50 and 127. The width and the series resistance are parameters of bench/pulse_long.sp, whose width sources drive the sequencer's width pins, and the post script takes the nominal charge from the same width. Each row is one run on 2026-12-20 on the schematic, where the core was still its xschem leaf netlists with estimated wire loads. The electrode column is the largest of E1 and E2 less VHV over the run.
+`make width-127` runs the whole channel with one full-scale pulse of width 127 cycles into the 3 kOhm test load at ff_hot and at the fs crossing (fs_cross), and sweeps the series resistance at ff_hot through 3 kOhm, 1 kOhm, 300 Ohm and 10 Ohm, each with 150 nF parallel 1 MOhm, at widths 50 and 127. The width and the series resistance are parameters of bench/pulse_long.sp, whose width sources drive the sequencer's width pins, and the post script takes the nominal charge from the same width. The rows are from one run of `make width-127` on 2026-12-21 at commit da737f6, with dac_sink from its Magic extraction and the other blocks from their schematics. The target ran its 9 simulations three at a time in 1547 s. The electrode column is the largest of E1 and E2 less VHV over the run, and the settling column is the worst of the four phase edges.
 
-| Corner | Series resistance | Rs·Cdl | Width | Charge error | Residual | Highest electrode above VHV | 5 V gate / drain | 1.8 V | Outside |
-|---|---|---|---|---|---|---|---|---|---|
-| ff_hot | 3 kOhm | 450 us | 127 | 0.096 % | 2.83 mV | -0.104 V | 5.036 / 10.042 V | 1.947 V | none |
-| fs_cross | 3 kOhm | 450 us | 127 | 0.081 % | 2.63 mV | -0.096 V | 4.779 / 9.549 V | 1.759 V | none |
-| ff_hot | 1 kOhm | 150 us | 127 | 0.301 % | 5.56 mV | -0.096 V | 5.036 / 10.042 V | 1.947 V | residual stretch (5 mV) |
-| ff_hot | 300 Ohm | 45 us | 127 | 1.108 % | 16.29 mV | 0.710 V | 5.036 / 10.710 V | 1.947 V | residual, drain stress, VHV + 0.3 V |
-| ff_hot | 10 Ohm | 1.5 us | 127 | 11.39 % | 153.3 mV | 1.033 V | 5.036 / 11.033 V | 1.947 V | charge, residual, drain stress, VHV + 0.3 V |
-| ff_hot | 3 kOhm | 450 us | 50 | 0.017 % | 0.29 mV | -0.104 V | 5.036 / 10.042 V | 1.931 V | none |
-| ff_hot | 1 kOhm | 150 us | 50 | 0.016 % | 0.34 mV | -0.096 V | 5.036 / 10.042 V | 1.931 V | none |
-| ff_hot | 300 Ohm | 45 us | 50 | 0.022 % | 0.40 mV | -0.059 V | 5.036 / 10.042 V | 1.931 V | none |
-| ff_hot | 10 Ohm | 1.5 us | 50 | 0.033 % | 0.45 mV | 0.412 V | 5.036 / 10.412 V | 1.931 V | VHV + 0.3 V |
+| Corner | Series resistance | Rs·Cdl | Width | Charge error | Residual | Settling | Overhead | Highest electrode above VHV | 5 V gate / drain | 1.8 V | Outside |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_hot | 3 kOhm | 450 us | 127 | 0.096 % | 2.82 mV | 0.004 % | 170.9 uA | -0.104 V | 5.053 / 10.042 V | 1.936 V | none |
+| fs_cross | 3 kOhm | 450 us | 127 | 0.077 % | 2.61 mV | 0.027 % | 162.3 uA | -0.096 V | 4.787 / 9.537 V | 1.756 V | none |
+| ff_hot | 1 kOhm | 150 us | 127 | 0.302 % | 5.55 mV | 0.004 % | 169.4 uA | -0.096 V | 5.088 / 10.042 V | 1.936 V | residual stretch (5 mV) |
+| ff_hot | 300 Ohm | 45 us | 127 | 1.109 % | 16.29 mV | 3.80 % | 163.4 uA | 0.710 V | 5.184 / 10.710 V | 1.936 V | residual, settling, drain stress, VHV + 0.3 V |
+| ff_hot | 10 Ohm | 1.5 us | 127 | 11.39 % | 153.3 mV | 101.9 % | 86.9 uA | 1.032 V | 5.226 / 11.032 V | 1.936 V | charge, residual, settling, drain stress, VHV + 0.3 V |
+| ff_hot | 3 kOhm | 450 us | 50 | 0.015 % | 0.28 mV | 0.004 % | 220.8 uA | -0.104 V | 5.053 / 10.042 V | 1.936 V | overhead stretch (200 uA) |
+| ff_hot | 1 kOhm | 150 us | 50 | 0.014 % | 0.34 mV | 0.004 % | 220.7 uA | -0.096 V | 5.071 / 10.042 V | 1.936 V | overhead stretch |
+| ff_hot | 300 Ohm | 45 us | 50 | 0.022 % | 0.39 mV | 0.004 % | 220.6 uA | -0.059 V | 5.167 / 10.044 V | 1.936 V | overhead stretch |
+| ff_hot | 10 Ohm | 1.5 us | 50 | 0.033 % | 0.45 mV | 0.011 % | 220.5 uA | 0.409 V | 5.216 / 10.409 V | 1.936 V | overhead stretch, VHV + 0.3 V |
 
-With the 3 kOhm test load the pulse of width 127 meets every limit at ff_hot and fs_cross, with vd5_v at 10.042 V, the same as at width 50. The residual grows with the width and as the series resistance falls. At width 127 it is 2.83 mV at 3 kOhm and 5.56 mV at 1 kOhm, where it misses only the 5 mV stretch. The 1.8 V stress rises from 1.931 V at width 50 to 1.947 V at width 127, on a DAC unit's off-side device as dis rises after the anodic phase.
+With the 3 kOhm test load the pulse of width 127 meets every limit at ff_hot and fs_cross, with vd5_v at 10.042 V, the same as at width 50. The residual grows with the width and as the series resistance falls. At width 127 it is 2.82 mV at 3 kOhm and 5.55 mV at 1 kOhm, where it misses only the 5 mV stretch. The active overhead misses its 200 uA stretch in every run of width 50 at ff_hot, as in the CI pulse, and meets it at width 127, where the dump's fixed charge is spread over a window of 269 us. The 1.8 V stress is 1.936 V at ff_hot in every run, on the bias unit's steering device (IB to its well at VDD) at the enable edge. The gate figure rises as the series resistance falls, to 5.226 V at 10 Ohm and width 127, on xmpo in the high-side shifter xhvhs2 (g to d, hs2f to GH2) at the edge where hs1 closes.
 
-The misses at 300 Ohm and 10 Ohm with width 127 all come from the low-side electrode rising above VHV at the start of the anodic phase, when the voltage left on Cdl exceeds I·Rs. There the drain-well junction of hs2 conducts into VHV. At 10 Ohm the load current reached 4.1 mA at the anodic edge, so the anodic charge came out 11.4 % over and 153 mV stayed on Cdl, and vd5_v peaks on dis2, from E2 to VSS. At 10 Ohm and width 50 E2 peaks 0.41 V above VHV, which keeps vd5_v inside 10.5 V but is outside the VHV + 0.3 V bound. Design failures (section Bridge and channel, R13) gives the cause and the load region in which every electrode stays within VHV + 0.3 V and vd5_v within 10.5 V. At full scale with 150 nF that region is Rs·Cdl ≥ W - 38 us, so Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127. Two further runs of the same deck at ff_hot, outside the target, sit just inside that bound. At 100 Ohm and width 50 E2 peaked 0.270 V above VHV, with a charge error of 0.028 % and a residual of 0.43 mV, and at 600 Ohm and width 127 it peaked 0.273 V above, with 0.476 % and 7.88 mV. Both gave 10.27 V for vd5_v.
+The misses at 300 Ohm and 10 Ohm with width 127 all come from the low-side electrode rising above VHV at the start of the anodic phase, when the voltage left on Cdl exceeds I·Rs. There the drain-well junction of hs2 conducts into VHV. At 10 Ohm the load current reached 4.1 mA at the anodic edge, so the anodic charge came out 11.4 % over, the current missed its settling window at the hs1 edge and 153 mV stayed on Cdl, and vd5_v peaks on dis2, from E2 to VSS. At 10 Ohm and width 50 E2 peaks 0.41 V above VHV, which keeps vd5_v inside 10.5 V but is outside the VHV + 0.3 V bound. Design failures (section Bridge and channel, R13) gives the cause and the load region in which every electrode stays within VHV + 0.3 V and vd5_v within 10.5 V. At full scale with 150 nF that region is Rs·Cdl ≥ W - 38 us, so Rs ≥ 81 Ohm at width 50 and Rs ≥ 595 Ohm at width 127, and every run of the sweep falls on the side of the bound that it predicts.
 
 ### Model record
 
@@ -235,7 +241,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make plots` | runs the pulse, inl, codes, knee, compliance and booster_loop benches at tt and redraws the datasheet's curves in doc/ |
 | `make test` | builds everything from source (the sequencer's flow included), runs pytest, runs `signoff run` on both configurations in signoff/ side by side and prints signoff/pending; with -j4 the build steps and pytest run beside the flow |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
-| `make crossings` | gain, compliance, booster_loop and pulse at four crossings of the ranges (outside CI) |
+| `make crossings` | gain, compliance, booster_loop and pulse at five crossings of the ranges, and a pulse of width 90 at fs_cold_cross (outside CI) |
 | `make mismatch` | gain at tt, ss_cold and ff_hot and inl at tt with 100 mismatch samples each, and the worst sample, mean and sigma of each (outside CI) |
 | `make supply-orders` | power-up in all six supply orders at ss_cold, ff_hot, sf_cross and fs_cross, and with VDD held at 0 V for 200 us (outside CI) |
 | `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |

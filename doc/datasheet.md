@@ -84,7 +84,7 @@ The stress rows hold for the test load at every width and code. With a low-imped
 
 Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm),
 
-with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_hot. At full scale with 150 nF this is Rs·Cdl ≥ W − 38 us, so Rs ≥ 81 Ohm at width 50 us and Rs ≥ 595 Ohm at width 127 us. Lower codes widen the region (at code 32 and width 127 us, Rs ≥ 410 Ohm, which follows from the expression and was not simulated). The region comes from the load sweep of `make width-127` at ff_hot (schematic, 2026-12-20): every run fell on the side of the bound that it predicts, and two runs just inside it, 100 Ohm at width 50 and 600 Ohm at width 127, peaked 0.270 V and 0.273 V above VHV with 10.27 V on the worst drain. Outside the region the drain-well junction of the high-side switch conducts. At 10 Ohm and width 127 the anodic charge came out 11.4 % over and the worst drain saw 11.03 V.
+with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_hot. At full scale with 150 nF this is Rs·Cdl ≥ W − 38 us, so Rs ≥ 81 Ohm at width 50 us and Rs ≥ 595 Ohm at width 127 us. Lower codes widen the region (at code 32 and width 127 us, Rs ≥ 410 Ohm, which follows from the expression and was not simulated). The region comes from the load sweep of `make width-127` at ff_hot, first on the schematic (2026-12-20) and again on the extracted core (2026-12-21, commit da737f6). In both every run fell on the side of the bound that it predicts. Two runs just inside it, 100 Ohm at width 50 and 600 Ohm at width 127, were made on the schematic only and peaked 0.270 V and 0.273 V above VHV with 10.27 V on the worst drain. Outside the region the drain-well junction of the high-side switch conducts. At 10 Ohm and width 127 on the extracted core the anodic charge came out 11.39 % over and the worst drain saw 11.032 V.
 
 ## Electrical characteristics
 
@@ -243,11 +243,11 @@ These runs are make targets outside CI. The README gives their tables in full.
 
 | Run | Conditions | Result | Source, run |
 |---|---|---|---|
-| Crossings (`make crossings`) | gain, compliance, booster_loop and pulse at ss 0 C with VDD 1.98 V, VLS 5.5 V, VHV 10.0 V and low passives; ff 85 C with 1.62 V, 4.5 V, 9.0 V and high passives; sf and fs at 27 C | every limit of the CI corners met: gain error -0.300 to +0.016 %, compliance 0.0024 %, phase margin 81.1 deg or more, charge error 0.280 %, residual 0.43 mV, stress 5.039 V gate, 10.056 V drain, 1.805 V on 1.8 V devices | schematic, 2026-12-20 |
-| Supply orders (`make supply-orders`) | all six orders of VHV, VLS and VDD, 20 us ramps, latches preset unsafe, at ss_cold, ff_hot, sf and fs; VDD held at 0 V for 200 us at ss_cold and ff_hot | every run inside: electrode current 379 nA at most (limit 10 uA), rail settled 59.4 us after VHV's ramp at most (limit 100 us), stress 5.013 V gate, 10.121 V drain, 1.821 V. With VLS before VHV both electrodes rise up to 0.92 V above a VHV that is still at 0 V, and at sf with VHV, VDD, VLS the high-side shifters' flip lifts both floating electrodes 0.58 V above VHV for under 0.3 us | schematic, 2026-12-20 |
+| Crossings (`make crossings`) | gain, compliance, booster_loop and pulse at ss 0 C with VDD 1.98 V, VLS 5.5 V, VHV 10.0 V and low passives, ff 85 C with 1.62 V, 4.5 V, 9.0 V and high passives, sf and fs at 27 C, and fs 0 C with 1.62 V, 5.5 V, 9.5 V, where a pulse of width 90 also runs | every limit of the CI corners met except the overhead stretch, missed at every crossing at width 50 as at the CI corners (206.8 to 220.3 uA). Gain error -0.494 to +0.015 %, compliance 0.0050 %, phase margin 77.6 deg or more, charge error 0.429 %, residual 0.90 mV (width 90), stress 5.056 V gate, 10.056 V drain, 1.756 V on 1.8 V devices. At fs 0 C the gate figure is M3 through the interphase, and G3 is kicked 0.26 V above VLS at the pre-close edge that follows | extracted, 2026-12-21, da737f6 |
+| Supply orders (`make supply-orders`) | all six orders of VHV, VLS and VDD, 20 us ramps, latches preset unsafe, at ss_cold, ff_hot, sf and fs, and VDD held at 0 V for 200 us at ss_cold and ff_hot | every run inside: electrode current 353 nA at most (limit 10 uA), rail settled 63.3 us after VHV's ramp at most (64.5 us with VDD held, limit 100 us), stress 5.013 V gate, 10.120 V drain, 1.800 V. With VLS before VHV both electrodes rise up to 0.92 V above a VHV that is still at 0 V, and at sf with VHV, VDD, VLS the high-side shifters' flip lifts both floating electrodes 0.19 V above VHV for a few nanoseconds | extracted, 2026-12-21, da737f6 |
 | Reset runs (`make reset-run`) | rst_n asserted for 2.5 us mid-cathodic and, in the next pulse, mid-anodic, at ss_cold and ff_hot | no overlap of a high-side switch with the discharge switches, electrodes at least 0.085 V below VHV, stress 5.053 V gate, 10.144 V drain, 1.936 V | extracted, commit 2c71845, 2026-12-21 |
-| Width 127 (`make width-127`) | full scale, width 127 into the test load at ff_hot and fs; load sweep 3 kOhm to 10 Ohm at widths 50 and 127, ff_hot | test load inside every limit (charge 0.096 %, residual 2.83 mV, drain 10.042 V); at 1 kOhm and width 127 the residual (5.56 mV) misses only its stretch; 300 Ohm and 10 Ohm at width 127 lie outside the load region and miss the drain limit (10.71 and 11.03 V) | schematic, 2026-12-20 |
+| Width 127 (`make width-127`) | full scale, width 127 into the test load at ff_hot and fs, and a load sweep from 3 kOhm to 10 Ohm at widths 50 and 127 at ff_hot | test load inside every limit at width 127 (charge 0.096 %, residual 2.82 mV, drain 10.042 V). At 1 kOhm and width 127 the residual (5.55 mV) misses only its stretch. 300 Ohm and 10 Ohm at width 127 lie outside the load region and miss the drain limit (10.710 and 11.032 V), the residual and the settling. At width 50 the overhead stretch is missed (220.5 to 220.8 uA), as in the CI pulse | extracted, 2026-12-21, da737f6 |
 | Mismatch (`make mismatch`) | gain at tt, ss_cold and ff_hot and inl at tt, 100 samples each at signoff's default seeds | all 400 samples inside: gain error -3.170 to +1.938 % (sigma 0.81 to 0.98 %), INL 0.482 to 0.677 LSB, worst at code 1. The schematic run of 2026-12-20 gave -2.137 to +2.156 % and 0.399 to 0.559 LSB | extracted, commit 8753bbb, 2026-12-21 |
 | Model record (`make model-record`) | the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge | 26.2, 48.7 and 41.9 mV at tt, ss_cold and ff_hot, against 19.3, 36.0 and 31.0 mV after 200 pulses. The electrode model's 1 MOhm leak (150 ms with 150 nF) sets the level, about 150 times one pulse's residual | model fitted from the extracted core's block decks, commit c768a92, 2026-12-21 |
 
-The first five runs were made on the schematic of dac_sink, before its layout took the place of its leaf netlists in the benches, and they were not repeated on the extraction. The README gives each of them in full.
+The crossings, the supply orders and the width-127 runs were made on the extracted core (dac_sink from its Magic extraction, the other blocks from their schematics) on 2026-12-21 at commit da737f6. The reset runs and the mismatch run were made on the schematic of dac_sink, before its layout took the place of its leaf netlists in the benches, and were not repeated on the extraction. The README gives each run in full.
