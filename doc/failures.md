@@ -10,7 +10,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 - **Bias unit drain at VSS under a gate at VDD.** The unit that feeds the booster's bias diode was switched by sink_en like the reference units, so in idle its diode-side device had 1.98 V from gate to drain at ff_hot (2.008 V with the edge). Fix: the bias unit is steered to IB permanently. VBP at VDD turns it off in idle. Its diode-side drain to well is now the worst 1.8 V case, 1.931 V at ff_hot (core_stress, schematic), 49 mV inside the limit.
 - **M3 gate at VLS in the interphase.** With no path for the sink current in the middle of the interphase, the sink node falls to VSS and the booster drives M3's gate to its rail, 5.04 V gate-source at ff_hot. Fix: three diode-connected nfet_g5v0d10v5 from the booster output to VSS clamp the gate near 2.3 V. They carry nanoamps at the normal 1.35 to 1.45 V.
 - **INL of 3.4 LSB.** The inl bench read a bow of 3.4 LSB with a DNL of 1.5 LSB, the same in all 8 samples, while an operating-point sweep of the same dac_sink was linear to 0.1 %. At low codes E1 sits near VHV, so the low-side switch holds 6.4 V from drain to source, and the kit's model of nfet_g5v0d10v5 sends a substrate current of 0.45 to 0.79 of the drain current from E1 to the body at that voltage (a DC probe at 50 uA gave 0.79 at L = 0.5 um and 0.33 at L = 4 um; at 3 V the ratio is 5e-4). With the body at VSS that current added to the electrode current without passing the sink. A cascode that splits the drop needs a gate above VLS that stays within 5.5 V of an electrode that idles at VSS, which we judged too costly. Fix: the low-side switches sit in isolated p-wells tied to the sink node, and M3 in one tied to its source (X2), so each device's impact-ionisation current returns into the current that the mirror sets. INL went to 0.533 LSB over 8 samples (about 0.47 LSB of it at code 1, which is the diode node charging from code 0 within its 2 us step), and the compliance figure went from 0.62 % to 0.002 %, both schematic, from `signoff run` on 2026-12-20. The wells need deep n-well in the layout.
-- **G3 above VLS at the pre-close edge after the interphase.** In the interphase neither low-side switch is closed, so M3 carries no current, the sink node and X2 fall to VSS, and the booster drives G3 up until its output clamp takes the output stage's current. The three clamp devices each have their body at VSS, and at that current they hold G3 at 4.56 V at tt and at 4.12 to 5.06 V at the crossings (pulse bench at tt and in `make crossings`, extracted, commit da737f6, 2026-12-21), far above the 2.3 V of the note above. At the pre-close edge the dump switch and ls2 reconnect the sink node, which rises from VSS to between 1.9 and 2.8 V within about 1 ns. M3 is fully on, so its gate capacitance (W = 400 um) couples 0.24 to 0.28 of that step onto G3, whose other load is mainly the 30 x 30 um compensation capacitor, and G3 jumps by 0.49 to 0.73 V. The clamp and the booster's output stage carry microamps, so G3 comes back at a few volts per microsecond. It peaked 0.16 V above VLS at tt for 41 ns, 0.26 V above at fs_cold_cross (5.76 V, the same at widths 50 and 90) and 0.37 V above at fs_cross for 96 ns, and stayed below VLS only at sf_cross. The excursion lies between gate and drain of MDIS3, inside the drain rating, and forward-biases the drain junction of the booster's output PMOS by at most 0.37 V. The gate-source stress of this episode is on M3 through the interphase, equal to the clamp level, and at fs_cold_cross its 5.056 V is the largest vgs5_v of the crossings. The drawn core is unchanged.
+- **G3 above VLS at the pre-close edge after the interphase.** In the interphase neither low-side switch is closed, so M3 carries no current, the sink node and X2 fall to VSS, and the booster drives G3 up until its output clamp takes the output stage's current. The three clamp devices each have their body at VSS, and at that current they hold G3 at 4.56 V at tt and at 4.12 to 5.06 V at the crossings (pulse bench at tt and in `make crossings`, extracted, commit da737f6, 2026-12-21), far above the 2.3 V of the note above. At the pre-close edge the dump switch and ls2 reconnect the sink node, which rises from VSS to between 1.9 and 2.8 V within about 1 ns. M3 is fully on, so its gate capacitance (W = 400 um) couples 0.24 to 0.28 of that step onto G3, whose other load is mainly the 30 x 30 um compensation capacitor, and G3 jumps by 0.49 to 0.73 V. The clamp and the booster's output stage carry microamps, so G3 comes back at a few volts per microsecond. It peaked 0.16 V above VLS at tt for 41 ns, 0.26 V above at fs_cold_cross (5.76 V, the same at widths 50 and 90) and 0.37 V above at fs_cross for 96 ns, and stayed below VLS only at sf_cross. The excursion lies between gate and drain of MDIS3, inside the drain rating, and forward-biases the drain junction of the booster's output PMOS by at most 0.37 V. The gate-source stress of this episode is on M3 through the interphase, equal to the clamp level, and at fs_cold_cross its 5.056 V is the largest vgs5_v of the crossings. A cheap change would hold G3 within VLS: a clamp of two devices instead of three (X788 removed, MCL2's source at VSS). In copies of the pulse deck at tt and fs_cold_cross it held G3 at 2.83 and 3.13 V through the interphase, with peaks of 3.42 and 3.82 V after the kick (1.68 V inside VLS at fs_cold_cross), and left the charge and the residual within 0.005 % and 0.02 mV. It was not made. It was tried only in those two deck copies, not at ss_cold or ff_hot, not in compliance or booster_loop and not in the layout, and a change of the drawn core would have left the long records of the same day on a core that no longer exists. The drawn core is unchanged, and the change stays open for the next change of the core.
 - **Sink node floated up with the wells on it.** With the switch wells tied to the sink node and the sink disabled, junction and impact currents from an electrode at VHV lifted the sink node to 5.9 V, which put 5.93 V from gate to source on the idle low-side switch (core_stress at ss_cold). Fix: the sink-node floor in hbridge (below) holds the sink node near one threshold while the sink is disabled.
 
 ## Drawn core (layout of dac_sink)
