@@ -48,7 +48,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - VLS-domain gates run from VGD. VDD-domain inverters use 5 V devices. 1.8 V steering gates swing between VL and VDD, unused current returns to VRET, idle nodes sit at VI.
      - stress figures of every pulse run with the device named; core_stress bench at every corner
-     - covered; 1.8 V margin at ff_hot is 44 mV (1.936 V), largest 5 V gate-source 5.161 V at tt (pulse, extracted)
+     - covered; 1.8 V margin at ff_hot is 44 mV (1.936 V), largest 5 V gate-source 5.053 V at ff_hot in the pulse and 5.255 V at ff_hot in core_stress, source taken by potential (CI run of 3afca6e, extracted)
    * - R7
      - A loop checked at code 63 alone hides the margin at code 1, where M3's transconductance is 15 times lower.
      - moderate
@@ -60,7 +60,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - therm is decoded from the code register, and every register but the trigger synchroniser, reset_held, reset_done and dis is behind a latch clock gate.
      - idle bench with the routed netlist on transistor models, clock running, trigger low
-     - met; 2.36 uA at tt, of which 0.96 uA is the sequencer's, almost all of it the free-running clock's buffers (idle bench, routed sequencer with its wire capacitance, extracted core)
+     - met; 1.485 uA at tt, of which 0.077 uA is the sequencer's, once the free-running branch lost its clock buffers (M2); it was 2.36 uA with 0.96 uA in the sequencer before (idle bench, routed sequencer with its wire capacitance, extracted core)
    * - R9
      - The overhead budget left out the dump.
      - moderate
@@ -162,19 +162,19 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - serious
      - No parameter comes from the channel pulse, which runs only after the model's card is written and is only compared. The switches, the edge lag and the hand-over gains come from bench/bridge.sp (hbridge alone with the test load and a full-scale bench current on its sink node).
      - model bench at three corners; pytest case that the fit reads the block decks' raw files alone and that the channel pulse runs after the card is written
-     - fixed; model_agreement 0.014, 0.022 and 0.0099 % at tt, ss_cold and ff_hot, a prediction from block decks (MODELRUN)
+     - fixed; model_agreement 0.014, 0.022 and 0.0099 % at tt, ss_cold and ff_hot, a prediction from block decks (CI run of 3afca6e)
    * - M5
      - Without the pulse's own per-phase gains the model has no imbalance between the phases, and model_residual would miss its 0.05 mV.
      - serious
      - The per-phase gains come from block decks: the bridge deck's charge per phase against its bench current, times the sink deck's (bench/sink_pulse.sp, dac_sink alone through the pulse's timing) mean current per phase against its operating point, which carries the sink's start-up tail and its recovery from the interphase.
      - model_residual at three corners; attempts in the failure log (section Model)
-     - met at the second attempt; the bridge alone gave 0.057 mV at tt, the bridge and sink decks give 0.0057, 0.0039 and 0.0006 mV at tt, ss_cold and ff_hot (MODELRUN)
+     - met at the second attempt; the bridge alone gave 0.057 mV at tt, the bridge and sink decks give 0.0057, 0.0039 and 0.0006 mV at tt, ss_cold and ff_hot (CI run of 3afca6e)
    * - M2
      - Clock-tree synthesis built the free-running branch from nine clkbuf_16, three delay buffers and a load cell for six flops, 0.96 of the 2.36 uA idle current.
      - moderate
      - Clock-tree synthesis takes the gated clock alone (``CTS_ARGS`` in flow/config.mk). The free-running clock reaches the clock gate and its six flops as one routed net with no buffer, and hold is repaired on the paths into the gated flops.
      - idle bench with the routed netlist at tt; flow slack rows at both corners; Icarus cases that the gate stays closed in idle, that a trigger opens it and that reset still clears every output
-     - fixed; the sequencer draws 0.077 uA of 1.485 uA (idle bench at tt, extracted core, routed sequencer on transistors, CIRUN); slack 794.98 / 0.423 ns slow and 798.13 / 0.111 ns fast, 0 route violations
+     - fixed; the sequencer draws 0.077 uA of 1.485 uA (idle bench at tt, extracted core, routed sequencer on transistors, CI run of 3afca6e); slack 794.98 / 0.423 ns slow and 798.13 / 0.111 ns fast, 0 route violations
    * - M3
      - CI took 1,574 s on 8 cores and 115 CPU-minutes, near an hour on two cores before any further block is drawn, and the swapped-booster fault alone reran 60 gain samples.
      - moderate
@@ -186,4 +186,4 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - wistim.stress takes each 5 V transistor's source at every sample as its lower diffusion terminal (NMOS) or higher (PMOS), and the drain figure checks each diffusion terminal against the other and against the body.
      - pytest cases with drain and source swapped, a real gate-source overstress and a netlist source 10.6 V above its body; make crossings with the fs corner at 0 C and width 90
-     - STRESSSTATE
+     - fixed; the pytest cases pass, and at fs_cold_cross (``make crossings``, extracted, commit da737f6) vgs5_v reads 5.056 V at widths 50 and 90, on M3 from G3 to the sink node through the interphase, where the netlist's source read 5.76 V on MDIS3. The failure log gives why G3 rises above VLS and the two-device clamp that would hold it, not made

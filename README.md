@@ -1,6 +1,6 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.49 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CIRUN). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.49 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CI run of 3afca6e). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
 
 The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.004 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
@@ -23,7 +23,7 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-The table is from one `.ci/run` on a clean clone of commit f573a55 on 2026-12-21 (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
+The table is from one `.ci/run` on a clean clone of commit 3afca6e on 2026-12-21 on 8 cores (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS. A run of the same code under `taskset -c 0,1` (commit 2c71845) gave the same figures, value for value. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
 | Row | Limit | Worst figure | Where | Source | State |
 |---|---|---|---|---|---|
@@ -31,10 +31,10 @@ The table is from one `.ci/run` on a clean clone of commit f573a55 on 2026-12-21
 | Charge per phase, every corner (charge) | ≤ 4 % | 0.161 % | ss_cold | extracted | met |
 | Residual before discharge (residual) | ≤ 15 mV | 0.330 mV | ss_cold | extracted | met (stretch 5 mV met too) |
 | Settling 2 us after each phase edge (settling) | ≤ 1 % | 0.035 % | tt | extracted | met |
-| 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.161 V | tt | extracted | met |
+| 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.053 V | ff_hot | extracted | met |
 | 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.042 V | ff_hot | extracted | met |
 | 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.936 V | ff_hot | extracted | met |
-| Idle current, three supplies (idle_current) | ≤ 4 uA | 2.36 uA | tt | extracted, routed sequencer on transistors | met |
+| Idle current, three supplies (idle_current) | ≤ 4 uA | 1.49 uA | tt | extracted, routed sequencer on transistors | met |
 | Active overhead (overhead, stretch) | ≤ 200 uA | 213.5 uA | tt | extracted | missed |
 | Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -3.17 to +1.87 % | ss_cold | extracted | met |
 | INL, 8 samples (inl) | ≤ 0.75 LSB | 0.653 LSB | tt | extracted | met |
@@ -42,24 +42,26 @@ The table is from one `.ci/run` on a clean clone of commit f573a55 on 2026-12-21
 | Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 79.0 deg | ff_hot | extracted | met |
 | Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | extracted | met |
 | Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.34 uA | ss_cold | extracted | met |
-| Model against transistors, charge per phase (model_agreement) | ≤ 2 % | 0.0068 % | ss_cold | model against extracted | met |
-| Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 20.7 to 39.8 mV | tt to ss_cold | model | measured |
+| Model against transistors, charge per phase, predicted from block decks (model_agreement) | ≤ 2 % | 0.022 % | ss_cold | model against extracted | met |
+| Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 19.3 to 36.0 mV | tt to ss_cold | model | measured |
 | Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | met |
-| Setup and hold slack, slow corner | ≥ 0 ns | 795.16 / 0.437 ns | ss_100C_1v60 | routed netlist | met |
-| Setup and hold slack, fast corner | ≥ 0 ns | 798.21 / 0.109 ns | ff_n40C_1v95 | routed netlist | met |
+| Setup and hold slack, slow corner | ≥ 0 ns | 794.98 / 0.423 ns | ss_100C_1v60 | routed netlist | met |
+| Setup and hold slack, fast corner | ≥ 0 ns | 798.13 / 0.111 ns | ff_n40C_1v95 | routed netlist | met |
 | Route violations | 0 | 0 | flow | routed netlist | met |
 | 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.937 V | ff_hot | extracted | met |
-| 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.178 V | tt | extracted | met |
-| Model against transistors at codes 1, 2 and 4 (project row model_codes) | ≤ 1 % | 0.074 % | ss_cold | model against extracted | met |
-| Model's residual against the transistors' (project row model_residual) | ≤ 0.05 mV | 0.031 mV | ss_cold | model against extracted | met |
-| Model's full-scale current at 0.2 and 0.6 V sink node, of full scale (project row model_knee) | ≤ 1 % | 0.21 % | tt | model against extracted | met |
+| 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.255 V | ff_hot | extracted | met |
+| Model against transistors at codes 1, 2 and 4 (project row model_codes) | ≤ 1 % | 0.057 % | ss_cold | model against extracted | met |
+| Model's residual against the transistors' (project row model_residual) | ≤ 0.05 mV | 0.0057 mV | tt | model against extracted | met |
+| Model's full-scale current at 0.2 and 0.6 V sink node, of full scale (project row model_knee) | ≤ 1 % | 0.20 % | tt | model against extracted | met |
 | Model's current at code 0 (project row model_code_zero) | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | met |
 | Model's charge per phase against nominal, gain fitted from the circuit (project row model_fit_charge) | ≤ 4 % | 0.34 % | ss_cold | model | met |
 
-Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. The worst 5 V gate-source figure of that run is MDIS3 at the pre-close edge after the interphase, because Magic names G3 as that device's source and the stress script then took the netlist's source. The script now takes each device's source by potential, and the pulse at tt gives 4.795 V instead of 5.161 V (`signoff sim signoff/wistim.toml pulse --corner tt`, extracted, commit da737f6, 2026-12-21). The failure log (section Drawn core) has the detail.
+Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits.
 
-The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.21 uA from VHV, 0.13 uA from VLS and 1.03 uA from VDD, of which 0.96 uA is the sequencer's, nearly all of it its running clock. The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. Against the runs of 2026-12-20 with the default solver it changed no figure of the table beyond its last digit, except the power-up electrode current at ss_cold (0.348 to 0.338 uA), a matter of when a latch flips within the ramps. booster_loop keeps the default solver.
+The stress script takes each 5 V device's source at every sample by potential (the lower diffusion terminal of an NMOS, the higher of a PMOS), and checks each diffusion terminal against the other and against the body for the drain figure, so a device that Magic names backwards reads as its schematic does. The CI run of 8753bbb, which took the netlist's source, gave 5.161 V at tt on MDIS3, whose extracted source is G3 (failure log, section Drawn core). The worst gate-source figure of the pulse is now 5.053 V at ff_hot, on the high-side shifter's output PMOS at the enable edge, and the core_stress row reads 5.255 V at ff_hot, on the ls1 driver's PMOS while its drain (LS1G) is kicked above VGD, a device whose drain now counts as its source.
+
+The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.210 uA from VHV, 0.126 uA from VLS and 0.149 uA from VDD, of which 0.077 uA is the sequencer's. The flow builds a clock tree for the gated branch alone, so the free-running clock is a single routed net between pulses (failure log, section Routed sequencer). Before that change the sequencer drew 0.956 of 2.364 uA (CI run of f573a55). The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. booster_loop keeps the default solver.
 
 The stretch row for the active overhead is missed: 213.5 uA at tt and 206 to 221 uA at ss_cold and ff_hot (pulse bench, extracted). Over the 115 us window the dump carries 10.0 nC (87 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
 
@@ -81,9 +83,9 @@ dac_sink is drawn by one Magic script, layout/dac_sink.tcl, from the kit's own d
 
 Every port of dac_sink is labelled on metal in the top cell (the code lines at the array's left edge, the others at the channel's left end). BOUT and G3 are separate ports, joined in wistim_channel and broken by the booster_loop bench for Tian's probe. dac_sink has no estimated wire loads any more, so every bench that instantiates it simulates the extraction.
 
-`signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (2026-12-20). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 936 devices and 72 ports, and the extraction holds 7103 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0040 % at most, at ss_cold). The area is 84,725 um² (296.2 × 286.0 um), reported and not judged; the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
+`signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (CI run of 3afca6e, 2026-12-21). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 936 devices and 72 ports, and the extraction holds 7103 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0040 % at most, at ss_cold). The area is 84,725 um² (296.2 × 286.0 um), reported and not judged; the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
 
-Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves the deep n-well out of M3's isolated well, and LVS catches it (VSS gains M3's body). tests/faults/swapped_booster_inputs.patch swaps X1 and X2 at the booster in the layout script and in netlist/dac_sink.spice alike, its build remakes both, and the gain_error row catches it on the extraction (-100 % at tt).
+Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves the deep n-well out of M3's isolated well, and LVS catches it (VSS gains M3's body). tests/faults/swapped_booster_inputs.patch swaps X1 and X2 at the booster in the layout script and in netlist/dac_sink.spice alike, its build remakes both, and the compliance row catches it on the extraction (96.4 % at ss_cold and 2.18 % at tt, CI run of 3afca6e). The fault aims at compliance, three runs, rather than at the 60 samples of gain_error, which also caught it (-100 % at tt), to keep CI's CPU time down.
 
 ## Verilog-A model
 
@@ -103,7 +105,7 @@ kcath and kanod are the products of the bridge's and the sink's gains. The bridg
 
 The model bench then runs the model for one pulse (bench/model_pulse.sp), at codes 0, 1, 2 and 4 and at two sink-node voltages below 1.0 V (bench/model_points.sp), and for 200 pulses at 1 kHz without discharge (bench/model_train.sp). Only after the parameter card is written does it run the whole channel for one full-scale pulse with the sequencer's control timing from bench sources (bench/channel_pulse.sp), whose charge per phase and residual are compared with the model's. model_agreement is therefore a prediction from block decks, and a pytest case shows that the fit reads the five block decks' raw files and nothing else, and that the channel pulse runs after the card is written. A parameter that the runs cannot identify stops the bench.
 
-| Figure (model bench, CIRUN) | tt | ss_cold | ff_hot |
+| Figure (model bench, CI run of 3afca6e) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Cathodic charge, model / transistors | 78.693 / 78.705 nC | 78.607 / 78.623 nC | 78.730 / 78.738 nC |
 | Anodic charge, model / transistors | 78.688 / 78.699 nC | 78.624 / 78.641 nC | 78.741 / 78.749 nC |

@@ -88,7 +88,7 @@ with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_ho
 
 ## Electrical characteristics
 
-Unless the Run column says otherwise, every figure is from the CI run of commit f573a55 on 2026-12-21: `.ci/run` on a clean clone, both signoff configurations, the three corners, and the mismatch samples that a row asks for. The CI runs of commits 3f44dff and 431715f, which changed only the order of the build, the documents and how two decks share their control lines, gave the same figures. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
+Unless the Run column says otherwise, every figure is from the CI run of commit 3afca6e on 2026-12-21: `.ci/run` on a clean clone on 8 cores, both signoff configurations, the three corners, and the mismatch samples that a row asks for. A run of the same code under two cores (commit 2c71845, whose later commits changed only documents) gave the same figures, value for value. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -96,10 +96,10 @@ Unless the Run column says otherwise, every figure is from the CI run of commit 
 | Charge per phase against 78.75 nC, every corner | ≤ 4 % | 0.161 % | ss_cold | extracted | CI |
 | Residual electrode voltage before discharge | ≤ 15 mV (stretch 5 mV) | 0.330 mV | ss_cold | extracted | CI |
 | Current within 1 % of final 2 us after each phase edge | ≤ 1 % | 0.035 % | tt | extracted | CI |
-| 5 V device, gate to source, full cycle | ≤ 5.5 V | 5.161 V | tt | extracted | CI |
+| 5 V device, gate to source (source by potential), full cycle | ≤ 5.5 V | 5.053 V | ff_hot | extracted | CI |
 | 5 V device, drain to source or body, full cycle | ≤ 10.5 V | 10.042 V | ff_hot | extracted | CI |
 | 1.8 V device, any two terminals, full cycle | ≤ 1.98 V | 1.936 V | ff_hot | extracted | CI |
-| Idle current, all three supplies | ≤ 4 uA | 2.364 uA | tt | extracted, routed sequencer on transistors | CI |
+| Idle current, all three supplies | ≤ 4 uA | 1.485 uA | tt | extracted, routed sequencer on transistors | CI |
 | Active overhead beyond the load current, full scale (stretch) | ≤ 200 uA | 213.5 uA, missed | tt | extracted | CI |
 | Full-scale gain error, untrimmed, 20 samples a corner | ±4 % | -3.17 % (range -3.17 to +1.87 %) | ss_cold sample 12 | extracted | CI |
 | Full-scale gain error, 100 samples a corner | ±4 % | -3.170 % (range -3.170 to +1.938 %) | ss_cold sample 12 | extracted | `make mismatch`, commit 8753bbb, 2026-12-21 |
@@ -110,11 +110,11 @@ Unless the Run column says otherwise, every figure is from the CI run of commit 
 | Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V | ≥ 60 deg | 79.0 deg | ff_hot | extracted | CI |
 | Floating rail settled after the supply ramps | ≤ 100 us | 55.7 us | ss_cold | extracted | CI |
 | Electrode current while the supplies ramp and the logic leaves reset | ≤ 10 uA | 0.338 uA | ss_cold | extracted | CI |
-| Charge per phase, model against transistors | ≤ 2 % | 0.0068 % | ss_cold | model | CI |
-| Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 20.7, 39.8, 32.0 mV | tt, ss_cold, ff_hot | model | CI |
+| Charge per phase, model against transistors, predicted from block decks | ≤ 2 % | 0.022 % | ss_cold | model | CI |
+| Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 19.3, 36.0, 31.0 mV | tt, ss_cold, ff_hot | model | CI |
 | Sequencer bench failures; outputs unknown after reset | 0; 0 | 0; 0 | Icarus | RTL | CI |
-| Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 795.16 / 0.437 ns | flow | routed netlist | CI |
-| Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.21 / 0.109 ns | flow | routed netlist | CI |
+| Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 794.98 / 0.423 ns | flow | routed netlist | CI |
+| Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.13 / 0.111 ns | flow | routed netlist | CI |
 | Route violations | 0 | 0 | flow | routed netlist | CI |
 
 The project's own rows:
@@ -122,32 +122,32 @@ The project's own rows:
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
 | 1.8 V device of dac_sink through enable, code and disable edges | ≤ 1.98 V | 1.937 V | ff_hot | extracted | CI |
-| 5 V gate to source in the same bench | ≤ 5.5 V | 5.178 V | tt | extracted | CI |
-| Model against the transistors' operating points at codes 1, 2 and 4 | ≤ 1 % | 0.074 % | ss_cold | model | CI |
-| Model's residual against the transistors' after one pulse | ≤ 0.05 mV | 0.031 mV | ss_cold | model | CI |
-| Model's full-scale current at 0.2 and 0.6 V sink node, of full scale | ≤ 1 % | 0.21 % | tt | model | CI |
+| 5 V gate to source in the same bench | ≤ 5.5 V | 5.255 V | ff_hot | extracted | CI |
+| Model against the transistors' operating points at codes 1, 2 and 4 | ≤ 1 % | 0.057 % | ss_cold | model | CI |
+| Model's residual against the transistors' after one pulse | ≤ 0.05 mV | 0.0057 mV | tt | model | CI |
+| Model's full-scale current at 0.2 and 0.6 V sink node, of full scale | ≤ 1 % | 0.20 % | tt | model | CI |
 | Model's current at code 0 | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | CI |
 | Model's charge per phase against code × 25 uA × 50 us, gain fitted from the circuit | ≤ 4 % | 0.34 % | ss_cold | model | CI |
 
-signoff/dac_sink.toml judged the drawn core alone in the same run: SIGNOFF PASS, with zero DRC errors, an LVS match and the compliance row at 0.0040 % (ss_cold, extracted). signoff/wistim.toml also ended SIGNOFF PASS. The three planted faults were caught in that run: the swapped booster inputs by the gain row (-100 % at tt), the M2 unit wired as a dummy by model_fit_charge (5.32 % at ss_cold), and the anodic width taken from its pin by the sequencer bench.
+signoff/dac_sink.toml judged the drawn core alone in the same run: SIGNOFF PASS, with zero DRC errors, an LVS match and the compliance row at 0.0040 % (ss_cold, extracted). signoff/wistim.toml also ended SIGNOFF PASS. The three planted faults were caught in that run: the swapped booster inputs by the compliance row (96.4 % at ss_cold), the M2 unit wired as a dummy by model_fit_charge (5.32 % at ss_cold), and the anodic width taken from its pin by the sequencer bench.
 
 The specification names the gain and INL rows as schematic rows. Every bench that holds dac_sink simulates its extraction, which is the stricter source, so those rows are judged on the extraction in CI, and the schematic figures are kept beside them from the last runs that simulated the schematic.
 
 ## Supply current
 
-Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, trigger low, routed sequencer on the kit's transistors with its wire capacitance, CI run of f573a55):
+Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, trigger low, routed sequencer on the kit's transistors with its wire capacitance, CI run of 3afca6e):
 
 | Supply | Current |
 |---|---|
 | VHV | 1.210 uA |
 | VLS | 0.126 uA |
 | VDD, channel | 0.072 uA |
-| VDD, sequencer | 0.956 uA |
-| Total | 2.364 uA |
+| VDD, sequencer | 0.077 uA |
+| Total | 1.485 uA |
 
-Almost all of the sequencer's current is its running clock: the leakage at the operating point is 6 nA, and the clock tree drives nine clkbuf_16 buffers on the ungated clock. The kit's standard cells carry no junction areas, so their junction leakage is left out.
+The flow builds a clock tree for the gated branch alone, so between pulses the free-running clock reaches the clock gate and the six flops that stay on it as one routed net, with no buffer. With the tree of the stock flow (nine clkbuf_16 on that branch) the sequencer drew 0.956 uA (CI run of f573a55). The kit's standard cells carry no junction areas, so their junction leakage is left out.
 
-During a full-scale pulse (pulse bench, 115 us from the start of warm-up to the start of discharge, CI run of f573a55):
+During a full-scale pulse (pulse bench, 115 us from the start of warm-up to the start of discharge, CI run of 3afca6e):
 
 | Corner | VHV | VLS | VDD | Load | Overhead |
 |---|---|---|---|---|---|
@@ -204,7 +204,7 @@ model/wistim.va models the channel between its electrodes, continuous in time an
 
 No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs five block decks at the corner that signoff sets (codes, compliance, knee, the bridge deck of hbridge alone with a full-scale bench current on its sink node, and the sink deck of dac_sink alone through the pulse's timing), fits, and runs the model for one pulse, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. Only then does it run the whole channel's transistor pulse, with which it compares the model's charge per phase and residual, so model_agreement is a prediction from block decks. A fit that cannot identify a parameter (a knee outside the sweep, a code table without a span, a straight-line scatter of more than 0.01 %) stops the bench. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
 
-Fitted parameters (model bench in CIRUN, from the extracted core's block decks at each corner):
+Fitted parameters (model bench in the CI run of 3afca6e, from the extracted core's block decks at each corner):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -221,7 +221,7 @@ Fitted parameters (model bench in CIRUN, from the extracted core's block decks a
 
 The low-side switch is a cascode in saturation, so its "Ron" is the drop from the electrode to the sink node over the current at mid-phase. It places the sink node where the transistors have it and carries no other meaning. tau comes from a bench current that is already in regulation when the hand-over starts, so it holds only the switches' own delay. The channel's booster recovery at the anodic edge is carried by the sink gain as charge, not as a lag.
 
-Model rows at each corner (model bench, CIRUN):
+Model rows at each corner (model bench, CI run of 3afca6e):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -233,7 +233,7 @@ Model rows at each corner (model bench, CIRUN):
 | Full scale at 0.2 and 0.6 V sink node, of full scale | 0.20 % | 0.099 % | 0.14 % |
 | Code 0 | 0.0020 uA | 0.0016 uA | 0.0035 uA |
 | 200 pulses at 1 kHz without discharge | 19.3 mV | 36.0 mV | 31.0 mV |
-| model_fit: charge against nominal | MFTT | MFSS | MFFF |
+| model_fit: charge against nominal | 0.21 % | 0.34 % | 0.13 % |
 
 The model gives the code-1 current within 0.06 % at every corner because the code table comes from operating points, not from the staircase, whose code 1 still carries the settling from code 0. After 200 pulses the electrode is still rising, and `make model-record` runs 2,000 pulses to give the level in the next section.
 
