@@ -250,7 +250,34 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make model-record` | the model bench at tt, ss_cold and ff_hot with 2,000 pulses in place of 200 (outside CI) |
 | `.ci/run` | checks the tools, installs the Python packages, runs `make -j4 test` and prints the wall time and the CPU time (user plus system) |
 
-A whole .ci/run on a clean clone of commit f573a55 took 1698 s of wall time on 8 cores on 2026-12-21 with nothing else running. The build took about 7 minutes, most of it the sequencer's flow with the layout and the netlists beside it, pytest 100 s (181 tests), and the two `signoff run` side by side about 20 minutes, of which the wistim configuration spent 914 s on its rows and 350 s on its three faults. Its longest runs are the idle bench (about 12 minutes, with the routed sequencer on transistors) and the model bench (about 7 minutes a corner). `make -j4 test` now runs pytest beside the flow and the sign-off, and a whole .ci/run on a clean clone of commit 3f44dff took 1430 s on 8 cores on 2026-12-21 (sign-off rows 782 s and faults 288 s in the wistim configuration). It gave the same figures as the f573a55 run, value for value, and both configurations again ended SIGNOFF PASS. A last run on commit 431715f, after two readers and two copies of the pulse's control lines were merged into one, took 1632 s with the same figures, value for value (sign-off rows 966 s, faults 340 s). The spread between these runs of one tree is about 3 minutes, so the margin to 30 minutes is small, and the idle bench (about 12 minutes) is the first run to shorten.
+### CI time
+
+CI's cost is held as CPU time, user plus system of every process that .ci/run waits for, which it prints beside the wall time. The budget for this tree is 70 CPU-minutes.
+
+| Run | Commit | Cores | Wall time | CPU time |
+|---|---|---|---|---|
+| .ci/run on a clean clone, nothing else running | 3afca6e | 8 | 1516 s | 126 CPU-minutes |
+| the same under `taskset -c 0,1`, the other six cores busy with runs outside CI | 2c71845 | 2 | 3660 s | 115 CPU-minutes |
+| the last run before this work (8753bbb) | 8753bbb | 8 | 1574 s | 115 CPU-minutes |
+
+Both runs ended SIGNOFF PASS in both configurations, and their values.csv files are identical. The budget of 70 CPU-minutes is not met, and signoff/pending lists it. The CPU time also depends on the load: the 8-core run, with both configurations and up to 16 simulations at once on 8 cores, was charged 11 CPU-minutes more than the two-core run of the same code. Three changes were made for it. This work moved the swapped-booster fault from gain_error (60 samples) to compliance (3 runs), cut the sequencer's flow from 14.6 to 9.3 CPU-minutes (one flow run each, 2026-12-21) by turning off the placer's timing and routability loops, and took the free-running clock tree out of the idle bench, which left that bench near 9 CPU-minutes all the same, because the routed sequencer's clock edges, not its clock tree, set the idle bench's time steps. The model bench grew by the bridge and sink decks (about 1 CPU-minute a corner). The shares below are single runs at tt with `signoff sim` (2026-12-21, several at once on this machine) times the number of runs that CI makes. They add up to about 128 CPU-minutes against the 115 to 126 that .ci/run measured, and those single runs shared the machine, so they give the order of the items rather than their exact size.
+
+| Item | Runs in CI | CPU a run | Share |
+|---|---|---|---|
+| gain (three operating points a sample) | 60 | 22 s | 22 min |
+| model bench (codes, compliance, knee, bridge and sink decks, channel pulse, model runs) | 3 | 415 s | 21 min |
+| inl | 8 | 142 s | 19 min |
+| pulse | 3 | 305 s | 15 min |
+| sequencer flow in the build | 1 | 557 s | 9 min |
+| idle | 1 | 535 s | 9 min |
+| powerup | 3 | 179 s | 9 min |
+| faults (layout rebuilds, compliance, model_fit, LVS, logic) | | | 6 min |
+| booster_loop | 3 | 105 s | 5 min |
+| core_stress | 3 | 73 s | 4 min |
+| compliance in both configurations | 6 | 29 s | 3 min |
+| pytest, xschem, layout, extraction, DRC, LVS, model_fit | | | 6 min |
+
+The next step is plain from the table. The extracted dac_sink needs gmin stepping at every operating point (about 7 s each), so the gain bench's 180 operating points and the model bench's 64-code sweep (3.3 minutes a corner) cost about 32 CPU-minutes between them. Finding why Newton does not converge directly there is the largest single lever. The inl bench's 8 samples and the pulse bench's three corners come next.
 
 ## Layout of the tree
 
