@@ -91,7 +91,7 @@ Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves th
 
 model/wistim.va is a continuous-time model of the channel between its electrodes, without events, which make compiles with OpenVAF into build/model/wistim.osdi. It gives the current against code from a table of all 64 codes, the sink current I_code · s(V_sn) + (V_sn − V_ref)/R_out with a smooth knee, a first-order lag at each phase edge, a gain for each phase, the switches' resistances and, in the benches, the electrode model. The datasheet lists its equations and the parameters fitted at each corner.
 
-The fit is product code (wistim/fit.py, run by wistim/modelbench.py) and takes every parameter from block decks at the corner that signoff sets. No parameter comes from the whole channel. The model bench runs five block decks on the extracted core:
+The fit is product code (wistim/fit.py, run by wistim/modelbench.py) and takes every parameter from block decks at the corner that signoff sets. No parameter comes from the whole channel. The model bench runs five block decks, with dac_sink from its extraction and hbridge and the rails from their schematics:
 
 | Deck | Circuit | Parameters |
 |---|---|---|
