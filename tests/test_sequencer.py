@@ -154,19 +154,16 @@ def test_reset_test_catches_output_left_unreset(tmp_path):
     assert figure(out, "unknown_outputs") > 0
 
 
-def test_bench_catches_gate_open_in_idle(tmp_path):
-    rtl = planted(tmp_path, ".enable   (trigger_rise || step != IDLE),", ".enable   (1'b1),")
+@pytest.mark.parametrize("enable, messages", [
+    ("1'b1", ["gated clock ran while idle"]),
+    ("step != IDLE", ["gated clock missed an edge", "mismatch at"]),
+], ids=["gate_open_in_idle", "trigger_lost_at_closed_gate"])
+def test_bench_catches_clock_gate_slip(tmp_path, enable, messages):
+    rtl = planted(tmp_path, ".enable   (trigger_rise || step != IDLE),", f".enable   ({enable}),")
     out = simulate("tb_sequencer_check", tmp_path, rtl)
     assert verdict(out).startswith("FAIL")
-    assert "gated clock ran while idle" in out
-
-
-def test_bench_catches_trigger_lost_at_closed_gate(tmp_path):
-    rtl = planted(tmp_path, ".enable   (trigger_rise || step != IDLE),", ".enable   (step != IDLE),")
-    out = simulate("tb_sequencer_check", tmp_path, rtl)
-    assert verdict(out).startswith("FAIL")
-    assert "gated clock missed an edge" in out
-    assert "mismatch at" in out
+    for message in messages:
+        assert message in out
 
 
 def test_bench_catches_short_interphase(tmp_path):
