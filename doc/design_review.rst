@@ -180,7 +180,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - The swapped-booster fault aims at compliance. .ci/run prints its CPU time (user plus system of every process it waited for) beside the wall time. The idle bench sees the smaller clock tree.
      - .ci/run output; the README's CI section with one run on 8 cores and one under ``taskset -c 0,1``
-     - open; .ci/run took 115 CPU-minutes and 1347 s on 8 cores (commit 1c9a93a), 126 CPU-minutes and 1516 s in an earlier run of the same code (3afca6e), and 115 CPU-minutes and 3660 s under ``taskset -c 0,1`` (commit 2c71845), against 70. The swapped-booster fault is caught by compliance (96.4 % at ss_cold). The row stands in signoff/pending, and the README gives each bench's share
+     - open; .ci/run took 120 CPU-minutes and 1450 s on 8 cores (commit 13cc851), and 115 and 126 CPU-minutes in two earlier 8-core runs with the same figures (1c9a93a, 3afca6e), and 115 CPU-minutes and 3660 s under ``taskset -c 0,1`` (commit 2c71845), against 70. The swapped-booster fault is caught by compliance (96.4 % at ss_cold). The row stands in signoff/pending, and the README gives each bench's share
    * - M4
      - At fs, 0 C, VDD 1.62 V, VLS 5.5 V and VHV 9.5 V with width 90 the pulse bench printed vgs5_v = 5.76 V on the enable pull-down of G3, whose netlist source (G3) was kicked above VLS while its real gate-source voltage was 0 V.
      - moderate

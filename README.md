@@ -256,12 +256,13 @@ CI's cost is held as CPU time, user plus system of every process that .ci/run wa
 
 | Run | Commit | Cores | Wall time | CPU time |
 |---|---|---|---|---|
-| .ci/run on a clean clone, nothing else running, the last run of this work | 1c9a93a | 8 | 1347 s | 115 CPU-minutes |
+| .ci/run on a clean clone, nothing else running, the last run of this work | 13cc851 | 8 | 1450 s | 120 CPU-minutes |
+| .ci/run on a clean clone, nothing else running | 1c9a93a | 8 | 1347 s | 115 CPU-minutes |
 | .ci/run on a clean clone, nothing else running | 3afca6e | 8 | 1516 s | 126 CPU-minutes |
 | the same under `taskset -c 0,1`, the other six cores busy with runs outside CI | 2c71845 | 2 | 3660 s | 115 CPU-minutes |
 | the last run before this work (8753bbb) | 8753bbb | 8 | 1574 s | 115 CPU-minutes |
 
-All three runs ended SIGNOFF PASS in both configurations, and their values.csv files are identical. The code is the same in all three, and the later commits changed only documents and the pending list. The budget of 70 CPU-minutes is not met, and signoff/pending lists it. The CPU time also depends on the load. The two 8-core runs of the same code were charged 115 and 126 CPU-minutes, with both configurations and up to 16 simulations at once on 8 cores. Three changes were made for it. This work moved the swapped-booster fault from gain_error (60 samples) to compliance (3 runs), cut the sequencer's flow from 14.6 to 9.3 CPU-minutes (one flow run each, 2026-12-21) by turning off the placer's timing and routability loops, and took the free-running clock tree out of the idle bench, which left that bench near 9 CPU-minutes all the same, because the routed sequencer's clock edges, not its clock tree, set the idle bench's time steps. The model bench grew by the bridge and sink decks (about 1 CPU-minute a corner). The shares below are single runs at tt with `signoff sim` (2026-12-21, several at once on this machine) times the number of runs that CI makes. They add up to about 128 CPU-minutes against the 115 to 126 that .ci/run measured, and those single runs shared the machine, so they give the order of the items rather than their exact size.
+All four runs of this work ended SIGNOFF PASS in both configurations, and their values.csv files are identical. Between them the commits changed only documents, the pending list, one include file that now holds the full-scale code lines of two decks, and the form of two tests. The budget of 70 CPU-minutes is not met, and signoff/pending lists it. The CPU time also depends on the load. The three 8-core runs were charged 115 to 126 CPU-minutes, with both configurations and up to 16 simulations at once on 8 cores. Three changes were made for it. This work moved the swapped-booster fault from gain_error (60 samples) to compliance (3 runs), cut the sequencer's flow from 14.6 to 9.3 CPU-minutes (one flow run each, 2026-12-21) by turning off the placer's timing and routability loops, and took the free-running clock tree out of the idle bench, which left that bench near 9 CPU-minutes all the same, because the routed sequencer's clock edges, not its clock tree, set the idle bench's time steps. The model bench grew by the bridge and sink decks (about 1 CPU-minute a corner). The shares below are single runs at tt with `signoff sim` (2026-12-21, several at once on this machine) times the number of runs that CI makes. They add up to about 128 CPU-minutes against the 115 to 126 that .ci/run measured, and those single runs shared the machine, so they give the order of the items rather than their exact size.
 
 | Item | Runs in CI | CPU a run | Share |
 |---|---|---|---|
