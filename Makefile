@@ -27,8 +27,8 @@ all: deps netlist layout rtl saves model routed
 
 # PYTHON PACKAGES
 deps:
-	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
-	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
+	@$(PYTHON) -c 'import numpy, scipy, pytest, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest matplotlib
 
 # LEAF NETLISTS
 netlist: $(LEAF_NETLISTS) netlist/dac_array.spice

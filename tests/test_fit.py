@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -71,6 +73,61 @@ def test_knee_returns_its_parameters():
     assert result["vknee"] == pytest.approx(0.15, rel=1e-5)
     assert result["nknee"] == pytest.approx(1.4, rel=1e-5)
     assert result["rms"] < 1e-6
+
+
+# The earlier fit stalled on this sweep: its last accepted step moved the logarithms by 8.4e-9, above its 1e-9
+# tolerance, and every later trial was worse by about 2e-20 in the squared error.
+TIE_SWEEP = Path(__file__).parent / "cases" / "knee_tie_tt.csv"
+
+
+def tie_sweep():
+    lines = TIE_SWEEP.read_text().splitlines()
+    full = float(next(line for line in lines if line.startswith("# full_scale_a = ")).split("=")[1])
+    table = np.loadtxt(TIE_SWEEP, delimiter=",", skiprows=3)
+    return table[:, 0], table[:, 1], full
+
+
+def last_digit_noise(values, seed):
+    # A few units in the last place, as another machine's sweep would differ.
+    units = np.random.default_rng(seed).integers(-4, 5, values.size)
+    return values * (1 + units * np.finfo(float).eps)
+
+
+def test_knee_at_a_tie():
+    # The earlier fit's parameters at its seventh step, the minimum that it reached before it stalled.
+    result = fit.knee(*tie_sweep())
+    assert result["vknee"] == pytest.approx(0.14837473, rel=1e-6)
+    assert result["nknee"] == pytest.approx(1.04227794, rel=1e-6)
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_knee_with_last_digit_noise(seed):
+    voltage = np.linspace(1.2, 0.0, 241)
+    current = 1.5e-3 * fit.knee_shape(voltage, 0.15, 1.4)
+    result = fit.knee(voltage, last_digit_noise(current, seed), 1.5e-3)
+    assert result["vknee"] == pytest.approx(0.15, rel=1e-7)
+    assert result["nknee"] == pytest.approx(1.4, rel=1e-7)
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_knee_at_a_tie_with_last_digit_noise(seed):
+    voltage, current, full = tie_sweep()
+    clean = fit.knee(voltage, current, full)
+    result = fit.knee(voltage, last_digit_noise(current, seed), full)
+    assert result["vknee"] == pytest.approx(clean["vknee"], rel=1e-7)
+    assert result["nknee"] == pytest.approx(clean["nknee"], rel=1e-7)
+
+
+def test_knee_without_a_knee():
+    # A resistor's current reaches full scale only at the top of the sweep, so no level part follows a knee.
+    voltage = np.linspace(1.2, 0.0, 241)
+    with pytest.raises(fit.FitError, match="level above a knee"):
+        fit.knee(voltage, 1.5e-3 * voltage / 1.2, 1.5e-3)
+
+
+def test_knee_evaluations_run_out():
+    with pytest.raises(fit.FitError, match="did not converge"):
+        fit.knee(*tie_sweep(), evaluations=3)
 
 
 def test_knee_shape_limits():

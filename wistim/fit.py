@@ -1,10 +1,12 @@
 import numpy as np
+from scipy.optimize import least_squares
 
 from wistim import MeasurementError
 from wistim.waveform import edges, mean, value_at
 
 CODES = 64
 UNIT = 25e-6
+KNEE_TOLERANCE = 1e-12  # relative, on the error, the step and the gradient
 
 
 class FitError(MeasurementError):
@@ -64,8 +66,8 @@ def knee_shape(voltage, vknee, nknee, vfloor=1e-3):
         return np.tanh((positive / vknee) ** nknee) ** (1 / nknee)
 
 
-def knee(voltage, current, full, iterations=100):
-    """vknee and nknee of s(V) fitted to current / full by damped Gauss-Newton steps."""
+def knee(voltage, current, full, evaluations=200):
+    """vknee and nknee of s(V) fitted to current / full by Levenberg-Marquardt (MINPACK)."""
     voltage, current = finite("the sink-node voltage", voltage), finite("the sink current", current)
     if not np.isfinite(full) or full <= 0:
         raise FitError(f"full-scale current {full} is not positive")
@@ -74,32 +76,17 @@ def knee(voltage, current, full, iterations=100):
         raise FitError(f"the sweep from {voltage.min():.3g} to {voltage.max():.3g} V gives {share.min():.3g} to "
                        f"{share.max():.3g} of full scale, so it does not hold the knee from 0 V to saturation")
 
-    # Fitted in logarithms, so both stay positive.
-    parameters = np.log([0.1, 1.0])
-    damping = 1e-3
-
     def residual(logs):
         return knee_shape(voltage, *np.exp(logs)) - share
 
-    error = residual(parameters)
-    for _ in range(iterations):
-        jacobian = np.empty((voltage.size, 2))
-        for column in range(2):
-            step = np.zeros(2)
-            step[column] = 1e-6
-            jacobian[:, column] = (residual(parameters + step) - error) / 1e-6
-        normal = jacobian.T @ jacobian
-        trial = parameters - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ error)
-        trial_error = residual(trial)
-        if trial_error @ trial_error < error @ error:
-            converged = np.max(np.abs(trial - parameters)) < 1e-9
-            parameters, error, damping = trial, trial_error, damping / 3
-            if converged:
-                break
-        else:
-            damping *= 10
-    else:
-        raise FitError(f"the knee fit did not settle in {iterations} steps")
+    # Fitted in logarithms, so both stay positive. MINPACK ends on relative tolerances of the error's reduction
+    # and of the step, which hold whether or not the last trial lowered the error, so a minimum that the sweep's
+    # last digits leave flat converges instead of stalling.
+    result = least_squares(residual, np.log([0.1, 1.0]), method="lm", ftol=KNEE_TOLERANCE, xtol=KNEE_TOLERANCE,
+                           gtol=KNEE_TOLERANCE, max_nfev=evaluations)
+    if result.status <= 0:
+        raise FitError(f"the knee fit did not converge in {evaluations} evaluations: {result.message}")
+    parameters, error, jacobian = result.x, result.fun, result.jac
 
     # IDENTIFIABILITY
     singular = np.linalg.svd(jacobian, compute_uv=False)
@@ -110,6 +97,10 @@ def knee(voltage, current, full, iterations=100):
     if rms > 0.02 or worst > 0.05:
         raise FitError(f"the knee misses the sweep by {rms * 100:.3g} % rms and {worst * 100:.3g} % at worst")
     vknee, nknee = np.exp(parameters)
+    saturated = vknee * np.arctanh(0.99 ** nknee) ** (1 / nknee)
+    if saturated > 0.5 * voltage.max():
+        raise FitError(f"the fitted current reaches 99 % of full scale only at {saturated:.3g} V, so the sweep up to "
+                       f"{voltage.max():.3g} V does not show it level above a knee")
     return {"vknee": float(vknee), "nknee": float(nknee), "rms": rms, "worst": worst}
 
 

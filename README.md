@@ -232,7 +232,7 @@ The electrode settles where the 1 MOhm leak (150 ms with 150 nF) takes out each 
 
 ## Tools and commands
 
-The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim and OSDI, OpenVAF, xschem, Magic 8.3, Netgen, KLayout with its Python module, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
+The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim and OSDI, OpenVAF, xschem, Magic 8.3, Netgen, KLayout with its Python module, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, scipy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
 
 | Command | What it does |
 |---|---|
@@ -248,7 +248,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make supply-orders` | power-up in all six supply orders at ss_cold, ff_hot, sf_cross and fs_cross, and with VDD held at 0 V for 200 us (outside CI) |
 | `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |
 | `make model-record` | the model bench at tt, ss_cold and ff_hot with 2,000 pulses in place of 200 (outside CI) |
-| `.ci/run` | checks the tools, installs the Python packages, runs `make -j4 test` and prints the wall time and the CPU time (user plus system) |
+| `.ci/run` | checks the tools, runs the calibration deck alone on one thread, installs the Python packages, runs `make -j4 test` and prints the wall time, the CPU time (user plus system) and the CPU time in calibration units |
 
 ### CI time
 

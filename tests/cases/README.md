@@ -18,3 +18,5 @@ The waveform cases are written at test time by make_cases.py into each test's te
 | routed_cells.spice | stand-ins for the kit cells that routed_tiny.v uses, with the kit's port order and resistors for bodies |
 | routed_unknown_cell.v | the same netlist with a cell that the library lacks, which must fail |
 | routed_cut.v | the same netlist cut off in the middle, which must fail |
+| knee_tie_tt.csv | the knee deck's sweep at tt on which the earlier knee fit stalled at a tie in its last digits, written by knee_sweep.py from that run's raw file |
+| knee_sweep.py | writer of a knee deck's sweep as a test case, with every digit |
