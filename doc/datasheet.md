@@ -202,7 +202,7 @@ model/wistim.va models the channel between its electrodes, continuous in time an
 | phase imbalance | k = kcath or kanod, fitted apart, each the product of a bridge gain and a sink gain | bridge deck: each phase's electrode charge against its full-scale bench current; sink deck: dac_sink's mean current over each phase against the code table's full scale |
 | switches and load | Ron of hs1, hs2, ls1, ls2 (resistors), discharge 1 kOhm, then the electrode model of the bench | bridge deck: electrode and sink-node voltages at mid-phase |
 
-No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs five block decks at the corner that signoff sets (codes, compliance, knee, the bridge deck of hbridge alone with a full-scale bench current on its sink node, and the sink deck of dac_sink alone through the pulse's timing), fits, and runs the model for one pulse, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. Only then does it run the whole channel's transistor pulse, with which it compares the model's charge per phase and residual, so model_agreement is a prediction from block decks. A fit that cannot identify a parameter (a knee outside the sweep, a code table without a span, a straight-line scatter of more than 0.01 %) stops the bench. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
+No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs five block decks at the corner that signoff sets (codes, compliance, knee, the bridge deck of hbridge alone with a full-scale bench current on its sink node, and the sink deck of dac_sink alone through the pulse's timing), fits, and runs the model for one pulse, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. Only then does it run the whole channel's transistor pulse, with which it compares the model's charge per phase and residual, so model_agreement is a prediction from block decks. A fit that cannot identify a parameter (a knee outside the sweep, a sweep whose current levels off only near its top, a code table without a span, a straight-line scatter of more than 0.01 %) stops the bench. The knee is fitted by scipy's least_squares, which ends on relative tolerances, so a tie in the last digits of the sweep cannot stop it. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
 
 Fitted parameters (model bench in the CI run of 3afca6e, from the extracted core's block decks at each corner):
 
