@@ -76,7 +76,7 @@ def test_knee_returns_its_parameters():
 
 
 # The earlier fit stalled on this sweep: its last accepted step moved the logarithms by 8.4e-9, above its 1e-9
-# tolerance, and every later trial was worse by about 2e-20 in the squared error.
+# tolerance, and no later trial lowered the squared error (up to 3e-17 worse, or equal).
 TIE_SWEEP = Path(__file__).parent / "cases" / "knee_tie_tt.csv"
 
 

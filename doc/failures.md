@@ -56,7 +56,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 - **Model residual from the bridge deck alone.** Once the model was fitted from block decks only, with the per-phase gains taken from the bridge deck's charge against its ideal bench current (attempt 1), the model's residual after one pulse read 0.228 mV at tt against the transistors' 0.170 mV, 0.057 mV apart against the 0.05 mV of model_residual (model bench at tt, `signoff sim`, 2026-12-21, extracted core). model_agreement read 0.045 %. The bridge's gains were 1.000033 and 1.000050, so the model had almost no imbalance between the phases, while the channel's cathodic charge exceeded its anodic by 6 pC. The cause is the sink itself, which an ideal bench current does not have. The cathodic phase starts 3 us after sink_en, while the sink's bias is still settling, and its current falls from 0.75 uA above the operating point to 0.15 uA above it through the phase. The anodic phase starts with the booster's recovery from the interphase, where the sink has no path (1605 uA, then 1555 uA, within 0.5 us of the edge). Fix (attempt 2): a second block deck, bench/sink_pulse.sp, runs dac_sink alone through the pulse's enable and code timing with its sink node held while a path would exist and open in the interphase, and each phase's gain becomes the bridge's times the sink's (1.000307 and 1.000208 at tt). The model's residual now reads 0.176 mV at tt against 0.170 mV, and model_agreement 0.014 %. At ss_cold and ff_hot the residual error is 0.0039 and 0.0006 mV (model bench at each corner, `signoff sim`, 2026-12-21).
 
-- **Knee fit stalled at a tie.** A clean-clone CI run of 374b208 on another 8-core machine of this kind failed at tt with "the knee fit did not settle in 100 steps", and the knee deck at tt on a later machine gave the same stall (`signoff sim runs/extra.toml knee --corner tt`, extracted core, 2026-12-21). The damped Gauss-Newton loop accepted a step only if it lowered the squared error and stopped only on an accepted step under 1e-9 in the logarithms. It reached the minimum at its seventh step with a step of 8.4e-9, and every later trial came out worse by 1e-18 to 3e-17 in the squared error, so no step was accepted again and the damping grew until it overflowed. Whether the last accepted step falls under the tolerance depends on the last digits of the sweep, which differ between machines. Fix: the knee is fitted by scipy's least_squares (Levenberg-Marquardt, MINPACK), which ends on relative tolerances of the error's reduction and of the step whether or not the last trial lowered the error, with a limit of 200 evaluations. The stalled sweep is kept as a test case (tests/cases/knee_tie_tt.csv), beside the same sweep and an analytic one with noise in their last digits under six seeds. The model bench at tt gives vknee 148.37 mV and nknee 1.0423, within 1e-6 of the minimum that the old loop reached, and model_agreement 0.0143 % (`signoff sim signoff/wistim.toml model --corner tt`, 2026-12-21, extracted core).
+- **Knee fit stalled at a tie.** A clean-clone CI run of 374b208 on another 8-core machine of this kind failed at tt with "the knee fit did not settle in 100 steps", and the knee deck at tt on a later machine gave the same stall (`signoff sim runs/extra.toml knee --corner tt`, extracted core, 2026-12-21). The damped Gauss-Newton loop accepted a step only if it lowered the squared error and stopped only on an accepted step under 1e-9 in the logarithms. It reached the minimum at its seventh step with a step of 8.4e-9, and no later trial lowered the squared error (each was up to 3e-17 worse, or equal), so no step was accepted again and the damping grew until it overflowed. Whether the last accepted step falls under the tolerance depends on the last digits of the sweep, which differ between machines. Fix: the knee is fitted by scipy's least_squares (Levenberg-Marquardt, MINPACK), which ends on relative tolerances of the error's reduction and of the step whether or not the last trial lowered the error, with a limit of 200 evaluations. The stalled sweep is kept as a test case (tests/cases/knee_tie_tt.csv), beside the same sweep and an analytic one with noise in their last digits under six seeds. The model bench at tt gives vknee 148.37 mV and nknee 1.0423, within 1e-6 of the minimum that the old loop reached, and model_agreement 0.0143 % (`signoff sim signoff/wistim.toml model --corner tt`, 2026-12-21, extracted core).
 
 ## Routed sequencer
 
