@@ -208,6 +208,6 @@ The channel plan was reviewed before any circuit was designed, and again later b
    * - C8
      - With the pulse bench as the unit, a shorter pulse deck would raise the ratio and slower channel benches would slow the unit too, so the ratio would hide them.
      - moderate
-     - The unit is .ci/calibration.sp, two rings of 21 kit inverters (1.8 V and 5 V devices) for 0.6 us, committed once and never edited; a pytest case holds its SHA-256. The two-core run's wall time, scaled by the slowest calibration time in the table over its own, must stay within 5,400 s.
-     - README CI time table; pytest case on the deck's hash
+     - The unit is .ci/calibration.sp, two rings of 21 kit inverters (1.8 V and 5 V devices) for 0.6 us, committed once with its ngspice settings (.ci/calibration.spiceinit) and never edited; pytest cases hold their SHA-256. The two-core run's wall time, scaled by the slowest calibration time in the table over its own, must stay within 5,400 s.
+     - README CI time table; pytest cases on the hashes of the deck and its settings
      - met; that run is the only one with a calibration time, so its scale is 1 and its scaled wall time 2186 s, within 5,400 s

@@ -252,7 +252,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 
 ### CI time
 
-CI's cost is held as a ratio measured in one run, because the same tree took 115 to 126 CPU-minutes on one 8-core machine of this kind and 57 on another (2026-12-21). Before anything else, .ci/run runs .ci/calibration.sp alone on one thread. The deck holds two rings of 21 kit inverters (1.8 V and 5 V devices) and simulates 0.6 us. .ci/run takes the deck's user plus system time from the operating system, because ngspice's own timer prints OpenMP wall time here. At the end it prints CI's wall time, its CPU time (user plus system of every process that it waited for, the calibration included) and that CPU time over the calibration's, in calibration units. The ratio is recorded here and decides nothing. The deck is committed once and never edited (a pytest case holds its SHA-256), so no change to a bench can move the unit.
+CI's cost is held as a ratio measured in one run, because the same tree took 115 to 126 CPU-minutes on one 8-core machine of this kind and 57 on another (2026-12-21). Before anything else, .ci/run runs .ci/calibration.sp alone on one thread. The deck holds two rings of 21 kit inverters (1.8 V and 5 V devices) and simulates 0.6 us. .ci/run takes the deck's user plus system time from the operating system, because ngspice's own timer prints OpenMP wall time here. At the end it prints CI's wall time, its CPU time (user plus system of every process that it waited for, the calibration included) and that CPU time over the calibration's, in calibration units. The ratio is recorded here and decides nothing. The deck and its ngspice settings (.ci/calibration.spiceinit) are committed once and never edited (pytest cases hold their SHA-256), so no change to a bench or to .ci/run can move the unit.
 
 Every recorded run keeps its calibration time, so the slowest machine seen is the one with the longest calibration time in the table. The two-core run's wall time, scaled by that slowest calibration time over its own, must stay within 5,400 s, which leaves a quarter of CI's 7,200 s for a machine slower than any seen. The budget in calibration units is the ratio of the last two-core run that held it.
 
