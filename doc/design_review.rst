@@ -198,16 +198,16 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - CI's cost is the ratio of its CPU time to a calibration deck's, both measured in the same run and printed by .ci/run, never a verdict. The README's CI time table keeps every recorded run with its calibration time and ratio, and one run under two cores.
      - .ci/run output; README CI time table
-     - covered; the two-core clean-clone run of 91584b5 took 2186 s of wall time and 4125 s of CPU time against a calibration of 60.4 s, 68.3 calibration units, and ended SIGNOFF PASS in both configurations. The 70 CPU-minute row left signoff/pending
+     - covered; the two-core clean-clone run of 91584b5 took 2186 s of wall time and 4125 s of CPU time against a calibration of 60.4 s, 68.3 calibration units, and ended SIGNOFF PASS in both configurations; the 8-core clean-clone run of 478ad4c took 915 s and 4657 s against 48.7 s, 95.6 units, also SIGNOFF PASS. The 70 CPU-minute row left signoff/pending
    * - C7
      - ngspice's own timer prints OpenMP wall time here, so a ratio taken from a deck's own report would divide CPU time by wall time and move with the machine's load.
      - moderate
      - .ci/run runs .ci/calibration.sp alone, on one thread, before the build, and takes its user plus system time from the operating system (bash's ``time`` on the ngspice process). A calibration that fails or prints neither of its two measures stops CI.
      - .ci/run output
-     - covered; .ci/run printed a calibration of 60.4 s user plus system and the ratio of 68.3 (two-core run of 91584b5)
+     - covered; .ci/run printed a calibration of 60.4 s user plus system and the ratio of 68.3 (two-core run of 91584b5), and 48.7 s and 95.6 in the 8-core run of 478ad4c; on one machine the calibration ranged from 48.7 to 67.1 s
    * - C8
      - With the pulse bench as the unit, a shorter pulse deck would raise the ratio and slower channel benches would slow the unit too, so the ratio would hide them.
      - moderate
      - The unit is .ci/calibration.sp, two rings of 21 kit inverters (1.8 V and 5 V devices) for 0.6 us, committed once with its ngspice settings (.ci/calibration.spiceinit) and never edited; pytest cases hold their SHA-256. The two-core run's wall time, scaled by the slowest calibration time in the table over its own, must stay within 5,400 s.
      - README CI time table; pytest cases on the hashes of the deck and its settings
-     - met; that run is the only one with a calibration time, so its scale is 1 and its scaled wall time 2186 s, within 5,400 s
+     - met; its own calibration is the longest in the table, so its scale is 1 and its scaled wall time 2186 s, within 5,400 s

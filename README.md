@@ -258,6 +258,7 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 
 | Run | Commit | Cores | Calibration | Wall time | CPU time | Ratio |
 |---|---|---|---|---|---|---|
+| .ci/run on a clean clone, nothing else running, empty HOME, the last run of this work | 478ad4c | 8 | 48.7 s | 915 s | 4657 s (78 CPU-minutes) | 95.6 |
 | .ci/run on a clean clone under `taskset -c 0,1`, nothing else running, empty HOME | 91584b5 | 2 | 60.4 s | 2186 s | 4125 s (69 CPU-minutes) | 68.3 |
 | .ci/run on a clean clone, nothing else running | 13cc851 | 8 | not run | 1450 s | 120 CPU-minutes | none |
 | .ci/run on a clean clone, nothing else running | 1c9a93a | 8 | not run | 1347 s | 115 CPU-minutes | none |
@@ -265,9 +266,9 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 | the same under `taskset -c 0,1`, the other six cores busy with runs outside CI | 2c71845 | 2 | not run | 3660 s | 115 CPU-minutes | none |
 | the last run before the model was fitted from block decks | 8753bbb | 8 | not run | 1574 s | 115 CPU-minutes | none |
 
-The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The two-core run of 91584b5 is the only one in the table with a calibration time, so its scale is 1 and its scaled wall time is 2186 s, within 5,400 s. The budget is therefore 68.3 calibration units. It ended SIGNOFF PASS in both configurations with 228 pytest cases passed, and every figure of the results table above came out the same to its printed digits. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale this run to about 3,600 s, still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
+The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The two runs with a calibration time ran on the same machine, and the two-core run's own calibration (60.4 s) is the longer, so its scale is 1 and its scaled wall time is 2186 s, within 5,400 s. The budget is therefore 68.3 calibration units. Both runs ended SIGNOFF PASS in both configurations (228 and 229 pytest cases passed, the second with the test of the calibration's settings), and every figure of the results table above came out the same to its printed digits in both. The commits between them changed documents, one test comment and the place of the calibration's ngspice settings, whose content is the same. The 8-core run's ratio of 95.6 is not comparable with the budget: with up to 16 simulations at once on 8 cores each process is charged more CPU time than on two cores, and its calibration came out shorter. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale this run to about 3,600 s, still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
 
-The calibration took 60.4 s under CI and 67.1 s when it was run alone on this machine before the build, so one machine gives the unit within about 10 % from run to run. The CPU time also depends on the load. The 8-core runs of 13cc851 and earlier were charged 115 to 126 CPU-minutes with both configurations and up to 16 simulations at once on 8 cores, and the two-core run of 91584b5 69 CPU-minutes on another machine. The shares below are single runs at tt with `signoff sim` at 13cc851 (2026-12-21, several at once on the machine of those runs) times the number of runs that CI makes. They add up to about 128 CPU-minutes, and those single runs shared the machine, so they give the order of the items rather than their exact size.
+On this one machine the calibration took 67.1 s alone before any build, 60.4 s in the two-core run and 48.7 s in the 8-core run, so the unit moves by up to 30 % from run to run on the same machine, and a single ratio says little. The table keeps every run's calibration for that reason. The CPU time also depends on the load. The 8-core runs of 13cc851 and earlier were charged 115 to 126 CPU-minutes with both configurations and up to 16 simulations at once on 8 cores, and the two-core run of 91584b5 69 CPU-minutes on another machine. The shares below are single runs at tt with `signoff sim` at 13cc851 (2026-12-21, several at once on the machine of those runs) times the number of runs that CI makes. They add up to about 128 CPU-minutes, and those single runs shared the machine, so they give the order of the items rather than their exact size.
 
 | Item | Runs in CI | CPU a run | Share |
 |---|---|---|---|
