@@ -21,7 +21,7 @@ DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
 SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
 
 .PHONY: all deps netlist layout layout-png rtl saves model test pytest signoff pending pulse plots curve-runs reset-run \
-  crossings mismatch supply-orders width-127 model-record clean
+  crossings mismatch supply-orders width-127 model-record model-heldout clean
 
 all: deps netlist layout rtl saves model routed
 
@@ -142,7 +142,7 @@ pulse: all
 
 # DATASHEET CURVES
 # `make -j2 plots` runs the pulse beside the other benches, two simulations at a time.
-CURVE_BENCHES := inl codes knee compliance booster_loop
+CURVE_BENCHES := inl codes knee compliance booster_loop model
 curve_run = build/signoff/plots_$(1)/spec/$(1)/tt
 
 plots: pulse curve-runs layout-png
@@ -151,6 +151,7 @@ plots: pulse curve-runs layout-png
 	$(PYTHON) -m wistim.curves sink --knee-raw $(call curve_run,knee)/knee.raw \
 	  --compliance-raw $(call curve_run,compliance)/compliance.raw --out doc/sink_voltage_tt.png
 	$(PYTHON) -m wistim.curves loop --folder $(call curve_run,booster_loop) --out doc/booster_loop_tt.png
+	$(PYTHON) -m wistim.curves output --folder $(call curve_run,model) --out doc/output_compliance_tt.png
 
 curve-runs: all
 	@for bench in $(CURVE_BENCHES); do \
@@ -235,6 +236,13 @@ model-record: all
 	  $(SIGNOFF) sim runs/extra.toml model_record --corner CORNER --out build/signoff/model_record_CORNER \
 	    > build/signoff/model_record_CORNER.log 2>&1 || { echo "failed: model_record_CORNER"; exit 1; }'
 	@cat $(MODEL_CORNERS:%=build/signoff/model_record_%.log)
+
+# HELD-OUT PULSES: FULL SCALE AT WIDTH 50 INTO 5.6 KOHM, PAST THE OUTPUT COMPLIANCE, AND AT WIDTH 127
+# INTO THE TEST LOAD, PAST THE PRE-CLOSE BOUND; MODEL AND TRANSISTORS AT EACH CORNER
+HELD_OUT_RUNS := $(foreach corner,tt ss_cold ff_hot,$(corner):width=50,resistance=5600 $(corner):width=127,resistance=3000)
+
+model-heldout: all
+	$(call run_list,heldout,$(HELD_OUT_RUNS),model_heldout)
 
 clean:
 	rm -rf build

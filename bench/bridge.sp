@@ -44,7 +44,7 @@ xbridge vhv vls vgd 0 e1 e2 sn gh1 gh2 ls1h ls2h dumph dish enhb hbridge
 .control
 set num_threads=1
 option klu
-save i(vel) i(vbench) v(e1) v(e2) v(sn) v(vhv) v(vdd) v(sink_en) v(dump) v(hs1) v(hs2) v(ls1) v(ls2) v(dis)
+save i(vel) i(vbench) v(e1) v(e2) v(vhv) v(vdd) v(sink_en) v(dump) v(hs1) v(hs2) v(ls1) v(ls2) v(dis)
 tran 50n 130u
 write bridge.raw
 .endc

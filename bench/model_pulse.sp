@@ -9,10 +9,10 @@ vdd vdd 0 {vdd}
 
 * CONTROL LINES
 * The lines of channel_pulse, so one measurement reads both runs. The model takes hs2 as its cathodic
-* phase, hs1 as its anodic phase and dis as discharge.
+* phase, hs1 as its anodic phase, ls1 and ls2 as its low-side switches, dump and dis.
 .include $ROOT/bench/include/pulse_lines.spice
 
-nchannel vhv e1 e2 sn 0 hs2 hs1 dis channel code={code}
+nchannel vhv e1 e2 sn 0 hs2 hs1 ls1 ls2 dump dis channel code={code}
 csn sn 0 2p
 
 .control

@@ -9,9 +9,16 @@ vhv vhv 0 {vhv}
 .include $ROOT/bench/include/electrode.spice
 
 * PHASES
-* The phase timing of model_pulse, once a millisecond. The discharge switches stay open.
+* The phase, low-side and dump timing of model_pulse, once a millisecond. The discharge switches stay open.
 vcath cath 0 pulse(0 {vdd} 10.5u 1n 1n 50u 1m)
 vanod anod 0 pulse(0 {vdd} 70.5u 1n 1n 50u 1m)
+vls1 ls1 0 pulse(0 {vdd} 9.5u 1n 1n 52u 1m)
+vls2 ls2 0 pulse(0 {vdd} 69.5u 1n 1n 52u 1m)
+* The dump's four windows of each pulse, as four sources in series.
+vdump1 dump1 0 pulse(0 {vdd} 7.5u 1n 1n 3u 1m)
+vdump2 dump2 dump1 pulse(0 {vdd} 60.5u 1n 1n 1u 1m)
+vdump3 dump3 dump2 pulse(0 {vdd} 69.5u 1n 1n 1u 1m)
+vdump dump dump3 pulse(0 {vdd} 120.5u 1n 1n 2u 1m)
 vdis dis 0 0
 
 * READ-OUT MARK
@@ -20,7 +27,7 @@ vdis dis 0 0
 vmark mark 0 pulse(0 1 122.5u 1n 1n 10u 1m)
 rmark mark 0 1meg
 
-nchannel vhv e1 e2 sn 0 cath anod dis channel code={code}
+nchannel vhv e1 e2 sn 0 cath anod ls1 ls2 dump dis channel code={code}
 csn sn 0 2p
 
 .control

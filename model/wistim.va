@@ -1,10 +1,11 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module wistim_model(vhv, e1, e2, sn, vss, cath, anod, dis);
-  inout vhv, e1, e2, sn, vss, cath, anod, dis;
-  electrical vhv, e1, e2, sn, vss, cath, anod, dis;
+module wistim_model(vhv, e1, e2, sn, vss, cath, anod, ls1, ls2, dump, dis);
+  inout vhv, e1, e2, sn, vss, cath, anod, ls1, ls2, dump, dis;
+  electrical vhv, e1, e2, sn, vss, cath, anod, ls1, ls2, dump, dis;
   electrical xcath, xanod;  // settled phase states, 0 to 1
+  electrical j1, j2;        // drain-well junctions, inside their series resistance
 
   // CURRENT AGAINST CODE
   (* type="instance" *) parameter integer code = 63 from [0:63];
@@ -34,15 +35,40 @@ module wistim_model(vhv, e1, e2, sn, vss, cath, anod, dis);
   parameter real nknee = 1.0 from (0:inf);
   parameter real vfloor = 1e-3 from (0:inf);  // rounding of the sink node at 0 V
 
-  // SWITCHES
+  // HIGH-SIDE AND DISCHARGE SWITCHES
   parameter real rhs1 = 70.0 from (0:inf);
   parameter real rhs2 = 70.0 from (0:inf);
-  parameter real rls1 = 1e3 from (0:inf);
-  parameter real rls2 = 1e3 from (0:inf);
   parameter real rdis = 1e3 from (0:inf);
   parameter real roff = 1e12 from (0:inf);
+  parameter real cel = 200e-15 from [0:inf);  // electrode node to VSS, the channel's estimated wire load
 
-  real iinl, icode, pcath, panod, pdis, vsn, vpos, shape;
+  // LOW-SIDE SWITCHES: THE SINK'S CASCODE WITH A TRIODE FLOOR
+  // sink node = min(E_low - I * rls, vcasc - acasc * sqrt(I))
+  parameter real rls1 = 20.0 from (0:inf);    // triode
+  parameter real rls2 = 20.0 from (0:inf);
+  parameter real vcasc1 = 2.8;                // cascode level at zero current
+  parameter real vcasc2 = 2.8;
+  parameter real acasc1 = 10.0 from (0:inf);  // V per sqrt(A)
+  parameter real acasc2 = 10.0 from (0:inf);
+  parameter real njoin = 4.0 from [1:inf);    // sharpness of the join
+  parameter real vround = 1e-3 from (0:inf);  // rounding of the cascode at its cut-off
+
+  // DUMP: HOLDS THE SINK NODE AT ITS OWN CASCODE LEVEL WHILE IT CARRIES THE SINK CURRENT
+  parameter real vcascd = 2.6;
+  parameter real acascd = 10.0 from (0:inf);
+
+  // DRAIN-WELL DIODES, SINK NODE TO EACH ELECTRODE
+  parameter real isd1 = 1e-15 from (0:inf);
+  parameter real isd2 = 1e-15 from (0:inf);
+  parameter real vtd1 = 0.03 from (0:inf);    // n * kT/q
+  parameter real vtd2 = 0.03 from (0:inf);
+  parameter real rsd1 = 10.0 from (0:inf);     // series resistance
+  parameter real rsd2 = 10.0 from (0:inf);
+  parameter real idlin = 10e-3 from (0:inf);  // straight above this current, so a large drop stays finite
+
+  real iinl, icode, ifull, pcath, panod, pls1, pls2, pdump, pdis, vsn, vpos, shape;
+  real vov1, vov2, vovd, isat1, isat2, isatd, itri1, itri2, ils1, ils2;
+  real vd1, vd2, vlin1, vlin2, id1, id2;
 
   analog begin
     // CODE TABLE
@@ -66,10 +92,14 @@ module wistim_model(vhv, e1, e2, sn, vss, cath, anod, dis);
       default: iinl = 0.0;
     endcase
     icode = iunit * code * (1.0 + gain) + iinl;
+    ifull = iunit * 63 * (1.0 + gain) + inl63;
 
     // PHASE INPUTS
     pcath = 0.5 * (1.0 + tanh((V(cath, vss) - vth) / vswing));
     panod = 0.5 * (1.0 + tanh((V(anod, vss) - vth) / vswing));
+    pls1 = 0.5 * (1.0 + tanh((V(ls1, vss) - vth) / vswing));
+    pls2 = 0.5 * (1.0 + tanh((V(ls2, vss) - vth) / vswing));
+    pdump = 0.5 * (1.0 + tanh((V(dump, vss) - vth) / vswing));
     pdis = 0.5 * (1.0 + tanh((V(dis, vss) - vth) / vswing));
 
     // FIRST-ORDER LAG AT EACH PHASE EDGE
@@ -78,17 +108,57 @@ module wistim_model(vhv, e1, e2, sn, vss, cath, anod, dis);
     I(xanod) <+ V(xanod) - panod;
     I(xanod) <+ tau * ddt(V(xanod));
 
-    // SINK: I_code * s(V_sn) + (V_sn - V_ref) / R_out
+    // SINK, IN EACH PHASE: I_code * s(V_sn) + (V_sn - V_ref) * gout * I_code / I_full
     vsn = V(sn, vss);
     vpos = 0.5 * (vsn + sqrt(vsn * vsn + vfloor * vfloor));
     shape = pow(tanh(pow(vpos / vknee, nknee)), 1.0 / nknee);
-    I(sn, vss) <+ icode * (kcath * V(xcath) + kanod * V(xanod)) * shape + (vsn - vref) * gout;
+    I(sn, vss) <+ icode * (kcath * V(xcath) + kanod * V(xanod)) * (shape + (vsn - vref) * gout / ifull);
 
-    // H-BRIDGE: HS2 AND LS1 CATHODIC, HS1 AND LS2 ANODIC
+    // DUMP: the sink current, less what the dump carries at this sink-node voltage
+    vovd = vcascd - vsn;
+    isatd = pow(0.5 * (vovd + sqrt(vovd * vovd + vround * vround)) / acascd, 2);
+    I(sn, vss) <+ pdump * (icode - isatd);
+
+    // HIGH-SIDE SWITCHES: HS2 CATHODIC, HS1 ANODIC
     I(vhv, e2) <+ V(vhv, e2) * (pcath / rhs2 + 1.0 / roff);
-    I(e1, sn) <+ V(e1, sn) * (pcath / rls1 + 1.0 / roff);
     I(vhv, e1) <+ V(vhv, e1) * (panod / rhs1 + 1.0 / roff);
-    I(e2, sn) <+ V(e2, sn) * (panod / rls2 + 1.0 / roff);
+
+    // LOW-SIDE SWITCHES: LS1 CATHODIC, LS2 ANODIC
+    // Saturation: I_sat = ((vcasc - V_sn) / acasc)^2. Triode: I_tri = (E_low - V_sn) / rls.
+    // The switch carries the smaller of the two, joined smoothly.
+    vov1 = vcasc1 - vsn;
+    vov2 = vcasc2 - vsn;
+    isat1 = pow(0.5 * (vov1 + sqrt(vov1 * vov1 + vround * vround)) / acasc1, 2);
+    isat2 = pow(0.5 * (vov2 + sqrt(vov2 * vov2 + vround * vround)) / acasc2, 2);
+    itri1 = V(e1, sn) / rls1;
+    itri2 = V(e2, sn) / rls2;
+    ils1 = itri1 * isat1 / pow(pow(isat1, njoin) + pow(abs(itri1), njoin), 1.0 / njoin);
+    ils2 = itri2 * isat2 / pow(pow(isat2, njoin) + pow(abs(itri2), njoin), 1.0 / njoin);
+    I(e1, sn) <+ pls1 * ils1 + V(e1, sn) / roff;
+    I(e2, sn) <+ pls2 * ils2 + V(e2, sn) / roff;
+
+    // DRAIN-WELL DIODES: P-WELL ON THE SINK NODE, N+ DRAIN ON THE ELECTRODE
+    // I = isd (exp(V / vtd) - 1) across the junction, continued along its tangent above idlin, then rsd.
+    vd1 = V(sn, j1);
+    vd2 = V(sn, j2);
+    vlin1 = vtd1 * ln(idlin / isd1 + 1.0);
+    vlin2 = vtd2 * ln(idlin / isd2 + 1.0);
+    if (vd1 < vlin1)
+      id1 = isd1 * (exp(vd1 / vtd1) - 1.0);
+    else
+      id1 = (idlin + isd1) * (1.0 + (vd1 - vlin1) / vtd1) - isd1;
+    if (vd2 < vlin2)
+      id2 = isd2 * (exp(vd2 / vtd2) - 1.0);
+    else
+      id2 = (idlin + isd2) * (1.0 + (vd2 - vlin2) / vtd2) - isd2;
+    I(sn, j1) <+ id1;
+    I(sn, j2) <+ id2;
+    I(j1, e1) <+ V(j1, e1) / rsd1;
+    I(j2, e2) <+ V(j2, e2) / rsd2;
+
+    // ELECTRODE NODES
+    I(e1, vss) <+ ddt(cel * V(e1, vss));
+    I(e2, vss) <+ ddt(cel * V(e2, vss));
 
     // DISCHARGE
     I(e1, vss) <+ V(e1, vss) * (pdis / rdis + 1.0 / roff);

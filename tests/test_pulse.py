@@ -54,6 +54,22 @@ def test_unequal_phases(tmp_path, cathodic, anodic, worst):
     assert charge["error"] == pytest.approx(3.0, abs=1e-6)
 
 
+def test_preclose_charge(tmp_path):
+    # 200 uA in the anodic direction from 67.21 to 67.79 us with edges of one 10 ns step (0.59 us of full
+    # current), inside the 1 us in which ls2 is closed and hs1 open, counts as 0.118 nC of the anodic
+    # pre-close and of the anodic phase; the cathodic pre-close carries nothing.
+    vectors = make_cases.pulse()
+    time = vectors["time"]
+    base = pulse_of(tmp_path, vectors, "base.raw").charge(CODE, LSB, WIDTH)
+    vectors["i(vel)"] = vectors["i(vel)"] + np.interp(
+        time, [67.2 * US, 67.21 * US, 67.79 * US, 67.8 * US], [0, 200e-6, 200e-6, 0])
+    pulse = pulse_of(tmp_path, vectors)
+    preclose = pulse.preclose()
+    assert preclose["anodic"] == pytest.approx(0.118e-9, rel=1e-6)
+    assert preclose["cathodic"] == pytest.approx(0.0, abs=1e-15)
+    assert pulse.charge(CODE, LSB, WIDTH)["anodic"] - base["anodic"] == pytest.approx(0.118e-9, rel=1e-6)
+
+
 def test_windows_leave_out_idle_and_discharge(tmp_path):
     vectors = make_cases.pulse()
     time = vectors["time"]

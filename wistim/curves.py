@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wistim import MeasurementError
+from wistim import MeasurementError, compliance
 from wistim.inl import linearity, staircase, sweep_levels
 from wistim.raw import read_raw
 from wistim.report import Report, run
@@ -177,6 +177,39 @@ def plot_sink(volts, amps, figures, path, title, top=4.0, bottom=1.0):
     save(figure, path)
 
 
+# OUTPUT COMPLIANCE
+
+def plot_output(curves, supply, path, title):
+    """Electrode current against electrode voltage, transistors and model, each phase, whole ramp and knee."""
+    plt = pyplot()
+    figure, (whole, knee) = plt.subplots(1, 2, figsize=SIZE)
+    styles = {("transistors", "cathodic"): ("tab:blue", "-"), ("transistors", "anodic"): ("tab:cyan", ":"),
+              ("model", "cathodic"): ("tab:red", "--"), ("model", "anodic"): ("tab:orange", "-.")}
+    edge = min(points[compliance.DROPS[0]] for phases in curves.values() for points in phases.values())
+    for source, phases in curves.items():
+        for phase, points in phases.items():
+            color, style = styles[(source, phase)]
+            for axes in (whole, knee):
+                axes.plot(points["voltage"], points["current"] * 1e3, color=color, linestyle=style,
+                          label=f"{source}, {phase}")
+            for drop, marker in zip(compliance.DROPS, ("o", "s")):
+                knee.plot(points[drop], points["reference"] * (1 - drop) * 1e3, marker, color=color, markersize=5)
+    whole.set_xlim(0, supply)
+    whole.set_ylim(bottom=0)
+    whole.set_xlabel("electrode voltage (V)")
+    whole.set_ylabel("electrode current (mA)")
+    whole.legend(loc="lower left", fontsize="small")
+    whole.grid(True, alpha=0.3)
+    knee.set_xlim(edge - 0.5, supply)
+    knee.set_ylim(bottom=0)
+    knee.set_xlabel("electrode voltage (V)")
+    knee.set_title("markers: 1 % and 50 % below the current at 1 V", fontsize="small")
+    knee.grid(True, alpha=0.3)
+    figure.suptitle(title, fontsize="medium")
+    figure.tight_layout()
+    save(figure, path)
+
+
 # BOOSTER LOOP
 
 def read_loop(path):
@@ -276,6 +309,23 @@ def sink_command(options, report):
     report.figure("drop_10pct_v", figures["drop_10pct_v"])
 
 
+def output_command(options, report):
+    folder = Path(options.folder)
+    paths = {"transistors": folder / "output_compliance.raw", "model": folder / "model_compliance.raw"}
+    raws = {source: read_raw(path) for source, path in paths.items()}
+    curves = {source: compliance.curve(raw) for source, raw in raws.items()}
+    raws["transistors"].require(["v(vhv)"])
+    supply = float(np.median(raws["transistors"]["v(vhv)"]))
+    for source, phases in curves.items():
+        for phase, points in phases.items():
+            report.figure(f"{source}_{phase}_ma", points["reference"] * 1e3)
+            for drop in compliance.DROPS:
+                report.figure(f"{source}_{phase}_{int(round(drop * 100))}pct_v", points[drop])
+    title = (f"Electrode current against electrode voltage, full scale, VHV {supply:g} V\n"
+             f"{caption([paths['transistors']])}, and the model fitted there")
+    plot_output(curves, supply, options.out, title)
+
+
 def loop_command(options, report):
     folder = Path(options.folder)
     loops = []
@@ -315,6 +365,11 @@ def main(arguments=None):
     command.add_argument("--bottom", type=float, default=1.0, help="lower end of the window, in V")
     command.add_argument("--out", required=True)
     command.set_defaults(action=sink_command)
+
+    command = commands.add_parser("output", help="electrode current against electrode voltage from a model bench run")
+    command.add_argument("--folder", required=True, help="the model bench's run folder")
+    command.add_argument("--out", required=True)
+    command.set_defaults(action=output_command)
 
     command = commands.add_parser("loop", help="booster loop gain and phase from the booster_loop run folder")
     command.add_argument("--folder", required=True)

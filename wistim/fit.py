@@ -144,6 +144,39 @@ def switch_resistance(drop, current, name):
     return float(resistance)
 
 
+# LOW-SIDE SWITCHES
+
+def cascode(full, sink_full, one, sink_one):
+    """V0 and a of V_sn = V0 - a * sqrt(I) through the sink node at two currents."""
+    values = finite("the cascode points", [full, sink_full, one, sink_one])
+    full, sink_full, one, sink_one = values
+    if not 0 < one < full:
+        raise FitError(f"the cascode points need two positive currents, the second larger: {one:.4g} and {full:.4g} A")
+    slope = (sink_one - sink_full) / (np.sqrt(full) - np.sqrt(one))
+    if slope <= 0:
+        raise FitError(f"the sink node is {sink_full:.4g} V at {full * 1e6:.4g} uA and {sink_one:.4g} V at "
+                       f"{one * 1e6:.4g} uA, so it does not fall as the current rises")
+    return {"vcasc": float(sink_full + slope * np.sqrt(full)), "acasc": float(slope)}
+
+
+def diode(drop, current, spread=2e-3):
+    """Is, n kT/q and series resistance of V = n kT/q ln(I / Is) + I R, a least-squares line through the points."""
+    drop, current = finite("the diode drops", drop), finite("the diode currents", current)
+    if drop.size < 4 or drop.size != current.size:
+        raise FitError(f"{drop.size} diode drops and {current.size} currents, at least four pairs needed")
+    if np.any(current <= 0) or np.ptp(np.log(current)) < np.log(100):
+        raise FitError("the diode currents must be positive and span at least two decades")
+    matrix = np.column_stack([np.log(current), np.ones_like(current), current])
+    (slope, offset, resistance), *_ = np.linalg.lstsq(matrix, drop, rcond=None)
+    if slope <= 0 or resistance <= 0:
+        raise FitError(f"the diode points give n kT/q = {slope * 1e3:.4g} mV and {resistance:.4g} Ohm in series, "
+                       f"so they are not one junction with its series resistance")
+    scatter = float(np.max(np.abs(drop - matrix @ [slope, offset, resistance])))
+    if scatter > spread:
+        raise FitError(f"the diode points lie up to {scatter * 1e3:.3g} mV off the junction's curve")
+    return {"isd": float(np.exp(-offset / slope)), "vtd": float(slope), "rsd": float(resistance), "scatter": scatter}
+
+
 def rise_time_constant(time, current, line, level, start, end, share=1 - np.exp(-1)):
     """Time from the phase line's edge to 63 % of the settled current."""
     rises = edges(time, line, level)[0]

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from wistim import MeasurementError
-from wistim import fit
+from wistim import compliance, fit
 from wistim.inl import sweep_levels
 from wistim.pulse import Pulse
 from wistim.raw import read_raw
@@ -24,9 +24,11 @@ RAMP_START = 20e-6              # bench/compliance.sp and bench/knee.sp hold the
 CONDUCTANCE_SPAN = (3.0, 3.9)   # V, near the compliance deck's 4 V reference
 KNEE_CHECKS = (0.2, 0.6)        # V, sink-node voltages below 1.0 V
 COMPARED_CODES = (1, 2, 4)
-BLOCK_DECKS = ("codes", "compliance", "knee", "bridge", "sink_pulse")
-MODEL_KEYS = ("gain", "kcath", "kanod", "tau", "vth", "vref", "gout", "vknee", "nknee",
-              "rhs1", "rhs2", "rls1", "rls2")
+BLOCK_DECKS = ("codes", "compliance", "knee", "low_side", "bridge", "sink_pulse")
+MODEL_KEYS = ("gain", "kcath", "kanod", "tau", "vth", "vref", "gout", "vknee", "nknee", "rhs1", "rhs2",
+              "rls1", "rls2", "vcasc1", "vcasc2", "acasc1", "acasc2", "vcascd", "acascd", "isd1", "isd2", "vtd1",
+              "vtd2", "rsd1", "rsd2")
+DIODE_POINTS = 4                # currents of each drain-well diode in bench/low_side.sp
 
 
 class Simulator:
@@ -111,26 +113,59 @@ def knee_terms(raw):
     return voltage, current, full
 
 
+def low_side_terms(raw):
+    """Triode floor, cascode level and drain-well diode of each low-side switch, and the dump's level, from
+    hbridge's operating points."""
+    names = ["ifull", "ione", "fd_sn", "od_sn"]
+    for phase in ("c", "a"):
+        names += [f"t{phase}_drop", f"f{phase}_sn", f"o{phase}_sn"]
+    for switch in (1, 2):
+        names += [f"u{switch}{point}" for point in range(1, DIODE_POINTS + 1)]
+        names += [f"d{switch}{point}" for point in range(1, DIODE_POINTS + 1)]
+    raw.require(names)
+    if raw.points != 1:
+        raise MeasurementError(f"{raw.path}: {raw.points} points, expected one operating point")
+
+    def value(name):
+        return float(raw[name][0])
+
+    full, one = value("ifull"), value("ione")
+    terms = {}
+    # ls1 carries the cathodic current, ls2 the anodic.
+    for switch, phase in ((1, "c"), (2, "a")):
+        terms[f"rls{switch}"] = fit.switch_resistance(value(f"t{phase}_drop"), full, f"rls{switch}")
+        level = fit.cascode(full, value(f"f{phase}_sn"), one, value(f"o{phase}_sn"))
+        terms[f"vcasc{switch}"], terms[f"acasc{switch}"] = level["vcasc"], level["acasc"]
+        points = range(1, DIODE_POINTS + 1)
+        junction = fit.diode([value(f"u{switch}{point}") for point in points],
+                             [value(f"d{switch}{point}") for point in points])
+        for key in ("isd", "vtd", "rsd"):
+            terms[f"{key}{switch}"] = junction[key]
+    level = fit.cascode(full, value("fd_sn"), one, value("od_sn"))
+    terms["vcascd"], terms["acascd"] = level["vcasc"], level["acasc"]
+    return terms
+
+
 def bridge_terms(raw):
-    """Switch resistances, edge lag and per-phase gains from the bridge deck's pulse."""
+    """High-side resistances, edge lag and per-phase gains from the bridge deck's pulse."""
     pulse = Pulse(raw, supplies=())
-    raw.require(["v(sn)", "i(vbench)"])
+    raw.require(["i(vbench)"])
     time, current = raw.time, raw["i(vel)"]
     terms = {}
 
-    # Switch resistances at mid-phase: hs2 and ls1 carry the cathodic current, hs1 and ls2 the anodic.
-    for phase, high, low, near, far in ((pulse.cathodic, "rhs2", "rls1", "v(e2)", "v(e1)"),
-                                        (pulse.anodic, "rhs1", "rls2", "v(e1)", "v(e2)")):
+    # High-side resistances at mid-phase: hs2 carries the cathodic current, hs1 the anodic.
+    for phase, high, near in ((pulse.cathodic, "rhs2", "v(e2)"), (pulse.anodic, "rhs1", "v(e1)")):
         middle = 0.5 * (phase.high_side.start + phase.high_side.end)
         flowing = np.interp(middle, time, current)
         terms[high] = fit.switch_resistance(np.interp(middle, time, raw["v(vhv)"] - raw[near]), flowing, high)
-        terms[low] = fit.switch_resistance(np.interp(middle, time, raw[far] - raw["v(sn)"]), flowing, low)
 
-    # Per-phase gains: the electrode's charge against the bench current over the high-side window.
+    # Per-phase gains: the electrode's charge against the bench current over the high-side window. The
+    # pre-close's conduction through a drain-well diode is left out, because the model's diodes carry it.
     charge = pulse.charge(CODE, fit.UNIT, WIDTH)
+    preclose = pulse.preclose()
     for phase, key in ((pulse.cathodic, "kcath"), (pulse.anodic, "kanod")):
         bench = fit.held_current(time, raw["i(vbench)"], phase.high_side.start, phase.high_side.end)
-        terms[key] = fit.phase_gain(charge[phase.name], bench, phase.high_side.length)
+        terms[key] = fit.phase_gain(charge[phase.name] - preclose[phase.name], bench, phase.high_side.length)
 
     level = 0.5 * float(np.median(raw["v(vdd)"]))
     constants = [fit.rise_time_constant(time, current, raw[line], level, phase.high_side.start - 1e-9,
@@ -186,9 +221,9 @@ def supplies_from_environment():
     return values
 
 
-def model_pulse(simulator, corner, supplies, values, inl):
+def model_pulse(simulator, corner, supplies, values, inl, replace=None):
     (simulator.folder / "fit.spice").write_text(parameter_card(corner, supplies, values, inl))
-    simulator.run("bench/model_pulse.sp", cells=False)
+    simulator.run("bench/model_pulse.sp", cells=False, replace=replace)
     raw = simulator.raw("model_pulse")
     return Pulse(raw, supplies=())
 
@@ -210,6 +245,7 @@ def fit_blocks(raws, supplies):
     values["gout"] = fit.conductance(voltage, current, *CONDUCTANCE_SPAN)["gout"]
     shape = fit.knee(knee_voltage, knee_current, knee_full)
     values.update(vknee=shape["vknee"], nknee=shape["nknee"])
+    values.update(low_side_terms(raws["low_side"]))
     terms, bridge_charge = bridge_terms(raws["bridge"])
     values.update(terms)
 
@@ -250,6 +286,14 @@ def full_bench(simulator, corner, supplies, pulses, report):
     report.figure("transistor_residual_mv", transistor_residual)
     report.figure("residual_error_mv", abs(model_residual - transistor_residual))
 
+    # OUTPUT COMPLIANCE
+    # The transistors' sweep, like the channel pulse, runs once the card is written and is compared only.
+    simulator.run("bench/model_compliance.sp", cells=False)
+    simulator.run("bench/output_compliance.sp")
+    compliance_errors = compare_compliance(simulator.raw("model_compliance"), simulator.raw("output_compliance"),
+                                           report)
+    report.figure("compliance_error_mv", max(compliance_errors))
+
     # CODES AND KNEE
     text = simulator.run("bench/model_points.sp", cells=False)
     model_codes = {code: printed(text, f"code{code}_a", "model_points") for code in (0, *COMPARED_CODES)}
@@ -287,6 +331,70 @@ def full_bench(simulator, corner, supplies, pulses, report):
     report.figure("knee_rms_pct", shape["rms"] * 100)
     for key in ("rhs1", "rhs2", "rls1", "rls2"):
         report.figure(f"{key}_ohm", values[key])
+    for switch in ("1", "2", "d"):
+        report.figure(f"vcasc{switch}_v", values[f"vcasc{switch}"])
+        report.figure(f"acasc{switch}", values[f"acasc{switch}"])
+    for switch in (1, 2):
+        report.figure(f"isd{switch}_fa", values[f"isd{switch}"] * 1e15)
+        report.figure(f"vtd{switch}_mv", values[f"vtd{switch}"] * 1e3)
+        report.figure(f"rsd{switch}_ohm", values[f"rsd{switch}"])
+
+
+def compare_compliance(model_raw, transistor_raw, report):
+    """Electrode voltages at 1 % and 50 % below the current at 1 V, model against transistors, in mV."""
+    model, transistors = compliance.curve(model_raw), compliance.curve(transistor_raw)
+    errors = []
+    for phase in compliance.PHASES:
+        for drop in compliance.DROPS:
+            name = f"{phase}_{int(round(drop * 100))}pct"
+            report.figure(f"{name}_v", model[phase][drop])
+            report.figure(f"transistor_{name}_v", transistors[phase][drop])
+            errors.append(abs(model[phase][drop] - transistors[phase][drop]) * 1e3)
+            report.figure(f"{name}_error_mv", errors[-1])
+    return errors
+
+
+def held_out_lines(root, width, resistance):
+    """Line changes that turn the width-50 pulse decks into a pulse of any width into any series resistance."""
+    if not 1 <= width <= 127 or resistance <= 0:
+        raise MeasurementError(f"width {width:g} us and {resistance:g} Ohm: the width runs from 1 to 127 cycles "
+                               f"and the resistance must be positive")
+    return {r"^\.include \S*/bench/include/pulse_lines\.spice$":
+            f".param width={width:g}\n.include {root}/bench/include/pulse_lines_any.spice",
+            r"^\.include \S*/bench/include/electrode\.spice$":
+            f".param resistance={resistance:g}\n.include {root}/bench/include/electrode_any.spice",
+            r"^tran 50n 130u$": f"tran 50n {30 + 2 * width:g}u"}
+
+
+def held_out_bench(simulator, corner, supplies, width, resistance, report):
+    """The fit, then one pulse of another width and load on the model and on the transistors, compared."""
+    for name in BLOCK_DECKS:
+        simulator.run(f"bench/{name}.sp")
+    fitted = fit_blocks({name: simulator.raw(name) for name in BLOCK_DECKS}, supplies)
+    replace = held_out_lines(simulator.root, width, resistance)
+    model = model_pulse(simulator, corner, supplies, fitted["values"], fitted["inl"], replace)
+    simulator.run("bench/channel_pulse.sp", replace=replace)
+    transistor = Pulse(simulator.raw("channel_pulse"), supplies=())
+
+    report.figure("width_us", width)
+    report.figure("resistance_ohm", resistance)
+    # Peak of the load at full scale: the series drop and the Cdl voltage of one phase.
+    report.figure("load_peak_v", fit.UNIT * CODE * (resistance + width * 1e-6 / 150e-9))
+    report.figure("cdl_v", fit.UNIT * CODE * width * 1e-6 / 150e-9)
+    charges = {"model": model.charge(CODE, fit.UNIT, width * 1e-6),
+               "transistor": transistor.charge(CODE, fit.UNIT, width * 1e-6)}
+    errors = []
+    for name in ("cathodic", "anodic"):
+        report.figure(f"{name}_nc", charges["model"][name] * 1e9)
+        report.figure(f"transistor_{name}_nc", charges["transistor"][name] * 1e9)
+        errors.append(abs(charges["model"][name] / charges["transistor"][name] - 1) * 100)
+        report.figure(f"{name}_error_pct", errors[-1])
+    report.figure("charge_error_pct", max(errors))
+    report.figure("residual_mv", model.residual() * 1e3)
+    report.figure("transistor_residual_mv", transistor.residual() * 1e3)
+    for source, pulse in (("", model), ("transistor_", transistor)):
+        for name, value in pulse.preclose().items():
+            report.figure(f"{source}{name}_preclose_nc", value * 1e9)
 
 
 def short_bench(simulator, corner, supplies, report):
@@ -312,7 +420,11 @@ def short_bench(simulator, corner, supplies, report):
 def main(arguments=None):
     parser = argparse.ArgumentParser(prog="python3 -m wistim.modelbench",
                                      description="Fit the Verilog-A model from transistor runs and compare.")
-    parser.add_argument("mode", choices=("full", "short"))
+    parser.add_argument("mode", choices=("full", "short", "heldout"))
+    parser.add_argument("--width", type=float, default=os.environ.get("SIGNOFF_WIDTH"),
+                        help="held-out pulse width in cycles of 1 us (default: $SIGNOFF_WIDTH)")
+    parser.add_argument("--resistance", type=float, default=os.environ.get("SIGNOFF_RESISTANCE"),
+                        help="held-out series resistance in Ohm (default: $SIGNOFF_RESISTANCE)")
     parser.add_argument("--pulses", type=int, default=200, help="pulses of the accumulation run")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     options = parser.parse_args(arguments)
@@ -331,6 +443,11 @@ def main(arguments=None):
     report = Report()
     if options.mode == "full":
         full_bench(simulator, corner, supplies, options.pulses, report)
+    elif options.mode == "heldout":
+        if options.width is None or options.resistance is None:
+            raise MeasurementError("a held-out pulse needs --width and --resistance (or SIGNOFF_WIDTH and "
+                                   "SIGNOFF_RESISTANCE)")
+        held_out_bench(simulator, corner, supplies, options.width, options.resistance, report)
     else:
         short_bench(simulator, corner, supplies, report)
     report.print()

@@ -107,6 +107,14 @@ class Pulse:
         result["error"] = abs(result[result["worst"] + "_error"])
         return result
 
+    # PRE-CLOSE
+    # Charge through the electrode, in the phase's direction, while its low-side switch is closed and
+    # its high-side switch still open.
+
+    def preclose(self):
+        return {phase.name: phase.sign * integral(self.time, self.current, phase.start, phase.high_side.start)
+                for phase in (self.cathodic, self.anodic)}
+
     # RESIDUAL BEFORE DISCHARGE
 
     def residual(self):
@@ -216,6 +224,8 @@ def measure(raw, options):
         report.figure(f"{name}_error_pct", charge[name + "_error"])
     report.figure("charge_error_pct", charge["error"])
     report.note(f"worst phase: {charge['worst']}")
+    for name, value in pulse.preclose().items():
+        report.figure(f"{name}_preclose_nc", value * 1e9)
 
     report.figure("residual_mv", pulse.residual() * 1e3)
     report.note(f"residual taken as dis rises at {pulse.residual_time * 1e6:.6g} us")

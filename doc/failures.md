@@ -58,6 +58,14 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 - **Knee fit stalled at a tie.** A clean-clone CI run of 374b208 on another 8-core machine of this kind failed at tt with "the knee fit did not settle in 100 steps", and the knee deck at tt on a later machine gave the same stall (`signoff sim runs/extra.toml knee --corner tt`, extracted core, 2026-12-21). The damped Gauss-Newton loop accepted a step only if it lowered the squared error and stopped only on an accepted step under 1e-9 in the logarithms. It reached the minimum at its seventh step with a step of 8.4e-9, and no later trial lowered the squared error (each was up to 3e-17 worse, or equal), so no step was accepted again and the damping grew until it overflowed. Whether the last accepted step falls under the tolerance depends on the last digits of the sweep, which differ between machines. Fix: the knee is fitted by scipy's least_squares (Levenberg-Marquardt, MINPACK), which ends on relative tolerances of the error's reduction and of the step whether or not the last trial lowered the error, with a limit of 200 evaluations. The stalled sweep is kept as a test case (tests/cases/knee_tie_tt.csv), beside the same sweep and an analytic one with noise in their last digits under six seeds. The model bench at tt gives vknee 148.37 mV and nknee 1.0423, within 1e-6 of the minimum that the old loop reached, and model_agreement 0.0143 % (`signoff sim signoff/wistim.toml model --corner tt`, 2026-12-21, extracted core).
 
+- **Model short near its output compliance.** With its own fit card at tt, one full-scale pulse of width 50 into 5.6 kOhm and 150 nF gave the model 67.29 and 67.37 nC against the transistors' 77.92 and 78.68 nC (13.6 and 14.4 % short). The low-side switch was a resistor fitted as the drop from the electrode to the sink node at mid-phase on the test load (1087 and 1411 Ohm at tt), which is the cascode's saturated drop of about 1.7 V, so the model ran out of voltage about 1.5 V before the channel. A bare triode resistor would instead put the model's sink node near the electrode, 6 V above the circuit's at code 1. Fix: the low-side switch is the sink's cascode with a triode floor, its current the smaller of (E − V_sn)/Ron and ((V0 − V_sn)/a)^2, joined smoothly, with Ron, V0 and a from operating points of hbridge alone (bench/low_side.sp). The output-conductance term scales with the code's current.
+
+- **Model stopped at the first discharge edge.** With the drain-well diodes added, the model pulse stopped at 1.5 us with "timestep too small" at E1. The output-conductance term, (V_sn − V_ref) · gout, was not gated by a phase, so while idle it held the floating sink node at V_ref = 3 V; when dis pulled the electrodes to VSS the diodes saw 3 to 4.75 V forward, and exp(V / 30 mV) overflowed. Fix: the output-conductance term scales with the code's current and flows only in a phase, like the sink current it corrects, and each diode continues along its tangent above 10 mA, so no drop gives an infinite current.
+
+- **Model stopped at the first phase edge.** Next it stopped at 10.5 us, where hs2 closes: the electrode nodes had no capacitance, so E1, E2 and the Cdl node had to jump by about 7 V within the 20 ps in which the phase input crosses its threshold, and Newton did not converge. A copy of the deck with 200 fF on each electrode ran. Fix: each electrode node of the model carries 200 fF to VSS (parameter cel), the channel's estimated wire load on E1 and E2. The model's charge per phase moved by less than 0.001 % (model bench at tt, `signoff sim`, 2026-12-21, extracted core).
+
+- **Drain-well diode off one exponential at ff_hot.** The first low-side deck drew each diode at 0.5, 0.6 and 0.7 V and fitted a straight line through log I. At tt and ss_cold that held, but at ff_hot the diode carried 18 uA, 286 uA and 1.62 mA, bent by its series resistance, and the fit stopped the bench with "40.3 % off one exponential" (model bench at ff_hot, `signoff sim`, 2026-12-21). Fix: the deck draws 1 uA, 10 uA, 100 uA and 1 mA out of the electrode and the fit takes V = n kT/q ln(I / Is) + I Rs by linear least squares, so the series resistance (about 31 Ohm at every corner) is a parameter and not an error.
+
 ## Routed sequencer
 
 - **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released.
