@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. M1 to M5 come from runs of the landed tree (a clean-clone CI run, the model rerun with its per-phase gains at 1, and whole-channel runs at other loads, codes, widths and corners on the extracted core) and from a review of the model's plan. C1 and C3 come from a clean-clone CI run of the landed tree on another machine of the same kind, and C7 and C8 from a review of how CI's cost is measured. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
+The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. M1 to M5 come from runs of the landed tree (a clean-clone CI run, the model rerun with its per-phase gains at 1, and whole-channel runs at other loads, codes, widths and corners on the extracted core) and from a review of the model's plan. C1 and C3 come from a clean-clone CI run of the landed tree on another machine of the same kind, and C7 and C8 from a review of how CI's cost is measured. C2 comes from a new user's run of the model near the channel's output compliance, and C4, C5, C6 and C9 from a review of the plan for the output compliance and of whole-channel runs at width 127. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -198,7 +198,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - CI's cost is the ratio of its CPU time to a calibration deck's, both measured in the same run and printed by .ci/run, never a verdict. The README's CI time table keeps every recorded run with its calibration time and ratio, and one run under two cores.
      - .ci/run output; README CI time table
-     - covered; the two-core clean-clone run of 91584b5 took 2186 s of wall time and 4125 s of CPU time against a calibration of 60.4 s, 68.3 calibration units, and ended SIGNOFF PASS in both configurations; the 8-core clean-clone run of 478ad4c took 915 s and 4657 s against 48.7 s, 95.6 units, also SIGNOFF PASS. The 70 CPU-minute row left signoff/pending
+     - covered; the two-core clean-clone run of 91584b5 took 2186 s of wall time and 4125 s of CPU time against a calibration of 60.4 s, 68.3 calibration units, and ended SIGNOFF PASS in both configurations; the 8-core clean-clone run of 478ad4c took 915 s and 4657 s against 48.7 s, 95.6 units, also SIGNOFF PASS. The 70 CPU-minute row left signoff/pending. The two-core run of 3700270, with the output-compliance bench added, took 2567 s and 4906 s against 71.0 s, 69.1 units, SIGNOFF PASS
    * - C7
      - ngspice's own timer prints OpenMP wall time here, so a ratio taken from a deck's own report would divide CPU time by wall time and move with the machine's load.
      - moderate
@@ -210,4 +210,34 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - The unit is .ci/calibration.sp, two rings of 21 kit inverters (1.8 V and 5 V devices) for 0.6 us, committed once with its ngspice settings (.ci/calibration.spiceinit) and never edited; pytest cases hold their SHA-256. The two-core run's wall time, scaled by the slowest calibration time in the table over its own, must stay within 5,400 s.
      - README CI time table; pytest cases on the hashes of the deck and its settings
-     - met; its own calibration is the longest in the table, so its scale is 1 and its scaled wall time 2186 s, within 5,400 s
+     - met; the two-core clean-clone run of 3700270 has the longest calibration in the table (71.0 s), so its scale is 1 and its scaled wall time 2567 s, within 5,400 s, at 69.1 calibration units; the two-core run of 91584b5 before it gave 2186 s at a calibration of 60.4 s
+   * - C2
+     - With the model bench's own fit card at tt, one full-scale pulse of width 50 into 5.6 kOhm and 150 nF gave the model 67.29 and 67.37 nC against the transistors' 77.92 and 78.68 nC, 13.6 and 14.4 % short. The low-side "Ron" (1087 and 1411 Ohm) was the cascode's saturated drop at the test load (1.7 V), so the model ran out of voltage about 1.5 V before the channel. The datasheet gave no output compliance.
+     - serious
+     - Each low-side switch is the sink's cascode with a triode floor, its current the smaller of (E − V_sn)/Ron and ((V0 − V_sn)/a)^2, joined smoothly; the dump holds the sink node at its own cascode level; Ron, V0 and a come from operating points of hbridge alone (bench/low_side.sp). The output_compliance bench gives the channel's curve and the model bench the model's.
+     - output_headroom and model_compliance at three corners; held-out pulses of width 50 into 5.6 kOhm at each corner (``make model-heldout``); pytest cases for the triode floor, the cascode and the dump
+     - fixed; model_compliance 20.2, 28.0 and 6.0 mV at tt, ss_cold and ff_hot (CI run of 3700270). The held-out pulse of width 50 into 5.6 kOhm gave the model 77.760 and 78.678 nC against the transistors' 77.918 and 78.680 nC at tt (0.20 %, was 13.6 %), 0.26 % at ss_cold and 0.034 % at ff_hot (``make model-heldout``, commit 3700270)
+   * - C4
+     - An output compliance defined as the highest voltage at which the current is within 1 % of its value at 5.25 V, held at no less than 5.25 V, cannot fail: the reference point is the limit, and a channel 10 % low at 5.25 V passes.
+     - serious
+     - The reference is the current at 1 V, the compliance is the first electrode voltage above 1 V at which the current is 1 % lower, and the project row output_headroom holds VHV less the compliance at no more than 0.75 V, the plan's headroom budget.
+     - output_headroom at three corners (output_compliance bench, whole channel, electrode ramped from 1 V to VHV in 200 us after the pulse's enable sequence); pytest cases for the crossing, a current that never falls, a current already low at the ramp's start and a run that ends before the ramp
+     - met; 0.493, 0.433 and 0.603 V at tt, ss_cold and ff_hot, compliance 9.007, 8.567 and 9.397 V (CI run of 3700270)
+   * - C5
+     - A bare triode low-side resistance puts the model's sink node near E_low, about 9.4 V at code 1 into the test load against the circuit's 3.4 V, and the output-conductance term, fitted at full scale between 3.0 and 3.9 V, then extrapolates over those gaps and adds current at low codes and at code 0.
+     - serious
+     - The sink node is the smaller of the triode floor and V0 − a·√I, fitted at full scale and code 1; the output-conductance term scales with the code's current and flows only in a phase, like the sink current that it corrects, so code 0 sinks nothing.
+     - model_codes, model_code_zero and model_compliance at three corners; pytest case that 1 uS at code 0 adds nothing
+     - fixed; codes 1, 2 and 4 within 0.057 %, code 0 at 0.0035 uA at most, and the sink node at code 1 set at 2.740, 2.191 and 3.361 V (V0 − a·√25 uA) at tt, ss_cold and ff_hot (CI run of 3700270)
+   * - C6
+     - Judging the model's current within 2 % of full scale past the knee asks for the knee's position within 8 to 16 mV, because the current falls by 2 to 4 mA per volt there; offsets of a few ohms in the switch fits use that up without changing any charge.
+     - moderate
+     - model_compliance is judged in voltage: the model's electrode voltages at 1 % and 50 % below its current at 1 V against the transistors', both phases, worst, within 50 mV.
+     - model_compliance at three corners
+     - met; 20.2, 28.0 and 6.0 mV at tt, ss_cold and ff_hot, each at the 1 % point; the 50 % points lie within 3.4 mV (CI run of 3700270)
+   * - C9
+     - On the test load at full scale, width 127 and tt, 209 uA flowed through the electrode in the 1 us pre-close (ls2 closed, hs1 open): the 1.33 V that the cathodic phase left on Cdl pulls the floating E1 below the sink node until ls1's drain-well diode conducts. That is 0.21 nC outside the anodic phase, and the model's residual was 1.14 mV against the transistors' 2.46 mV.
+     - moderate
+     - The model carries each low-side switch's drain-well diode (Is, n kT/q and series resistance from hbridge alone with 1 uA to 1 mA drawn out of the electrode below the held sink node), the low-side switches follow their own ls lines and the dump holds the sink node, so the model's pre-close conducts as the channel's does. The bridge gains leave out the pre-close's charge, which the diode now carries. The datasheet's load region states the pre-close bound. The pre-close is not shortened: it is one cycle of the 1 MHz sequencer, and half a cycle would need the other clock edge in the sequencer and its flow, for a charge of 0.1 % of a phase at width 127.
+     - held-out pulses of width 127 into the test load at each corner (``make model-heldout``); pytest cases for the pre-close charge and the bridge gain without it; model_residual at three corners
+     - fixed in the model; at width 127 on the test load the anodic pre-close carried 0.212, 0.196 and 0.244 nC in the model against 0.209, 0.194 and 0.241 nC in the channel at tt, ss_cold and ff_hot, and the residual read 2.51, 2.77 and 2.82 mV against 2.46, 2.48 and 2.81 mV (``make model-heldout``, commit 3700270); the datasheet states the bound, from 0.51 V on Cdl at ff_hot to 0.69 V at ss_cold with the test load

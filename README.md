@@ -1,6 +1,6 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.49 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CI run of 3afca6e). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.49 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CI run of 3afca6e). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. Its output compliance at full scale is 9.007 V with VHV at 9.5 V, and it leaves 0.43 to 0.60 V of headroom below VHV over the corners (output_compliance bench, extracted, CI run of 3700270). A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and its output compliance and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
 
 The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.004 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
@@ -23,7 +23,7 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-The table is from one `.ci/run` on a clean clone of commit 3afca6e on 2026-12-21 on 8 cores (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS. A run of the same code under `taskset -c 0,1` (commit 2c71845) gave the same figures, value for value. The two-core CI run of 91584b5 on a later machine, with the knee fitted by scipy's least_squares, gave every figure of the table to its printed digits (section CI time). Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
+The table is from one `.ci/run` on a clean clone of commit 3700270 on 2026-12-21 under `taskset -c 0,1` (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS, and signoff/pending is empty. Every row that the CI runs of 3afca6e (8 cores), 2c71845 and 91584b5 (two cores) also had came out the same to its printed digits, except the model's rows, which the model's new low-side switch, dump and diodes moved (section Verilog-A model); output_headroom and model_compliance are new. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
 | Row | Limit | Worst figure | Where | Source | State |
 |---|---|---|---|---|---|
@@ -42,8 +42,8 @@ The table is from one `.ci/run` on a clean clone of commit 3afca6e on 2026-12-21
 | Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 79.0 deg | ff_hot | extracted | met |
 | Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | extracted | met |
 | Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.34 uA | ss_cold | extracted | met |
-| Model against transistors, charge per phase, predicted from block decks (model_agreement) | ≤ 2 % | 0.022 % | ss_cold | model against extracted | met |
-| Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 19.3 to 36.0 mV | tt to ss_cold | model | measured |
+| Model against transistors, charge per phase, predicted from block decks (model_agreement) | ≤ 2 % | 0.019 % | ss_cold | model against extracted | met |
+| Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 18.7 to 34.7 mV | tt to ss_cold | model | measured |
 | Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | met |
 | Setup and hold slack, slow corner | ≥ 0 ns | 794.98 / 0.423 ns | ss_100C_1v60 | routed netlist | met |
@@ -52,16 +52,20 @@ The table is from one `.ci/run` on a clean clone of commit 3afca6e on 2026-12-21
 | 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.937 V | ff_hot | extracted | met |
 | 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.255 V | ff_hot | extracted | met |
 | Model against transistors at codes 1, 2 and 4 (project row model_codes) | ≤ 1 % | 0.057 % | ss_cold | model against extracted | met |
-| Model's residual against the transistors' (project row model_residual) | ≤ 0.05 mV | 0.0057 mV | tt | model against extracted | met |
+| Model's residual against the transistors' (project row model_residual) | ≤ 0.05 mV | 0.020 mV | ss_cold | model against extracted | met |
 | Model's full-scale current at 0.2 and 0.6 V sink node, of full scale (project row model_knee) | ≤ 1 % | 0.20 % | tt | model against extracted | met |
 | Model's current at code 0 (project row model_code_zero) | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | met |
-| Model's charge per phase against nominal, gain fitted from the circuit (project row model_fit_charge) | ≤ 4 % | 0.34 % | ss_cold | model | met |
+| Model's charge per phase against nominal, gain fitted from the circuit (project row model_fit_charge) | ≤ 4 % | 0.33 % | ss_cold | model | met |
+| Headroom below VHV at the output compliance, full scale, worst phase (project row output_headroom) | ≤ 0.75 V | 0.603 V | ff_hot | extracted | met |
+| Model's electrode voltages at 1 % and 50 % below the current at 1 V against the transistors' (project row model_compliance) | ≤ 50 mV | 28.0 mV | ss_cold | model against extracted | met |
 
 Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits.
 
 The stress script takes each 5 V device's source at every sample by potential (the lower diffusion terminal of an NMOS, the higher of a PMOS), and checks each diffusion terminal against the other and against the body for the drain figure, so a device that Magic names backwards reads as its schematic does. The CI run of 8753bbb, which took the netlist's source, gave 5.161 V at tt on MDIS3, whose extracted source is G3 (failure log, section Drawn core). The worst gate-source figure of the pulse is now 5.053 V at ff_hot, on the high-side shifter's output PMOS at the enable edge, and the core_stress row reads 5.255 V at ff_hot, on the ls1 driver's PMOS while its drain (LS1G) is kicked above VGD, a device whose drain now counts as its source.
 
 The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.210 uA from VHV, 0.126 uA from VLS and 0.149 uA from VDD, of which 0.077 uA is the sequencer's. The flow builds a clock tree for the gated branch alone, so the free-running clock is a single routed net between pulses (failure log, section Routed sequencer). Before that change the sequencer drew 0.956 of 2.364 uA (CI run of f573a55). The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. booster_loop keeps the default solver.
+
+The output_compliance bench holds the whole channel at full scale in each phase's state and ramps a source in place of the electrode from 1 V to VHV in 200 us. The current is 1 % below its value at 1 V at 9.007 V at tt (VHV 9.5 V), 8.567 V at ss_cold (9.0 V) and 9.397 V at ff_hot (10.0 V), so the headroom is 0.493, 0.433 and 0.603 V against the 0.75 V of the plan's budget (extracted, CI run of 3700270). The model bench runs the same ramp on the model and on the transistors; the model's 1 % and 50 % points lie within 28.0 mV of the transistors' at every corner. The datasheet gives the curve, the upper bound that the compliance sets on the load (Rs ≤ 5,386 Ohm at width 50 at tt) and the pre-close bound.
 
 The stretch row for the active overhead is missed: 213.5 uA at tt and 206 to 221 uA at ss_cold and ff_hot (pulse bench, extracted). Over the 115 us window the dump carries 10.0 nC (87 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
 
@@ -89,28 +93,34 @@ Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves th
 
 ## Verilog-A model
 
-model/wistim.va is a continuous-time model of the channel between its electrodes, without events, which make compiles with OpenVAF into build/model/wistim.osdi. It gives the current against code from a table of all 64 codes, the sink current I_code · s(V_sn) + (V_sn − V_ref)/R_out with a smooth knee, a first-order lag at each phase edge, a gain for each phase, the switches' resistances and, in the benches, the electrode model. The datasheet lists its equations and the parameters fitted at each corner.
+model/wistim.va is a continuous-time model of the channel between its electrodes, without events, which make compiles with OpenVAF into build/model/wistim.osdi. It gives the current against code from a table of all 64 codes, the sink current in each phase, I_code · (s(V_sn) + (V_sn − V_ref) · gout / I_full) with a smooth knee, a first-order lag at each phase edge, a gain for each phase, the high-side switches' resistances, each low-side switch as the sink's cascode with a triode floor (the sink node is the smaller of E_low − I·Ron and V0 − a·√I), the dump holding the sink node at its own cascode level, each low-side switch's drain-well diode from the sink node to its electrode and, in the benches, the electrode model. The datasheet lists its equations and the parameters fitted at each corner.
 
-The fit is product code (wistim/fit.py, run by wistim/modelbench.py) and takes every parameter from block decks at the corner that signoff sets. No parameter comes from the whole channel. The model bench runs five block decks, with dac_sink from its extraction and hbridge and the rails from their schematics:
+The fit is product code (wistim/fit.py, run by wistim/modelbench.py) and takes every parameter from block decks at the corner that signoff sets. No parameter comes from the whole channel. The model bench runs six block decks, with dac_sink from its extraction and hbridge and the rails from their schematics:
 
 | Deck | Circuit | Parameters |
 |---|---|---|
 | bench/codes.sp | dac_sink, operating points at all 64 codes with the sink node at 3 V (one DC sweep) | gain and the I_inl table |
 | bench/compliance.sp | dac_sink at full scale, sink node ramped from 4 V to 1 V | gout (1/R_out) |
 | bench/knee.sp | dac_sink at full scale, sink node ramped from 1.2 V to 0 V | vknee, nknee |
-| bench/bridge.sp | hbridge alone with gate_rail and float_rail, the test load, its gate inputs redrawn from the pulse's control lines at the shifters' levels (VGD, or VFL to VHV) through 3 kOhm and 1 kOhm, and the sink node held by a full-scale bench current of 1.575 mA that is lowered only while the dump conducts | Ron of hs1, hs2, ls1 and ls2 from the mid-phase drops, tau from the electrode current's rise after each hand-over, and each phase's hand-over gain from its charge against the bench current |
+| bench/low_side.sp | hbridge alone with gate_rail and float_rail, one operating point of 18 instances, each gate at its shifter's level: in each phase's state the sink node held at 0.3 V with 1.575 mA into the low electrode (triode), and the low electrode held at VHV/2 with 1.575 mA and 25 uA drawn from the sink node (cascode); the dump alone with the same two currents; in each pre-close state the sink node held at 2.5 V and 1 uA, 10 uA, 100 uA and 1 mA drawn out of the other electrode | Ron, V0 and a of ls1 and ls2, V0 and a of the dump, and Is, n kT/q and series resistance of each low-side switch's drain-well diode |
+| bench/bridge.sp | hbridge alone with gate_rail and float_rail, the test load, its gate inputs redrawn from the pulse's control lines at the shifters' levels (VGD, or VFL to VHV) through 3 kOhm and 1 kOhm, and the sink node held by a full-scale bench current of 1.575 mA that is lowered only while the dump conducts | Ron of hs1 and hs2 from the mid-phase drops, tau from the electrode current's rise after each hand-over, and each phase's hand-over gain from its charge, less the charge of its pre-close, against the bench current |
 | bench/sink_pulse.sp | dac_sink at full scale through the pulse's enable and code timing, its sink node held at 2.7 V through 10 Ohm while the dump or a low-side switch would conduct and left open otherwise | each phase's sink gain, from the mean sink current over the phase against the code table's full scale |
 
 kcath and kanod are the products of the bridge's and the sink's gains. The bridge deck alone gives the model no phase imbalance beyond the hand-overs, while the sink deck shows that the cathodic phase still carries the tail of the sink's start-up (0.9 uA above its operating point at the start of the phase and 0.3 uA at its end, sink deck at tt) and that the anodic phase begins with the booster's recovery from the interphase, in which the sink has no path. The failure log (section Model) gives the figures of the bridge alone.
 
-The model bench then runs the model for one pulse (bench/model_pulse.sp), at codes 0, 1, 2 and 4 and at two sink-node voltages below 1.0 V (bench/model_points.sp), and for 200 pulses at 1 kHz without discharge (bench/model_train.sp). Only after the parameter card is written does it run the whole channel for one full-scale pulse with the sequencer's control timing from bench sources (bench/channel_pulse.sp), whose charge per phase and residual are compared with the model's. model_agreement is therefore a prediction from block decks, and a pytest case shows that the fit reads the five block decks' raw files and nothing else, and that the channel pulse runs after the card is written. A parameter that the runs cannot identify stops the bench.
+The model bench then runs the model for one pulse (bench/model_pulse.sp), through the output-compliance ramp (bench/model_compliance.sp), at codes 0, 1, 2 and 4 and at two sink-node voltages below 1.0 V (bench/model_points.sp), and for 200 pulses at 1 kHz without discharge (bench/model_train.sp). Only after the parameter card is written does it run the whole channel for one full-scale pulse with the sequencer's control timing from bench sources (bench/channel_pulse.sp), whose charge per phase and residual are compared with the model's, and the output_compliance deck, whose electrode voltages at 1 % and 50 % below the current at 1 V are compared with the model's (model_compliance). model_agreement is therefore a prediction from block decks, and a pytest case shows that the fit reads the six block decks' raw files and nothing else, and that the channel pulse runs after the card is written. A parameter that the runs cannot identify stops the bench.
 
-| Figure (model bench, CI run of 3afca6e) | tt | ss_cold | ff_hot |
+The pre-close of the drain-well diode is counted once. The bridge deck carries it too, because its sink node is held while the dump conducts, so each phase's hand-over gain is taken from its charge less the charge of its own pre-close; otherwise the model would count that conduction in the diode and again in kanod (12.5 pC at ff_hot, where model_residual read 0.087 mV before the change, failure log, section Model).
+
+| Figure (model bench, CI run of 3700270) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Cathodic charge, model / transistors | 78.693 / 78.705 nC | 78.607 / 78.623 nC | 78.730 / 78.738 nC |
-| Anodic charge, model / transistors | 78.688 / 78.699 nC | 78.624 / 78.641 nC | 78.741 / 78.749 nC |
-| model_agreement, worst phase | 0.014 % | 0.022 % | 0.0099 % |
-| Residual after one pulse, model / transistors | 0.176 / 0.170 mV | 0.326 / 0.330 mV | 0.280 / 0.280 mV |
+| Cathodic charge, model / transistors | 78.697 / 78.705 nC | 78.611 / 78.623 nC | 78.733 / 78.738 nC |
+| Anodic charge, model / transistors | 78.691 / 78.699 nC | 78.626 / 78.641 nC | 78.744 / 78.749 nC |
+| model_agreement, worst phase | 0.010 % | 0.019 % | 0.0068 % |
+| Residual after one pulse, model / transistors | 0.168 / 0.170 mV | 0.310 / 0.330 mV | 0.286 / 0.280 mV |
+| Output compliance (1 % below the current at 1 V), model / transistors | 8.987 / 9.007 V | 8.539 / 8.567 V | 9.403 / 9.397 V |
+| 50 % below, model / transistors | 9.349 / 9.352 V | 8.854 / 8.858 V | 9.833 / 9.835 V |
+| model_compliance, worst | 20.2 mV | 28.0 mV | 6.0 mV |
 
 The model_fit bench fits the gain alone from the gain deck's three operating points and runs the model's pulse, so a change of the circuit's gain shows in the model's charge. tests/faults/m2_unit_off_output.patch wires one M2 unit as a dummy in the layout script and the sink schematic alike, and model_fit_charge catches it.
 
@@ -220,7 +230,7 @@ The misses at 300 Ohm and 10 Ohm with width 127 all come from the low-side elect
 
 ### Model record
 
-`make model-record` runs the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge in place of 200, three corners at a time (runs/extra.toml, bench model_record). Each row is one run on 2026-12-21 on commit c768a92, with the model fitted from the extracted core's block decks at its corner. The 200-pulse column is the model bench's own figure at the same commit (`signoff sim`, one corner at a time).
+`make model-record` runs the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge in place of 200, three corners at a time (runs/extra.toml, bench model_record). Each row is one run on 2026-12-21 on commit c768a92, with the model fitted from the extracted core's block decks at its corner, before the model's low-side switches became the sink's cascode; the record was not run again with the present model, whose 200-pulse figures are 18.7, 34.7 and 29.1 mV (CI run of 3700270). The 200-pulse column is the model bench's own figure at the same commit (`signoff sim`, one corner at a time).
 
 | Corner | After 200 pulses | After 2,000 pulses | One pulse's residual, model / transistors |
 |---|---|---|---|
@@ -229,6 +239,21 @@ The misses at 300 Ohm and 10 Ohm with width 127 all come from the low-side elect
 | ff_hot | 31.0 mV | 41.9 mV | 0.280 / 0.280 mV |
 
 The electrode settles where the 1 MOhm leak (150 ms with 150 nF) takes out each pulse's imbalance, about 150 times one pulse's residual. A first record read 4.7 V; that came from the deck's read-out time, which the failure log (section Model) explains.
+
+### Held-out pulses
+
+`make model-heldout` runs the model bench's fit at tt, ss_cold and ff_hot and then one full-scale pulse of another width and load on the model and on the whole channel (runs/extra.toml, bench model_heldout; the channel pulse's control lines from bench sources, as in the model bench), three runs at a time. Width 50 into 5.6 kOhm peaks at 9.345 V across the load, beyond the output compliance at tt and ss_cold; width 127 into the test load leaves 1.33 V on Cdl, past the pre-close bound. Each row is one run on 2026-12-21 at commit 3700270, extracted core; no parameter comes from these pulses.
+
+| Pulse | Corner | Cathodic, model / transistors | Anodic, model / transistors | Worst phase | Residual, model / transistors | Anodic pre-close, model / transistors |
+|---|---|---|---|---|---|---|
+| width 50, 5.6 kOhm | tt | 77.760 / 77.918 nC | 78.678 / 78.680 nC | 0.20 % | 6.33 / 5.30 mV | 0.66 / 0.67 pC |
+| width 50, 5.6 kOhm | ss_cold | 74.810 / 74.890 nC | 77.930 / 78.132 nC | 0.26 % | 21.0 / 21.8 mV | 0.19 / 0.19 pC |
+| width 50, 5.6 kOhm | ff_hot | 78.674 / 78.701 nC | 78.735 / 78.729 nC | 0.034 % | 0.62 / 0.40 mV | 9.0 / 8.8 pC |
+| width 127, 3 kOhm | tt | 199.887 / 199.866 nC | 200.081 / 200.053 nC | 0.014 % | 2.51 / 2.46 mV | 0.212 / 0.209 nC |
+| width 127, 3 kOhm | ss_cold | 199.670 / 199.664 nC | 199.904 / 199.853 nC | 0.025 % | 2.77 / 2.48 mV | 0.196 / 0.194 nC |
+| width 127, 3 kOhm | ff_hot | 199.977 / 199.977 nC | 200.218 / 200.217 nC | 0.0004 % | 2.82 / 2.81 mV | 0.244 / 0.241 nC |
+
+Beyond its output compliance the cathodic phase falls short (1.06 % at tt and 4.9 % at ss_cold into 5.6 kOhm) and the residual grows to 5.3 and 21.8 mV; the model follows within 0.26 %. Before the model's low-side switch became the sink's cascode, the same pulse at tt came out 13.6 and 14.4 % short on the model. At width 127 the pre-close carries about 0.2 nC through ls1's drain-well diode in the channel and in the model alike; before the model carried the diode its residual was 1.14 mV against 2.46 mV at tt. The residual of the model at ss_cold and width 127 is 0.30 mV above the channel's, the largest gap of these runs; the model_residual row holds width 50 on the test load only.
 
 ## Tools and commands
 
@@ -240,7 +265,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make layout` | draws dac_sink in batch Magic (build/layout/dac_sink.gds) and assembles its LVS schematic from the leaf netlists and the SPICE levels (build/lvs/dac_sink.spice) |
 | `make layout-png` | redraws doc/dac_sink_layout.png from the GDS |
 | `make model` | compiles model/wistim.va with OpenVAF into build/model/wistim.osdi |
-| `make plots` | runs the pulse, inl, codes, knee, compliance and booster_loop benches at tt and redraws the datasheet's curves in doc/ |
+| `make plots` | runs the pulse, inl, codes, knee, compliance, booster_loop and model benches at tt and redraws the datasheet's curves in doc/ |
 | `make test` | builds everything from source (the sequencer's flow included), runs pytest, runs `signoff run` on both configurations in signoff/ side by side and prints signoff/pending; with -j4 the build steps and pytest run beside the flow |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
 | `make crossings` | gain, compliance, booster_loop and pulse at five crossings of the ranges, and a pulse of width 90 at fs_cold_cross (outside CI) |
@@ -248,6 +273,7 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make supply-orders` | power-up in all six supply orders at ss_cold, ff_hot, sf_cross and fs_cross, and with VDD held at 0 V for 200 us (outside CI) |
 | `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |
 | `make model-record` | the model bench at tt, ss_cold and ff_hot with 2,000 pulses in place of 200 (outside CI) |
+| `make model-heldout` | the model's fit at tt, ss_cold and ff_hot, then full-scale pulses of width 50 into 5.6 kOhm and width 127 into the test load on the model and the channel (outside CI) |
 | `.ci/run` | checks the tools, runs the calibration deck alone on one thread, installs the Python packages, runs `make -j4 test` and prints the wall time, the CPU time (user plus system) and the CPU time in calibration units |
 
 ### CI time
@@ -258,7 +284,8 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 
 | Run | Commit | Cores | Calibration | Wall time | CPU time | Ratio |
 |---|---|---|---|---|---|---|
-| .ci/run on a clean clone, nothing else running, empty HOME, the last run of this work | 478ad4c | 8 | 48.7 s | 915 s | 4657 s (78 CPU-minutes) | 95.6 |
+| .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, the other six cores running `make model-heldout` and `make plots` for the first 17 of its 43 minutes | 3700270 | 2 | 71.0 s | 2567 s | 4906 s (82 CPU-minutes) | 69.1 |
+| .ci/run on a clean clone, nothing else running, empty HOME | 478ad4c | 8 | 48.7 s | 915 s | 4657 s (78 CPU-minutes) | 95.6 |
 | .ci/run on a clean clone under `taskset -c 0,1`, nothing else running, empty HOME | 91584b5 | 2 | 60.4 s | 2186 s | 4125 s (69 CPU-minutes) | 68.3 |
 | .ci/run on a clean clone, nothing else running | 13cc851 | 8 | not run | 1450 s | 120 CPU-minutes | none |
 | .ci/run on a clean clone, nothing else running | 1c9a93a | 8 | not run | 1347 s | 115 CPU-minutes | none |
@@ -266,7 +293,7 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 | the same under `taskset -c 0,1`, the other six cores busy with runs outside CI | 2c71845 | 2 | not run | 3660 s | 115 CPU-minutes | none |
 | the last run before the model was fitted from block decks | 8753bbb | 8 | not run | 1574 s | 115 CPU-minutes | none |
 
-The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The two runs with a calibration time ran on the same machine, and the two-core run's own calibration (60.4 s) is the longer, so its scale is 1 and its scaled wall time is 2186 s, within 5,400 s. The budget is therefore 68.3 calibration units. Both runs ended SIGNOFF PASS in both configurations (228 and 229 pytest cases passed, the second with the test of the calibration's settings), and every figure of the results table above came out the same to its printed digits in both. The commits between them changed documents, one test comment and the place of the calibration's ngspice settings, whose content is the same. The 8-core run's ratio of 95.6 is not comparable with the budget: with up to 16 simulations at once on 8 cores each process is charged more CPU time than on two cores, and its calibration came out shorter. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale this run to about 3,600 s, still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
+The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The last run, the two-core run of 3700270, has the longest calibration in the table (71.0 s), so its scale is 1 and its scaled wall time is 2567 s, within 5,400 s, and the budget is now 69.1 calibration units. It added the output_compliance bench at three corners (about 93 s of CPU a run at tt) and the same ramp inside the model bench, and took 381 s of wall time and 781 s of CPU time more than the two-core run of 91584b5; its calibration was 10.6 s longer, so the ratio moved by only 0.8 units. For the first 17 minutes the machine's other six cores ran simulations outside CI, which may have slowed it; the table says so. The run of 91584b5 before it: its own calibration (60.4 s) was then the longest, so its scale was 1 and its scaled wall time 2186 s, and the budget was 68.3 calibration units. The run of 3700270 passed 260 pytest cases and ended SIGNOFF PASS in both configurations, with every planted fault caught. The runs of 91584b5 and 478ad4c both ended SIGNOFF PASS in both configurations (228 and 229 pytest cases passed, the second with the test of the calibration's settings), and every figure of the results table of that time came out the same to its printed digits in both. The commits between them changed documents, one test comment and the place of the calibration's ngspice settings, whose content is the same. The 8-core run's ratio of 95.6 is not comparable with the budget: with up to 16 simulations at once on 8 cores each process is charged more CPU time than on two cores, and its calibration came out shorter. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale the run of 91584b5 to about 3,600 s and the run of 3700270 to about 3,600 s too (2567 s × 99 / 71.0), still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
 
 On this one machine the calibration took 67.1 s alone before any build, 60.4 s in the two-core run and 48.7 s in the 8-core run, so the unit moves by up to 30 % from run to run on the same machine, and a single ratio says little. The table keeps every run's calibration for that reason. The CPU time also depends on the load. The 8-core runs of 13cc851 and earlier were charged 115 to 126 CPU-minutes with both configurations and up to 16 simulations at once on 8 cores, and the two-core run of 91584b5 69 CPU-minutes on another machine. The shares below are single runs at tt with `signoff sim` at 13cc851 (2026-12-21, several at once on the machine of those runs) times the number of runs that CI makes. They add up to about 128 CPU-minutes, and those single runs shared the machine, so they give the order of the items rather than their exact size.
 
@@ -285,7 +312,7 @@ On this one machine the calibration took 67.1 s alone before any build, 60.4 s i
 | compliance in both configurations | 6 | 29 s | 3 min |
 | pytest, xschem, layout, extraction, DRC, LVS, model_fit | | | 6 min |
 
-The next step is plain from the table. The extracted dac_sink needs gmin stepping at every operating point (about 7 s each), so the gain bench's 180 operating points and the model bench's 64-code sweep (3.3 minutes a corner) cost about 32 CPU-minutes between them. Finding why Newton does not converge directly there is the largest single lever. The inl bench's 8 samples and the pulse bench's three corners come next.
+Since those runs the output_compliance bench (three runs, 93 s of CPU each at tt with `signoff sim`, 2026-12-21) and the same transistor ramp inside the model bench add about 9 CPU-minutes, and the low-side deck a few seconds a corner. The next step is plain from the table. The extracted dac_sink needs gmin stepping at every operating point (about 7 s each), so the gain bench's 180 operating points and the model bench's 64-code sweep (3.3 minutes a corner) cost about 32 CPU-minutes between them. Finding why Newton does not converge directly there is the largest single lever. The inl bench's 8 samples and the pulse bench's three corners come next.
 
 ## Layout of the tree
 
@@ -300,7 +327,7 @@ The next step is plain from the table. The extracted dac_sink needs gmin steppin
 | wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress, the model's fit and bench, the datasheet's curves |
 | flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer, mismatch statistics |
 | signoff/ | configurations (wistim for the channel, dac_sink for the drawn core), locked limits and the pending list |
-| runs/ | configuration of the runs outside CI (reset run, crossings, long pulse, supply orders, the model's decks one at a time, the model record) |
+| runs/ | configuration of the runs outside CI (reset run, crossings, long pulse, supply orders, the model's decks one at a time, the model record, the held-out pulses) |
 | doc/ | datasheet, design review table, failure log, curves and layout picture |
 
 The review table is doc/design_review.rst and the failure log is doc/failures.md.

@@ -1,6 +1,6 @@
 # Wistim stimulator channel
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator, built at transistor level on SKY130 (sky130A). It drives code × 25 uA, from 25 uA to 1.575 mA in 63 steps, through an electrode in either direction: a cathodic phase, an interphase gap and an anodic phase of the same width and code, then a discharge of both electrodes to VSS. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V), and draws about 2 uA between pulses.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator, built at transistor level on SKY130 (sky130A). It drives code × 25 uA, from 25 uA to 1.575 mA in 63 steps, through an electrode in either direction: a cathodic phase, an interphase gap and an anodic phase of the same width and code, then a discharge of both electrodes to VSS. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V), and draws about 2 uA between pulses. At full scale it delivers its current up to 9.007 V between the electrodes with VHV at 9.5 V, 0.43 to 0.60 V below VHV over the corners (section Output compliance).
 
 The current is set by a 6-bit thermometer DAC of 63 PMOS units of 1.25 uA, summed into the diode of a 1:20 mirror. The mirror's output is a gain-boosted cascode: a PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the current holds while the sink node swings. An H-bridge of drain-extended switches steers the sink current through the electrode. A SystemVerilog sequencer sets the phases and steps the code between two limits, one step a pulse.
 
@@ -78,17 +78,48 @@ The sequencer (module wistim_sequencer, routed on sky130_fd_sc_hd):
 
 The corners of every run are tt (tt devices, 27 C, VDD 1.8 V, VLS 5.0 V, VHV 9.5 V, typical passives), ss_cold (ss, 0 C, 1.62 V, 4.5 V, 9.0 V, high passives) and ff_hot (ff, 85 C, 1.98 V, 5.5 V, 10.0 V, low passives).
 
+## Output compliance
+
+The output compliance is the highest voltage between the electrodes at which the channel still delivers its current. The output_compliance bench holds the whole channel at full scale in each phase's state (cathodic: sink_en, ls1 and hs2 on; anodic: sink_en, ls2 and hs1 on; every line from a bench source through 2 kOhm, after the pulse's own discharge, warm-up and pre-close), replaces the electrode model by a voltage source and ramps it from 1 V to VHV in 200 us. The compliance is the first electrode voltage above 1 V at which the current is 1 % below its value at 1 V, and the headroom is VHV less the compliance, the V_H of Equation (1) in Design of Dual-Mode Stimulus Chip With Built-In High Voltage Generator, Section II: the high-side switch's drop, the low-side switch in triode and the sink's knee. Figures from the output_compliance bench, extracted, and the model bench's sweep of the model fitted at the same corner, both in the CI run of 3700270:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VHV | 9.5 V | 9.0 V | 10.0 V |
+| current at 1 V, each phase | 1.5744 mA | 1.5728 mA | 1.5740 mA |
+| output compliance, 1 % below, worst phase | 9.007 V | 8.567 V | 9.397 V |
+| headroom V_H = VHV − compliance (row output_headroom, at most 0.75 V) | 0.493 V | 0.433 V | 0.603 V |
+| 50 % below | 9.352 V | 8.858 V | 9.835 V |
+| model, 1 % and 50 % below | 8.987 V, 9.349 V | 8.539 V, 8.854 V | 9.403 V, 9.833 V |
+| model against transistors, worst (row model_compliance, at most 50 mV) | 20.2 mV | 28.0 mV | 6.0 mV |
+
+The cathodic and anodic phases agree to 0.1 mV, because the bridge is symmetric. From 1 V to 8.5 V the current falls by 0.06 % at tt, which includes the sink's own settling (the ramp starts 6.5 us after sink_en). Over that span the low-side switch leaves its cascode level and the sink node follows the low electrode down, which the sink's output resistance hardly sees, until the sink node reaches the sink's knee (1 % low at 0.34 V, section Curves). Past the 1 % point the current falls by about 2 to 4 mA per volt, so the model is judged by the voltages at which it crosses 1 % and 50 %, not by its current there. The curve at tt is in section Curves.
+
 ## Electrode load region
 
-The stress rows hold for the test load at every width and code. With a low-impedance electrode the voltage that the cathodic phase leaves on Cdl can exceed the drop across Rs, and then the low-side electrode starts the anodic phase above VHV. Every electrode stays within VHV + 0.3 V, and every 5 V drain within 10.5 V at VHV = 10 V, where
+The region has three bounds at full scale: a lower bound on Rs·Cdl from the stress rows, an upper bound from the output compliance, and a bound on the Cdl voltage from the pre-close.
+
+**Lower bound, stress.** The stress rows hold for the test load at every width and code. With a low-impedance electrode the voltage that the cathodic phase leaves on Cdl can exceed the drop across Rs, and then the low-side electrode starts the anodic phase above VHV. Every electrode stays within VHV + 0.3 V, and every 5 V drain within 10.5 V at VHV = 10 V, where
 
 Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm),
 
 with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_hot. At full scale with 150 nF this is Rs·Cdl ≥ W − 38 us, so Rs ≥ 81 Ohm at width 50 us and Rs ≥ 595 Ohm at width 127 us. Lower codes widen the region (at code 32 and width 127 us, Rs ≥ 410 Ohm, which follows from the expression and was not simulated). The region comes from the load sweep of `make width-127` at ff_hot, first on the schematic (2026-12-20) and again on the extracted core (2026-12-21, commit da737f6). In both every run fell on the side of the bound that it predicts. Two runs just inside it, 100 Ohm at width 50 and 600 Ohm at width 127, were made on the schematic only and peaked 0.270 V and 0.273 V above VHV with 10.27 V on the worst drain. Outside the region the drain-well junction of the high-side switch conducts. At 10 Ohm and width 127 on the extracted core the anodic charge came out 11.39 % over and the worst drain saw 11.032 V.
 
+**Upper bound, output compliance.** The cathodic phase ends with I·Rs + I·W/Cdl across the electrodes, and that must stay within the output compliance at the corner (section Output compliance), so Rs ≤ V_comp/I − W/Cdl. At full scale into 150 nF:
+
+| Corner | Output compliance | Rs at most, width 50 | Rs at most, width 127 |
+|---|---|---|---|
+| tt | 9.007 V | 5,386 Ohm | 4,872 Ohm |
+| ss_cold | 8.567 V | 5,106 Ohm | 4,593 Ohm |
+| ff_hot | 9.397 V | 5,633 Ohm | 5,120 Ohm |
+
+Beyond the bound the cathodic phase runs out of headroom at its end and delivers less charge than the anodic phase, which starts with the Cdl voltage in its favour, so the residual grows. In the held-out pulse of width 50 into 5.6 kOhm (peak 9.345 V, beyond the bound at tt and ss_cold and inside it at ff_hot) the channel delivered 77.918 and 78.680 nC at tt (cathodic 1.06 % short) with a residual of 5.30 mV, 74.890 and 78.132 nC at ss_cold (4.9 % short) with 21.8 mV, and 78.701 and 78.729 nC at ff_hot with 0.40 mV (`make model-heldout`, extracted, commit 3700270). The model gave 77.760 and 78.678 nC with 6.33 mV, 74.810 and 77.930 nC with 21.0 mV, and 78.674 and 78.735 nC with 0.62 mV.
+
+**Pre-close bound.** For the 1 us in which a low-side switch is closed before its high-side switch, the other electrode floats, and the Cdl voltage that the previous phase left pulls it below the sink node. The drain-well junction of that electrode's low-side switch, whose p-well is the sink node, then discharges Cdl through the electrode, the switch that is closed and Rs, outside the phase. After the cathodic phase this adds to the anodic charge. The loop carries 10 uA (10 pC in the pre-close, 0.07 mV of residual) once I·W/Cdl exceeds the junction's drop at 10 uA (its series resistance included) plus 10 uA × (Rs + 22 Ohm, the closed switch in triode): with the test load 0.630 V at tt, 0.685 V at ss_cold and 0.510 V at ff_hot, that is widths of 60, 65 and 49 us at full scale into 150 nF (junction drops from the low-side deck, hbridge alone, in the model bench of the CI run of 3700270). On the test load at width 50 (0.525 V on Cdl) the anodic pre-close carried 0.79, 0.23 and 12.5 pC in the channel and 0.86, 0.28 and 12.7 pC in the model at tt, ss_cold and ff_hot (the same model bench, read from its raw files), so at ff_hot the conduction has started at width 50. Below about 30 uA each 60 to 80 mV more on Cdl raises the current tenfold; above it the series resistance sets the current. At width 127 on the test load (1.33 V on Cdl) the anodic pre-close carried 0.209, 0.194 and 0.241 nC at tt, ss_cold and ff_hot in the channel, about 0.1 % of the phase's 200 nC, and the residual was 2.46, 2.48 and 2.81 mV; the model gave 0.212, 0.196 and 0.244 nC and 2.51, 2.77 and 2.82 mV (`make model-heldout`, extracted and model, commit 3700270). Into 5.6 kOhm at width 50 (0.525 V on Cdl) the pre-close carried 0.67, 0.19 and 8.8 pC in the channel and 0.66, 0.19 and 9.0 pC in the model. The pre-close is not shortened: it is one cycle of the 1 MHz sequencer, and a shorter one would need the other clock edge in the sequencer and its flow, for a charge of about 0.1 % of a phase at width 127 with the residual inside its limit.
+
+
 ## Electrical characteristics
 
-Unless the Run column says otherwise, every figure is from the CI run of commit 3afca6e on 2026-12-21: `.ci/run` on a clean clone on 8 cores, both signoff configurations, the three corners, and the mismatch samples that a row asks for. A run of the same code under two cores (commit 2c71845, whose later commits changed only documents) gave the same figures, value for value. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
+Unless the Run column says otherwise, every figure is from the CI run of commit 3700270 on 2026-12-21: `.ci/run` on a clean clone under two cores (`taskset -c 0,1`), both signoff configurations, the three corners, and the mismatch samples that a row asks for. The rows that the earlier CI runs of 3afca6e (8 cores) and 2c71845 (two cores) also had came out the same to their printed digits, except the model's rows, which the model's low-side switches, dump and diodes moved. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -110,8 +141,8 @@ Unless the Run column says otherwise, every figure is from the CI run of commit 
 | Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V | ≥ 60 deg | 79.0 deg | ff_hot | extracted | CI |
 | Floating rail settled after the supply ramps | ≤ 100 us | 55.7 us | ss_cold | extracted | CI |
 | Electrode current while the supplies ramp and the logic leaves reset | ≤ 10 uA | 0.338 uA | ss_cold | extracted | CI |
-| Charge per phase, model against transistors, predicted from block decks | ≤ 2 % | 0.022 % | ss_cold | model | CI |
-| Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 19.3, 36.0, 31.0 mV | tt, ss_cold, ff_hot | model | CI |
+| Charge per phase, model against transistors, predicted from block decks | ≤ 2 % | 0.019 % | ss_cold | model | CI |
+| Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 18.7, 34.7, 29.1 mV | tt, ss_cold, ff_hot | model | CI |
 | Sequencer bench failures; outputs unknown after reset | 0; 0 | 0; 0 | Icarus | RTL | CI |
 | Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 794.98 / 0.423 ns | flow | routed netlist | CI |
 | Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.13 / 0.111 ns | flow | routed netlist | CI |
@@ -124,10 +155,12 @@ The project's own rows:
 | 1.8 V device of dac_sink through enable, code and disable edges | ≤ 1.98 V | 1.937 V | ff_hot | extracted | CI |
 | 5 V gate to source in the same bench | ≤ 5.5 V | 5.255 V | ff_hot | extracted | CI |
 | Model against the transistors' operating points at codes 1, 2 and 4 | ≤ 1 % | 0.057 % | ss_cold | model | CI |
-| Model's residual against the transistors' after one pulse | ≤ 0.05 mV | 0.0057 mV | tt | model | CI |
+| Model's residual against the transistors' after one pulse | ≤ 0.05 mV | 0.020 mV | ss_cold | model | CI |
 | Model's full-scale current at 0.2 and 0.6 V sink node, of full scale | ≤ 1 % | 0.20 % | tt | model | CI |
 | Model's current at code 0 | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | CI |
-| Model's charge per phase against code × 25 uA × 50 us, gain fitted from the circuit | ≤ 4 % | 0.34 % | ss_cold | model | CI |
+| Model's charge per phase against code × 25 uA × 50 us, gain fitted from the circuit | ≤ 4 % | 0.33 % | ss_cold | model | CI |
+| Headroom below VHV at the output compliance (1 % below the current at 1 V), full scale, worst phase | ≤ 0.75 V | 0.603 V | ff_hot | extracted | CI |
+| Model's electrode voltages at 1 % and 50 % below the current at 1 V against the transistors', worst | ≤ 50 mV | 28.0 mV | ss_cold | model | CI |
 
 signoff/dac_sink.toml judged the drawn core alone in the same run: SIGNOFF PASS, with zero DRC errors, an LVS match and the compliance row at 0.0040 % (ss_cold, extracted). signoff/wistim.toml also ended SIGNOFF PASS. The three planted faults were caught in that run: the swapped booster inputs by the compliance row (96.4 % at ss_cold), the M2 unit wired as a dummy by model_fit_charge (5.32 % at ss_cold), and the anodic width taken from its pin by the sequencer bench.
 
@@ -173,6 +206,10 @@ INL and DNL against the line through codes 0 and 63. The upper panel is from ope
 
 Full-scale current against the sink-node voltage, from the knee bench (1.2 V down to 0 V) and the compliance bench (4 V down to 1.0 V), both slow ramps. The current is 1 % below its 4 V value at 0.344 V and 10 % below at 0.213 V, and it moves by 0.0021 % from 1.0 to 4 V. The step at the 4 V end is the start of the ramp, whose displacement current (about 20 nA) counts against the compliance figure.
 
+![Electrode current against electrode voltage](output_compliance_tt.png)
+
+Electrode current against electrode voltage at full scale, from the model bench at tt, which runs the output_compliance deck on the transistors and the same ramp on the model fitted from its block decks (section Output compliance). The right panel is the knee, with the 1 % and 50 % points marked. The model crosses 1 % 20 mV below the transistors and 50 % 2 mV below.
+
 ![Booster loop gain and phase](booster_loop_tt.png)
 
 Gain-boost loop gain by Tian's method, loop broken between the BOUT and G3 ports of the extracted dac_sink:
@@ -192,50 +229,73 @@ dac_sink as drawn by layout/dac_sink.tcl: 84,725 um² (296.2 × 286.0 um), clean
 
 ## Verilog-A model
 
-model/wistim.va models the channel between its electrodes, continuous in time and without events. Its inputs are the two phase lines (hs2 for cathodic, hs1 for anodic) and dis, as voltages, and the code is an instance parameter.
+model/wistim.va models the channel between its electrodes, continuous in time and without events. Its ports are vhv, e1, e2, sn (the sink node), vss and, as voltages, the two phase lines (cath, driven by hs2, and anod, driven by hs1), the low-side lines ls1 and ls2, dump and dis; the code is an instance parameter.
 
 | Term | Equation | Fitted from, at the same corner |
 |---|---|---|
 | current against code | I_code = 25 uA · code · (1 + gain) + I_inl(code) | operating points at all 64 codes (codes bench), which the table reproduces exactly |
-| sink current | I_sink = I_code · k · s(V_sn) + (V_sn − V_ref) · gout, with s = tanh((V_sn/vknee)^nknee)^(1/nknee) | knee ramp 1.2 to 0 V (vknee, nknee), compliance ramp 3.0 to 3.9 V (gout = 1/R_out), V_ref = 3 V |
+| sink current, in each phase | I_sink = I_code · k · (s(V_sn) + (V_sn − V_ref) · gout / I_full), with s = tanh((V_sn/vknee)^nknee)^(1/nknee); the output conductance scales with the code's current, so code 0 sinks nothing | knee ramp 1.2 to 0 V (vknee, nknee), compliance ramp 3.0 to 3.9 V (gout = 1/R_out at full scale), V_ref = 3 V |
 | edge settling | first-order lag of time constant tau on each phase | bridge deck: the electrode current's rise after each hand-over from the dump, both phases |
-| phase imbalance | k = kcath or kanod, fitted apart, each the product of a bridge gain and a sink gain | bridge deck: each phase's electrode charge against its full-scale bench current; sink deck: dac_sink's mean current over each phase against the code table's full scale |
-| switches and load | Ron of hs1, hs2, ls1, ls2 (resistors), discharge 1 kOhm, then the electrode model of the bench | bridge deck: electrode and sink-node voltages at mid-phase |
+| phase imbalance | k = kcath or kanod, fitted apart, each the product of a bridge gain and a sink gain | bridge deck: each phase's electrode charge less its pre-close against its full-scale bench current; sink deck: dac_sink's mean current over each phase against the code table's full scale |
+| high-side and discharge switches | Ron of hs1 and hs2, discharge 1 kOhm | bridge deck: the drop from VHV to the electrode at mid-phase |
+| low-side switches, the sink's cascode with a triode floor | I_ls = I_tri · I_sat / (I_sat^4 + I_tri^4)^(1/4), I_tri = (E_low − V_sn)/Ron_ls, I_sat = ((V0 − V_sn)/a)^2, so the sink node is the smaller of E_low − I·Ron_ls and V0 − a·√I, joined smoothly; on while its ls line is high | low-side deck, hbridge alone in each phase's state: the sink node held at 0.3 V with 1.575 mA into the low electrode (Ron_ls), and the low electrode held at VHV/2 with 1.575 mA and 25 uA drawn from the sink node (V0 and a through both points) |
+| dump | while dump is high, I_code − ((V0d − V_sn)/a_d)^2 leaves the sink node, so the dump holds it at its own cascode level | low-side deck: the dump alone with the same two currents |
+| drain-well diodes | from the sink node to each electrode: V = n kT/q · ln(I/Is + 1) + I·Rs, straight above 10 mA | low-side deck, the other phase's pre-close state: the sink node held at 2.5 V and 1 uA, 10 uA, 100 uA and 1 mA drawn out of the electrode; a linear least-squares fit of V against ln I, 1 and I |
+| electrode nodes | 200 fF from each electrode to VSS | not fitted: the channel's estimated wire load on E1 and E2 |
+| load | the electrode model of the bench | |
 
-No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs five block decks at the corner that signoff sets (codes, compliance, knee, the bridge deck of hbridge alone with a full-scale bench current on its sink node, and the sink deck of dac_sink alone through the pulse's timing), fits, and runs the model for one pulse, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. Only then does it run the whole channel's transistor pulse, with which it compares the model's charge per phase and residual, so model_agreement is a prediction from block decks. A fit that cannot identify a parameter (a knee outside the sweep, a sweep whose current levels off only near its top, a code table without a span, a straight-line scatter of more than 0.01 %) stops the bench. The knee is fitted by scipy's least_squares, which ends on relative tolerances, so a tie in the last digits of the sweep cannot stop it. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
+No term divides by the current, so code 0 is legal. The model bench (`python3 -m wistim.modelbench full`) runs six block decks at the corner that signoff sets (codes, compliance, knee, the low-side deck of hbridge alone, the bridge deck of hbridge alone with a full-scale bench current on its sink node, and the sink deck of dac_sink alone through the pulse's timing), fits, and runs the model for one pulse, through the output-compliance ramp, at six comparison points (codes 0, 1, 2 and 4, and full scale at 0.2 and 0.6 V) and for 200 pulses at 1 kHz without discharge. Only then does it run the whole channel's transistor pulse and output-compliance ramp, with which it compares the model's charge per phase, residual and compliance, so model_agreement and model_compliance are predictions from block decks. A fit that cannot identify a parameter (a knee outside the sweep, a sweep whose current levels off only near its top, a code table without a span, a straight-line scatter of more than 0.01 %, a sink node that does not fall as the current rises, diode points more than 2 mV off the junction's curve or with a negative series resistance) stops the bench. The knee is fitted by scipy's least_squares, which ends on relative tolerances, so a tie in the last digits of the sweep cannot stop it; the other fits are closed forms or linear least squares. The discharge resistance is not fitted. It stays at the 1 kOhm of the switch's sizing.
 
-Fitted parameters (model bench in the CI run of 3afca6e, from the extracted core's block decks at each corner):
+Fitted parameters (model bench in the CI run of 3700270, from the extracted core's block decks at each corner):
 
 | Parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | gain | -0.104 % | -0.235 % | -0.030 % |
-| kcath, kanod | 1.00034, 1.00026 | 1.00057, 1.00076 | 1.00005, 1.00018 |
-| of which bridge (hand-overs) | 1.00003, 1.00005 | 1.00003, 1.00004 | 1.00004, 1.00020 |
+| kcath, kanod | 1.00034, 1.00025 | 1.00057, 1.00076 | 1.00005, 1.00003 |
+| of which bridge (hand-overs) | 1.00003, 1.00004 | 1.00003, 1.00004 | 1.00003, 1.00004 |
 | of which sink (start-up tail, interphase recovery) | 1.00031, 1.00021 | 1.00054, 1.00072 | 1.00001, 0.99999 |
 | tau | 0.16 ns | 0.20 ns | 0.12 ns |
 | gout (1/R_out) | 5.1 nS | 8.8 nS | 2.7 nS |
 | vknee, nknee | 148 mV, 1.04 | 140 mV, 1.15 | 167 mV, 0.99 |
 | knee fit, rms | 0.31 % | 0.45 % | 0.19 % |
 | Ron hs1, hs2 | 66.7, 66.7 Ohm | 66.8, 66.7 Ohm | 71.6, 71.6 Ohm |
-| Ron ls1, ls2 (drop over current) | 1087, 1411 Ohm | 1151, 1476 Ohm | 984, 1306 Ohm |
+| Ron ls1, ls2 (triode, sink node at 0.3 V) | 22.1, 22.1 Ohm | 23.9, 23.9 Ohm | 23.0, 23.0 Ohm |
+| V0, a of ls1 and ls2 | 2.789 V, 9.73 V/√A | 2.237 V, 9.13 V/√A | 3.417 V, 11.15 V/√A |
+| sink node at full scale and at code 1 (V0 − a·√I) | 2.403, 2.740 V | 1.874, 2.191 V | 2.974, 3.361 V |
+| V0, a of the dump | 2.397 V, 7.62 V/√A | 1.891 V, 7.20 V/√A | 2.981 V, 8.77 V/√A |
+| drain-well diode Is, n kT/q, Rs (both switches) | 5.4 fA, 28.1 mV, 31.2 Ohm | 0.067 fA, 25.4 mV, 31.6 Ohm | 7.1 pA, 33.8 mV, 30.1 Ohm |
 
-The low-side switch is a cascode in saturation, so its "Ron" is the drop from the electrode to the sink node over the current at mid-phase. It places the sink node where the transistors have it and carries no other meaning. tau comes from a bench current that is already in regulation when the hand-over starts, so it holds only the switches' own delay. The channel's booster recovery at the anodic edge is carried by the sink gain as charge, not as a lag.
+The low-side switch's gate sits at VGD, so while the electrode is high it is a source follower that sets the sink node at V0 − a·√I. As the low electrode falls toward that level the switch leaves saturation and the sink node follows the electrode down; in the model this happens within Ron_ls·I (about 35 mV) of that level and in the transistors more gradually, and the current does not see the difference, because the sink node is then still far above the sink's knee. The dump has its body at VSS rather than on the sink node, so at full scale it holds the sink node 0.27 to 0.34 V below the level that a low-side switch sets (2.095 against 2.403 V at tt). The drain-well diode is the junction between the n+ drain of ls1 or ls2, on its electrode, and the isolated p-well, which is tied to the sink node; it conducts when the floating electrode of a pre-close is pulled below the sink node (section Electrode load region). tau comes from a bench current that is already in regulation when the hand-over starts, so it holds only the switches' own delay. The channel's booster recovery at the anodic edge is carried by the sink gain as charge, not as a lag.
 
-Model rows at each corner (model bench, CI run of 3afca6e):
+Model rows at each corner (model bench, CI run of 3700270):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Charge per phase against the transistors (model_agreement), a prediction from block decks | 0.014 % | 0.022 % | 0.0099 % |
-| Cathodic charge, model / transistors | 78.693 / 78.705 nC | 78.607 / 78.623 nC | 78.730 / 78.738 nC |
-| Anodic charge, model / transistors | 78.688 / 78.699 nC | 78.624 / 78.641 nC | 78.741 / 78.749 nC |
-| Residual after one pulse, model / transistors | 0.176 / 0.170 mV | 0.326 / 0.330 mV | 0.280 / 0.280 mV |
-| Codes 1, 2 and 4, worst against the transistors | 0.034 % | 0.057 % | 0.0049 % |
+| Charge per phase against the transistors (model_agreement), a prediction from block decks | 0.010 % | 0.019 % | 0.0068 % |
+| Cathodic charge, model / transistors | 78.697 / 78.705 nC | 78.611 / 78.623 nC | 78.733 / 78.738 nC |
+| Anodic charge, model / transistors | 78.691 / 78.699 nC | 78.626 / 78.641 nC | 78.744 / 78.749 nC |
+| Residual after one pulse, model / transistors | 0.168 / 0.170 mV | 0.310 / 0.330 mV | 0.286 / 0.280 mV |
+| Codes 1, 2 and 4, worst against the transistors | 0.034 % | 0.057 % | 0.0047 % |
 | Full scale at 0.2 and 0.6 V sink node, of full scale | 0.20 % | 0.099 % | 0.14 % |
 | Code 0 | 0.0020 uA | 0.0016 uA | 0.0035 uA |
-| 200 pulses at 1 kHz without discharge | 19.3 mV | 36.0 mV | 31.0 mV |
-| model_fit: charge against nominal | 0.21 % | 0.34 % | 0.13 % |
+| Electrode voltage at 1 % and 50 % below the current at 1 V, against the transistors (model_compliance) | 20.2, 2.3 mV | 28.0, 3.4 mV | 6.0, 1.7 mV |
+| 200 pulses at 1 kHz without discharge | 18.7 mV | 34.7 mV | 29.1 mV |
+| model_fit: charge against nominal | 0.20 % | 0.33 % | 0.13 % |
 
 The model gives the code-1 current within 0.06 % at every corner because the code table comes from operating points, not from the staircase, whose code 1 still carries the settling from code 0. After 200 pulses the electrode is still rising, and `make model-record` runs 2,000 pulses to give the level in the next section.
+
+Held-out pulses (`make model-heldout`, commit 3700270, 2026-12-21): the model bench's fit at each corner, then one full-scale pulse of another width and load on the model and on the whole channel (extracted core), with the same control lines from bench sources. No parameter comes from these pulses.
+
+| Pulse | Corner | Charge per phase, model / transistors | Worst phase | Residual, model / transistors | Anodic pre-close, model / transistors |
+|---|---|---|---|---|---|
+| width 50 into 5.6 kOhm, peak 9.345 V | tt | 77.760 / 77.918 nC, 78.678 / 78.680 nC | 0.20 % | 6.33 / 5.30 mV | 0.66 / 0.67 pC |
+| | ss_cold | 74.810 / 74.890 nC, 77.930 / 78.132 nC | 0.26 % | 21.0 / 21.8 mV | 0.19 / 0.19 pC |
+| | ff_hot | 78.674 / 78.701 nC, 78.735 / 78.729 nC | 0.034 % | 0.62 / 0.40 mV | 9.0 / 8.8 pC |
+| width 127 into the test load, 1.33 V on Cdl | tt | 199.887 / 199.866 nC, 200.081 / 200.053 nC | 0.014 % | 2.51 / 2.46 mV | 0.212 / 0.209 nC |
+| | ss_cold | 199.670 / 199.664 nC, 199.904 / 199.853 nC | 0.025 % | 2.77 / 2.48 mV | 0.196 / 0.194 nC |
+| | ff_hot | 199.977 / 199.977 nC, 200.218 / 200.217 nC | 0.0004 % | 2.82 / 2.81 mV | 0.244 / 0.241 nC |
+
+Before the low-side switch was modelled as the sink's cascode, the first of these pulses came out 13.6 and 14.4 % short on the model at tt, and at width 127 the model's residual was 1.14 mV against 2.46 mV, because it had no pre-close conduction (design review, C2 and C9).
 
 ## Conditions outside the specification that were run
 
@@ -248,6 +308,6 @@ These runs are make targets outside CI. The README gives their tables in full.
 | Reset runs (`make reset-run`) | rst_n asserted for 2.5 us mid-cathodic and, in the next pulse, mid-anodic, at ss_cold and ff_hot | no overlap of a high-side switch with the discharge switches, electrodes at least 0.085 V below VHV, stress 5.053 V gate, 10.144 V drain, 1.936 V | extracted, commit 2c71845, 2026-12-21 |
 | Width 127 (`make width-127`) | full scale, width 127 into the test load at ff_hot and fs, and a load sweep from 3 kOhm to 10 Ohm at widths 50 and 127 at ff_hot | test load inside every limit at width 127 (charge 0.096 %, residual 2.82 mV, drain 10.042 V). At 1 kOhm and width 127 the residual (5.55 mV) misses only its stretch. 300 Ohm and 10 Ohm at width 127 lie outside the load region and miss the drain limit (10.710 and 11.032 V), the residual and the settling. At width 50 the overhead stretch is missed (220.5 to 220.8 uA), as in the CI pulse | extracted, 2026-12-21, da737f6 |
 | Mismatch (`make mismatch`) | gain at tt, ss_cold and ff_hot and inl at tt, 100 samples each at signoff's default seeds | all 400 samples inside: gain error -3.170 to +1.938 % (sigma 0.81 to 0.98 %), INL 0.482 to 0.677 LSB, worst at code 1. The schematic run of 2026-12-20 gave -2.137 to +2.156 % and 0.399 to 0.559 LSB | extracted, commit 8753bbb, 2026-12-21 |
-| Model record (`make model-record`) | the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge | 26.2, 48.7 and 41.9 mV at tt, ss_cold and ff_hot, against 19.3, 36.0 and 31.0 mV after 200 pulses. The electrode model's 1 MOhm leak (150 ms with 150 nF) sets the level, about 150 times one pulse's residual | model fitted from the extracted core's block decks, commit c768a92, 2026-12-21 |
+| Model record (`make model-record`) | the model bench at tt, ss_cold and ff_hot with 2,000 pulses at 1 kHz without discharge, with the model before its low-side switches became the sink's cascode | 26.2, 48.7 and 41.9 mV at tt, ss_cold and ff_hot, against 19.3, 36.0 and 31.0 mV after 200 pulses. The electrode model's 1 MOhm leak (150 ms with 150 nF) sets the level, about 150 times one pulse's residual | model fitted from the extracted core's block decks, commit c768a92, 2026-12-21 |
 
 The crossings, the supply orders and the width-127 runs were made on the extracted core (dac_sink from its Magic extraction, the other blocks from their schematics) on 2026-12-21 at commit da737f6. The reset runs and the mismatch run were made on the schematic of dac_sink, before its layout took the place of its leaf netlists in the benches, and were not repeated on the extraction. The README gives each run in full.

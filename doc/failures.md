@@ -62,9 +62,11 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 - **Model stopped at the first discharge edge.** With the drain-well diodes added, the model pulse stopped at 1.5 us with "timestep too small" at E1. The output-conductance term, (V_sn − V_ref) · gout, was not gated by a phase, so while idle it held the floating sink node at V_ref = 3 V; when dis pulled the electrodes to VSS the diodes saw 3 to 4.75 V forward, and exp(V / 30 mV) overflowed. Fix: the output-conductance term scales with the code's current and flows only in a phase, like the sink current it corrects, and each diode continues along its tangent above 10 mA, so no drop gives an infinite current.
 
-- **Model stopped at the first phase edge.** Next it stopped at 10.5 us, where hs2 closes: the electrode nodes had no capacitance, so E1, E2 and the Cdl node had to jump by about 7 V within the 20 ps in which the phase input crosses its threshold, and Newton did not converge. A copy of the deck with 200 fF on each electrode ran. Fix: each electrode node of the model carries 200 fF to VSS (parameter cel), the channel's estimated wire load on E1 and E2. The model's charge per phase moved by less than 0.001 % (model bench at tt, `signoff sim`, 2026-12-21, extracted core).
+- **Model stopped at the first phase edge.** Next it stopped at 10.5 us, where hs2 closes: the electrode nodes had no capacitance, so E1, E2 and the Cdl node had to jump by about 7 V within the 20 ps in which the phase input crosses its threshold, and Newton did not converge. A copy of the deck with 200 fF on each electrode ran. Fix: each electrode node of the model carries 200 fF to VSS (parameter cel), the channel's estimated wire load on E1 and E2. Without it the model did not run at all, so there is no figure to compare; with it the model bench at tt gave 78.697 and 78.691 nC against the transistors' 78.705 and 78.699 nC (`signoff sim`, 2026-12-21, extracted core).
 
 - **Drain-well diode off one exponential at ff_hot.** The first low-side deck drew each diode at 0.5, 0.6 and 0.7 V and fitted a straight line through log I. At tt and ss_cold that held, but at ff_hot the diode carried 18 uA, 286 uA and 1.62 mA, bent by its series resistance, and the fit stopped the bench with "40.3 % off one exponential" (model bench at ff_hot, `signoff sim`, 2026-12-21). Fix: the deck draws 1 uA, 10 uA, 100 uA and 1 mA out of the electrode and the fit takes V = n kT/q ln(I / Is) + I Rs by linear least squares, so the series resistance (about 31 Ohm at every corner) is a parameter and not an error.
+
+- **Pre-close counted twice at ff_hot.** Once the model carried the drain-well diodes, model_residual read 0.087 mV at ff_hot against its 0.05 mV (model 0.367 mV, transistors 0.280 mV), while tt and ss_cold held (model bench at each corner, `signoff sim`, 2026-12-21, extracted core). At ff_hot the diode of ls1 passes 10 uA at 0.48 V, so even at width 50 (0.525 V on Cdl) the anodic pre-close carries 12.5 pC in the channel and 12.7 pC in the model. The bridge deck holds its sink node while the dump conducts, so it carries the same pre-close, and kanod, taken from the bridge's whole anodic charge, already held it; the model counted it in the diode and again in kanod. Fix: each phase's hand-over gain is taken from the bridge's charge less the charge of its own pre-close (pytest case with 7.9 pC in the anodic pre-close). model_residual now reads 0.0064 mV at ff_hot (model 0.286 mV, transistors 0.280 mV).
 
 ## Routed sequencer
 
