@@ -13,15 +13,15 @@ OPENVAF ?= openvaf
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 UPPER_NETLISTS := $(sort netlist/dac_array.spice $(wildcard netlist/*.spice)) $(wildcard bench/include/*.spice)
-CORE_LEAVES := dac_unit dac_bias sink booster
+CORE_LEAVES := dac_unit dac_bias sink booster dac_vref
 CHANNEL_NETLISTS := $(filter-out $(CORE_LEAVES:%=build/xschem/%.spice),$(LEAF_NETLISTS)) build/extracted/dac_sink.spice
 RTL := rtl/wistim_sequencer.sv rtl/wistim_cosim.sv
 SUPPLY_VECTORS := --extra 'i(vhv)' --extra 'i(vls)' --extra 'i(vdd)' --extra 'i(vel)'
 DUMP_CURRENT := @m.xdut.xbridge.xdump.msky130_fd_pr__nfet_g5v0d10v5[id]
-SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice
+SAVE_LISTS := build/save/pulse.spice build/save/core_stress.spice build/save/reset_run.spice build/save/cv_pulse.spice
 
-.PHONY: all deps netlist layout layout-png rtl saves model test pytest signoff pending pulse plots curve-runs reset-run \
-  crossings mismatch supply-orders width-127 model-record model-heldout clean
+.PHONY: all deps netlist layout layout-png rtl saves model test pytest signoff pending pulse cv-pulse plots curve-runs reset-run \
+  crossings mismatch supply-orders width-127 cv-width-127 model-record model-heldout clean
 
 all: deps netlist layout rtl saves model routed
 
@@ -77,8 +77,8 @@ build/rtl/wistim_cosim.vvp: $(RTL)
 # It writes only below build/flow, so it runs beside the other build steps.
 ROUTED := $(addprefix build/flow/,6_final.v 6_final.spef final_sta.log 5_2_route.json 5_route_drc.rpt)
 KIT_CELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-SEQUENCER_PORTS := clk rst_n trigger ramp code_low code_high width gap discharge therm \
-  sink_en dump hs1 hs2 ls1 ls2 dis code busy
+SEQUENCER_PORTS := clk rst_n trigger ramp code_low code_high width gap discharge mode therm \
+  sink_en dump hs1 hs2 ls1 ls2 dis cv_en pass1 pass2 ret1 ret2 code busy
 
 .PHONY: routed
 routed: build/routed/wistim_sequencer.spice
@@ -103,6 +103,9 @@ saves: $(SAVE_LISTS)
 
 # The pulse bench also saves the supply currents and the dump switch's current for its overhead figures.
 build/save/pulse.spice: SAVE_EXTRA = $(SUPPLY_VECTORS) --extra '$(DUMP_CURRENT)'
+
+# The voltage-mode pulse also saves Cdl's inner node for the residual after the discharge.
+build/save/cv_pulse.spice: SAVE_EXTRA = $(SUPPLY_VECTORS) --extra 'v(ecdl)'
 
 # Written from the netlist that signoff simulates, so the core's nets carry their extracted names.
 build/save/%.spice: bench/%.sp $(CHANNEL_NETLISTS) $(UPPER_NETLISTS) scripts/save_list.py
@@ -140,12 +143,18 @@ pulse: all
 	$(SIGNOFF) sim signoff/wistim.toml pulse --corner tt
 	$(PYTHON) -m wistim.plot --raw build/signoff/wistim.sim.pulse/spec/pulse/tt/pulse.raw --out doc/pulse_tt.png
 
+# FULL-SCALE VOLTAGE-MODE PULSE AT TYPICAL
+cv-pulse: all
+	$(SIGNOFF) sim signoff/wistim.toml cv_pulse --corner tt
+	$(PYTHON) -m wistim.plot --raw build/signoff/wistim.sim.cv_pulse/spec/cv_pulse/tt/cv_pulse.raw \
+	  --what 'Full-scale voltage-mode pulse' --out doc/cv_pulse_tt.png
+
 # DATASHEET CURVES
 # `make -j2 plots` runs the pulse beside the other benches, two simulations at a time.
 CURVE_BENCHES := inl codes knee compliance booster_loop model
 curve_run = build/signoff/plots_$(1)/spec/$(1)/tt
 
-plots: pulse curve-runs layout-png
+plots: pulse cv-pulse curve-runs layout-png
 	$(PYTHON) -m wistim.curves linearity --codes-raw $(call curve_run,codes)/codes.raw \
 	  --stairs-raw $(call curve_run,inl)/inl.raw --t0 4e-6 --step 2e-6 --out doc/linearity_tt.png
 	$(PYTHON) -m wistim.curves sink --knee-raw $(call curve_run,knee)/knee.raw \
@@ -219,6 +228,7 @@ supply-orders: all build/save/powerup_order.spice
 
 # PULSE OF WIDTH 127 AND LOAD SWEEP
 build/save/pulse_long.spice: SAVE_EXTRA = $(SUPPLY_VECTORS)
+build/save/cv_pulse_long.spice: SAVE_EXTRA = $(SUPPLY_VECTORS) --extra 'v(ecdl)'
 
 WIDTH_RUNS := ff_hot:width=127,resistance=3000 fs_cross:width=127,resistance=3000 \
   $(foreach ohm,1000 300 10,ff_hot:width=127,resistance=$(ohm)) \
@@ -226,6 +236,12 @@ WIDTH_RUNS := ff_hot:width=127,resistance=3000 fs_cross:width=127,resistance=300
 
 width-127: all build/save/pulse_long.spice
 	$(call run_list,pulse_long,$(WIDTH_RUNS),pulse_long)
+
+# VOLTAGE-MODE PULSE OF WIDTH 127 AT FF_HOT: THE FLOATING ELECTRODE IN THE ANODIC PRE-CLOSE AGAINST VHV
+CV_WIDTH_RUNS := ff_hot:width=127,resistance=3000 ff_hot:width=50,resistance=3000
+
+cv-width-127: all build/save/cv_pulse_long.spice
+	$(call run_list,cv_pulse_long,$(CV_WIDTH_RUNS),cv_pulse_long)
 
 # MODEL RECORD: FIT AT EACH CORNER, THEN 2,000 PULSES WITHOUT DISCHARGE ON THE MODEL
 MODEL_CORNERS := tt ss_cold ff_hot

@@ -39,7 +39,7 @@ rgh2 gh2_s gh2 1k
 vbench sn sn_bench 0
 ibench sn_bench 0 pwl(0 0 7.7u 0 8.0u {ibench} 61.0u {ibench} 61.3u 0 69.7u 0 70.0u {ibench} 122.0u {ibench} 122.3u 0)
 
-xbridge vhv vls vgd 0 e1 e2 sn gh1 gh2 ls1h ls2h dumph dish enhb hbridge
+xbridge vhv vls vgd 0 e1 e2 sn gh1 gh2 ls1h ls2h dumph dish enhb 0 0 hbridge
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ rref iref 0 100meg
 .include $ROOT/bench/include/pulse_lines.spice
 .include $ROOT/bench/include/code_lines.spice
 
-xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis
+xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis 0 0 0 0 0
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15
 + therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31
 + therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47

@@ -1,4 +1,4 @@
-* core_stress: dac_sink with one switch pair through enable, code and disable edges, for device stress
+* core_stress: dac_sink with one switch pair through enable, code, disable and voltage-mode edges, for device stress
 .include $ROOT/netlist/hbridge.spice
 .include $ROOT/build/save/core_stress.spice
 .param vgd_bench={vls-1.0}
@@ -13,10 +13,14 @@ iref iref 0 10u
 rref iref 0 100meg
 
 * ENABLE AT 2 US, CODE 63 FROM 4 TO 10 US AND FROM 14 TO 18 US, DISABLE AT 20 US
+* VOLTAGE MODE (CVM) FROM 21 TO 27 US WITH CODE 63 FROM 22 TO 26 US
 ven ven 0 pwl(0 0 2u 0 2.001u {vdd} 20u {vdd} 20.001u 0)
 ren ven en 2k
 venhb enhb 0 pwl(0 {vgd_bench} 2u {vgd_bench} 2.001u 0 20u 0 20.001u {vgd_bench})
-vcode code 0 pwl(0 0 4u 0 4.001u {vdd} 10u {vdd} 10.001u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0)
+vcode code 0 pwl(0 0 4u 0 4.001u {vdd} 10u {vdd} 10.001u 0 14u 0 14.001u {vdd} 18u {vdd} 18.001u 0
++ 22u 0 22.001u {vdd} 26u {vdd} 26.001u 0)
+vcvm vcvm 0 pwl(0 0 21u 0 21.001u {vdd} 27u {vdd} 27.001u 0)
+rcvm vcvm cvm 2k
 vgh2 gh2 0 {vhv-4.75}
 vgh1 gh1 0 {vhv}
 vls1 ls1h 0 pwl(0 0 3u 0 3.001u {vgd_bench} 19u {vgd_bench} 19.001u 0)
@@ -91,14 +95,14 @@ rt60 code THERM60 2k
 rt61 code THERM61 2k
 rt62 code THERM62 2k
 
-xbridge vhv vls vgd 0 e1 e2 sn gh1 gh2 ls1h ls2h dumph dish enhb hbridge
+xbridge vhv vls vgd 0 e1 e2 sn gh1 gh2 ls1h ls2h dumph dish enhb 0 0 hbridge
 xcore vdd vls 0 iref sn en enhb g3 g3
-+ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39 THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49 THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59 THERM60 THERM61 THERM62  dac_sink
++ THERM0 THERM1 THERM2 THERM3 THERM4 THERM5 THERM6 THERM7 THERM8 THERM9 THERM10 THERM11 THERM12 THERM13 THERM14 THERM15 THERM16 THERM17 THERM18 THERM19 THERM20 THERM21 THERM22 THERM23 THERM24 THERM25 THERM26 THERM27 THERM28 THERM29 THERM30 THERM31 THERM32 THERM33 THERM34 THERM35 THERM36 THERM37 THERM38 THERM39 THERM40 THERM41 THERM42 THERM43 THERM44 THERM45 THERM46 THERM47 THERM48 THERM49 THERM50 THERM51 THERM52 THERM53 THERM54 THERM55 THERM56 THERM57 THERM58 THERM59 THERM60 THERM61 THERM62 cvm vref dac_sink
 
 .control
 set num_threads=1
 option klu
-tran 20n 24u
+tran 20n 30u
 write core_stress.raw
 .endc
 .end

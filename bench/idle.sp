@@ -22,15 +22,17 @@ vrst rst_n 0 pwl(0 0 2.2u 0 2.201u {vdd})
 vtrig trigger 0 0
 
 * ROUTED SEQUENCER
-* Settings ramp 1, code limits 63 and 63, width 50, gap 10 and discharge 20, tied most significant bit first.
+* Settings ramp 1, code limits 63 and 63, width 50, gap 10, discharge 20 and mode 0 (current), tied most
+* significant bit first. The voltage-mode outputs drive the channel's lines of the same names.
 xsequencer clk rst_n trigger vdd_logic
 + vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic
 + vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic vdd_logic
 + 0 vdd_logic vdd_logic 0 0 vdd_logic 0
 + 0 vdd_logic 0 vdd_logic 0
 + 0 0 vdd_logic 0 vdd_logic 0 0
++ 0
 + therm62 therm61 therm60 therm59 therm58 therm57 therm56 therm55 therm54 therm53 therm52 therm51 therm50 therm49 therm48 therm47 therm46 therm45 therm44 therm43 therm42 therm41 therm40 therm39 therm38 therm37 therm36 therm35 therm34 therm33 therm32 therm31 therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0
-+ sink_en dump hs1 hs2 ls1 ls2 dis code5 code4 code3 code2 code1 code0 busy
++ sink_en dump hs1 hs2 ls1 ls2 dis cv_en pass1 pass2 ret1 ret2 code5 code4 code3 code2 code1 code0 busy
 + vdd_logic 0 wistim_sequencer
 
 * DEFINED START
@@ -40,7 +42,7 @@ xsequencer clk rst_n trigger vdd_logic
 .ic v(xsequencer.xreset_held__DFF_PP0_.a_1283_21#)={vdd}
 
 * CHANNEL
-xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis
+xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis cv_en pass1 pass2 ret1 ret2
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 wistim_channel
 
 .control

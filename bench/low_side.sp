@@ -24,32 +24,32 @@ xfloat vhv vfl 0 float_rail
 * Triode: sink node held at striode, full-scale current into E1.
 vstc stc 0 {striode}
 itc vhv e1tc {ifull}
-xtc vhv vls vgd 0 e1tc e2tc stc vhv vfl vgd 0 0 0 0 hbridge
+xtc vhv vls vgd 0 e1tc e2tc stc vhv vfl vgd 0 0 0 0 0 0 hbridge
 * Saturation: E1 held high, the sink node drawn down by the full-scale and the code-1 current.
 vefc e1fc 0 {ehigh}
 ifc sfc 0 {ifull}
-xfc vhv vls vgd 0 e1fc e2fc sfc vhv vfl vgd 0 0 0 0 hbridge
+xfc vhv vls vgd 0 e1fc e2fc sfc vhv vfl vgd 0 0 0 0 0 0 hbridge
 veoc e1oc 0 {ehigh}
 ioc soc 0 {ione}
-xoc vhv vls vgd 0 e1oc e2oc soc vhv vfl vgd 0 0 0 0 hbridge
+xoc vhv vls vgd 0 e1oc e2oc soc vhv vfl vgd 0 0 0 0 0 0 hbridge
 
 * ANODIC STATE: HS1 AND LS2 ON
 vsta sta 0 {striode}
 ita vhv e2ta {ifull}
-xta vhv vls vgd 0 e1ta e2ta sta vfl vhv 0 vgd 0 0 0 hbridge
+xta vhv vls vgd 0 e1ta e2ta sta vfl vhv 0 vgd 0 0 0 0 0 hbridge
 vefa e2fa 0 {ehigh}
 ifa sfa 0 {ifull}
-xfa vhv vls vgd 0 e1fa e2fa sfa vfl vhv 0 vgd 0 0 0 hbridge
+xfa vhv vls vgd 0 e1fa e2fa sfa vfl vhv 0 vgd 0 0 0 0 0 hbridge
 veoa e2oa 0 {ehigh}
 ioa soa 0 {ione}
-xoa vhv vls vgd 0 e1oa e2oa soa vfl vhv 0 vgd 0 0 0 hbridge
+xoa vhv vls vgd 0 e1oa e2oa soa vfl vhv 0 vgd 0 0 0 0 0 hbridge
 
 * DUMP STATE: THE DUMP ALONE ON
 * The sink node drawn down by the full-scale and the code-1 current, the electrodes open.
 ifd sfd 0 {ifull}
-xfd vhv vls vgd 0 e1fd e2fd sfd vhv vhv 0 0 vgd 0 0 hbridge
+xfd vhv vls vgd 0 e1fd e2fd sfd vhv vhv 0 0 vgd 0 0 0 0 hbridge
 iod sod 0 {ione}
-xod vhv vls vgd 0 e1od e2od sod vhv vhv 0 0 vgd 0 0 hbridge
+xod vhv vls vgd 0 e1od e2od sod vhv vhv 0 0 vgd 0 0 0 0 hbridge
 
 * DRAIN-WELL DIODES
 * ls1's: the anodic pre-close state (ls2 and the dump on, both high-side switches off), the sink node
@@ -59,28 +59,28 @@ xod vhv vls vgd 0 e1od e2od sod vhv vhv 0 0 vgd 0 0 hbridge
 .param sdiode=2.5 j1=1u j2=10u j3=100u j4=1m
 vs11 s11 0 {sdiode}
 i11 e111 0 {j1}
-x11 vhv vls vgd 0 e111 e211 s11 vhv vhv 0 vgd vgd 0 0 hbridge
+x11 vhv vls vgd 0 e111 e211 s11 vhv vhv 0 vgd vgd 0 0 0 0 hbridge
 vs12 s12 0 {sdiode}
 i12 e112 0 {j2}
-x12 vhv vls vgd 0 e112 e212 s12 vhv vhv 0 vgd vgd 0 0 hbridge
+x12 vhv vls vgd 0 e112 e212 s12 vhv vhv 0 vgd vgd 0 0 0 0 hbridge
 vs13 s13 0 {sdiode}
 i13 e113 0 {j3}
-x13 vhv vls vgd 0 e113 e213 s13 vhv vhv 0 vgd vgd 0 0 hbridge
+x13 vhv vls vgd 0 e113 e213 s13 vhv vhv 0 vgd vgd 0 0 0 0 hbridge
 vs14 s14 0 {sdiode}
 i14 e114 0 {j4}
-x14 vhv vls vgd 0 e114 e214 s14 vhv vhv 0 vgd vgd 0 0 hbridge
+x14 vhv vls vgd 0 e114 e214 s14 vhv vhv 0 vgd vgd 0 0 0 0 hbridge
 vs21 s21 0 {sdiode}
 i21 e221 0 {j1}
-x21 vhv vls vgd 0 e121 e221 s21 vhv vhv vgd 0 vgd 0 0 hbridge
+x21 vhv vls vgd 0 e121 e221 s21 vhv vhv vgd 0 vgd 0 0 0 0 hbridge
 vs22 s22 0 {sdiode}
 i22 e222 0 {j2}
-x22 vhv vls vgd 0 e122 e222 s22 vhv vhv vgd 0 vgd 0 0 hbridge
+x22 vhv vls vgd 0 e122 e222 s22 vhv vhv vgd 0 vgd 0 0 0 0 hbridge
 vs23 s23 0 {sdiode}
 i23 e223 0 {j3}
-x23 vhv vls vgd 0 e123 e223 s23 vhv vhv vgd 0 vgd 0 0 hbridge
+x23 vhv vls vgd 0 e123 e223 s23 vhv vhv vgd 0 vgd 0 0 0 0 hbridge
 vs24 s24 0 {sdiode}
 i24 e224 0 {j4}
-x24 vhv vls vgd 0 e124 e224 s24 vhv vhv vgd 0 vgd 0 0 hbridge
+x24 vhv vls vgd 0 e124 e224 s24 vhv vhv vgd 0 vgd 0 0 0 0 hbridge
 
 .control
 set num_threads=1

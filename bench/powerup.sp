@@ -11,10 +11,11 @@ rref iref 0 100meg
 
 .include $ROOT/bench/include/electrode.spice
 
-* CLOCK, RESET AND TRIGGER
+* CLOCK, RESET, TRIGGER AND MODE
 vclk clk 0 pulse(0 {vdd} 60.5u 1n 1n 499n 1u)
 vrst rst_n 0 pwl(0 0 70.2u 0 70.201u {vdd})
 vtrig trigger 0 0
+vmode mode 0 0
 .include $ROOT/bench/include/sequencer.spice
 
 * CONTROL LINES TO THE CHANNEL
@@ -44,6 +45,13 @@ rdis dis_s dis 2k
 .ic v(xdut.xlsdis.latch_set)=0 v(xdut.xlsdis.latch_reset)=1
 .ic v(xdut.xlshs1.latch_set)=0 v(xdut.xlshs1.latch_reset)=1
 .ic v(xdut.xlshs2.latch_set)=0 v(xdut.xlshs2.latch_reset)=1
+.ic v(xdut.xlscv.latch_set)=0 v(xdut.xlscv.latch_reset)=1
+.ic v(xdut.xlsp1.latch_set)=0 v(xdut.xlsp1.latch_reset)=1
+.ic v(xdut.xlsp2.latch_set)=0 v(xdut.xlsp2.latch_reset)=1
+.ic v(xdut.xlsr1.latch_set)=0 v(xdut.xlsr1.latch_reset)=1
+.ic v(xdut.xlsr2.latch_set)=0 v(xdut.xlsr2.latch_reset)=1
+.ic v(xdut.xhvp1.float_set)=0 v(xdut.xhvp1.float_reset)=1
+.ic v(xdut.xhvp2.float_set)=0 v(xdut.xhvp2.float_reset)=1
 
 .control
 set num_threads=1

@@ -12,10 +12,11 @@ rref iref 0 100meg
 
 .include $ROOT/bench/include/electrode.spice
 
-* CLOCK, RESET AND TRIGGER
+* CLOCK, RESET, TRIGGER AND MODE
 vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
 vrst rst_n 0 pwl(0 0 2.2u 0 2.201u {vdd})
 vtrig trigger 0 pwl(0 0 5.3u 0 5.301u {vdd} 6.3u {vdd} 6.301u 0)
+vmode mode 0 0
 .include $ROOT/bench/include/sequencer.spice
 
 * CONTROL LINES TO THE CHANNEL

@@ -729,15 +729,24 @@ proc draw_sink {} {
     part_analog::via1 [expr {$cx - 0.13}] $via_y1 [expr {$cx + 0.13}] $via_y2
     part_analog::rect metal2 [expr {$cx - 0.25}] $vss_y1 [expr {$cx + 0.25}] $via_y2
 
-    # enb on both switch gates
-    part_analog::rect metal1 [dict get $shape_3 gate_x1] [dict get $shape_3 gate_y1] \
-        [dict get $shape_d gate_x2] [dict get $shape_3 gate_y2]
+    # enb on the MDIS3 gate, between the switches
     set enb_x [expr {($disable_3_x + $disable_d_x) / 2.0}]
     set enb_y [expr {[dict get $shape_3 gate_y2] + 1.0}]
+    part_analog::rect metal1 [dict get $shape_3 gate_x1] [dict get $shape_3 gate_y1] \
+        [expr {$enb_x + 0.3}] [dict get $shape_3 gate_y2]
     part_analog::rect metal1 [expr {$enb_x - 0.3}] [dict get $shape_3 gate_y1] [expr {$enb_x + 0.3}] [expr {$enb_y + 0.3}]
     part_analog::via1 [expr {$enb_x - 0.3}] [expr {$enb_y - 0.3}] [expr {$enb_x + 0.3}] [expr {$enb_y + 0.3}]
     part_analog::rect metal2 [expr {$enb_x - 0.3}] [expr {$enb_y - 0.3}] [expr {$enb_x + 0.3}] $top
     part_analog::pin ports ENB metal2 [expr {$enb_x - 0.3}] [expr {$top - 1}] [expr {$enb_x + 0.3}] $top
+
+    # enbd on the MDISD gate, right of its VI riser
+    set enbd_x [expr {$disable_d_x + 1.4}]
+    part_analog::rect metal1 [dict get $shape_d gate_x1] [dict get $shape_d gate_y1] \
+        [expr {$enbd_x + 0.3}] [dict get $shape_d gate_y2]
+    part_analog::rect metal1 [expr {$enbd_x - 0.3}] [dict get $shape_d gate_y1] [expr {$enbd_x + 0.3}] [expr {$enb_y + 0.3}]
+    part_analog::via1 [expr {$enbd_x - 0.3}] [expr {$enb_y - 0.3}] [expr {$enbd_x + 0.3}] [expr {$enb_y + 0.3}]
+    part_analog::rect metal2 [expr {$enbd_x - 0.3}] [expr {$enb_y - 0.3}] [expr {$enbd_x + 0.3}] $top
+    part_analog::pin ports ENBD metal2 [expr {$enbd_x - 0.3}] [expr {$top - 1}] [expr {$enbd_x + 0.3}] $top
 
     # OUTPUT DEVICE M3 IN ITS ISOLATED P-WELL
     # Deep n-well under a p-well tied to X2 through M3's own guard ring; the n-well ring
@@ -981,16 +990,19 @@ proc draw_booster {} {
         MCL1 n 0.42 1 1 {OUT} {CL1 OUT}
         MCL2 n 0.42 1 1 {CL1} {CL2 CL1}
         MCL3 n 0.42 1 1 {CL2} {VSS CL2}
+        MIBD   n 10 0.5 2 {IBD IBD} {VSS IBD VSS}
+        MIBOFF n 2  1   1 {CVM} {IBD IB}
+        MVCOFF n 1  0.5 1 {CVM} {VSS VC1}
     }
     set channel_nets {
-        nmos_sd   {VSS IB PB F1 F2 ML OUT VCN VC1 CL1 CL2}
-        nmos_gate {IB VCN VC1 OUT CL1 CL2}
+        nmos_sd   {VSS IB PB F1 F2 ML OUT VCN VC1 CL1 CL2 IBD}
+        nmos_gate {IB VCN VC1 OUT CL1 CL2 CVM IBD}
         pmos_sd   {VLS PB TAIL F1 F2 ML OUT VCN VC1}
         pmos_gate {PB X1 X2 ML}
     }
     # VSS last, next to the compensation cap
-    set spine_nets {PB ML F1 F2 VCN VC1 CL1 CL2 IB X1 X2 OUT VLS VSS}
-    set port_nets {VLS VSS IB X1 X2 OUT VC1}
+    set spine_nets {PB ML F1 F2 VCN VC1 CL1 CL2 IB X1 X2 OUT CVM IBD VLS VSS}
+    set port_nets {VLS VSS IB X1 X2 OUT VC1 CVM}
 
     return [part_analog::rows_and_cap booster $pmos_row $nmos_row $channel_nets $spine_nets $port_nets \
         VLS CC $cap_size OUT]
@@ -1001,15 +1013,20 @@ proc draw_booster {} {
 proc draw_dac_bias {} {
     set cap_size 20
 
+    # MENP and MCVP in series on one diffusion, MENN and MCVN in parallel: the NOR of EN and CVM.
     set pmos_row {
-        MENP  p 0.42 0.5 1 {EN} {VDD ENB}
-        MOPEN p 1    0.5 1 {EN} {VDD VBP}
+        MENP  p 0.42 0.5 2 {EN CVM} {VDD {} ENB}
+        MENCP p 0.42 0.5 1 {ENB} {VDD ENC}
+        MOPEN p 1    0.5 1 {ENC} {VDD VBP}
+        MCVBP p 0.42 0.5 1 {CVM} {VDD CVMB}
         MKP   p 0.42 10  1 {VI} {VDD VI}
     }
     # MRET as four fingers of 5 um; MKN is the 1.8 V device, kept apart by the row's mixed gap.
     set nmos_row {
-        MENN  n  0.42 0.5 1 {EN}                {VSS ENB}
-        MPASS n  4    0.5 1 {EN}                {IREF VBP}
+        MENN  n  0.42 0.5 2 {EN CVM}            {VSS ENB VSS}
+        MENCN n  0.42 0.5 1 {ENB}               {VSS ENC}
+        MPASS n  4    0.5 1 {ENC}               {IREF VBP}
+        MCVBN n  0.42 0.5 1 {CVM}               {VSS CVMB}
         MHOLD n  1    0.5 1 {ENB}               {VSS IREF}
         MCLR  n  1    0.5 1 {ENB}               {VI VRET}
         MRET  n  5    1   4 {VRET VRET VRET VRET} {VSS VRET VSS VRET VSS}
@@ -1017,22 +1034,86 @@ proc draw_dac_bias {} {
         MKN   lv 4    1   1 {VL}                {VSS VL}
     }
     set channel_nets {
-        nmos_sd   {VSS ENB VBP IREF VI VRET VL}
-        nmos_gate {EN ENB VRET VI VL}
-        pmos_sd   {VDD ENB VBP VI}
-        pmos_gate {EN VI}
+        nmos_sd   {VSS ENB ENC CVMB VBP IREF VI VRET VL}
+        nmos_gate {EN CVM ENB ENC VRET VI VL}
+        pmos_sd   {VDD ENB ENC CVMB VBP VI}
+        pmos_gate {EN CVM ENB ENC VI}
     }
-    set spine_nets {EN ENB VBP IREF VI VRET VL VDD VSS}
-    set port_nets {VDD VSS EN IREF VBP VL VI VRET ENB}
+    set spine_nets {EN CVM ENB ENC CVMB VBP IREF VI VRET VL VDD VSS}
+    set port_nets {VDD VSS EN CVM IREF VBP VL VI VRET ENB ENC CVMB}
 
     return [part_analog::rows_and_cap dac_bias $pmos_row $nmos_row $channel_nets $spine_nets $port_nets \
         VDD CVL $cap_size VL]
 }
 
+# VOLTAGE REFERENCE
+# MSW (5 V PMOS, its well and guard ring on D) from D to VREF and R_REF from VREF to VSS. The
+# tracks of MSW's source and drain, R_REF's lower end and both guard rings run below, CVMB above
+# MSW, and VREF once more above R_REF, whose upper end is the reference; metal3 spines on the
+# right reach the top edge as ports.
+
+proc draw_dac_vref {} {
+    set model sky130_fd_pr__pfet_g5v0d10v5
+    set sw_w 10
+    set sw_l 0.5
+    set sw_nf 8
+    set res_l 25.93
+    set track_pitch 0.8
+    set channel_margin 1.1
+    set device_gap 1.5
+    set spine_pitch 0.9
+
+    part_analog::start dac_vref
+    set ports {}
+    set tracks [dict create sd [dict create VSS $track_pitch D [expr {2 * $track_pitch}] VREF [expr {3 * $track_pitch}]]]
+    set row_bottom [expr {3 * $track_pitch + $channel_margin}]
+
+    # MSW
+    set shape [part_analog::fet_shape 0 0 $sw_w $sw_l $sw_nf p]
+    set sw_x [expr {1.0 - [dict get $shape ring_x1]}]
+    set sw_y [expr {$row_bottom - [dict get $shape ring_y1]}]
+    part_analog::device MSW $model $sw_x $sw_y w $sw_w l $sw_l nf $sw_nf botc 0
+    set shape [part_analog::fet_shape $sw_x $sw_y $sw_w $sw_l $sw_nf p]
+    part_analog::fet_stubs $shape gate sd [lrepeat $sw_nf CVMB] {D VREF D VREF D VREF D VREF D} D
+    dict set tracks gate [dict create CVMB [expr {[dict get $shape gate_y2] + $channel_margin}]]
+
+    # R_REF: the kit cell is 2.71 um by 31.39 um over its guard ring, terminals 12.91 to 15.015 um off centre
+    set ring_x 1.355
+    set ring_y 15.695
+    set res_x [expr {[dict get $shape ring_x2] + $device_gap + $ring_x}]
+    set res_y [expr {$row_bottom + $ring_y}]
+    part_analog::device RREF sky130_fd_pr__res_high_po_1p41 $res_x $res_y w 1.41 l $res_l
+    part_analog::stub sd VSS $res_x [expr {$res_y - 15.015}]
+    set corner_x [expr {$res_x - $ring_x}]
+    set corner_y [expr {$res_y - $ring_y}]
+    part_analog::rect viali $corner_x $corner_y [expr {$corner_x + 0.17}] [expr {$corner_y + 0.17}]
+    part_analog::stub sd VSS [expr {$corner_x + 0.085}] [expr {$corner_y + 0.23}] 0.29
+    dict set tracks top [dict create VREF [expr {$res_y + $ring_y + $channel_margin}]]
+    part_analog::stub top VREF $res_x [expr {$res_y + 12.91}]
+
+    set spines {}
+    set x [expr {$res_x + $ring_x + 1.0}]
+    foreach net {VSS D VREF CVMB} {
+        dict set spines $net $x
+        set x [expr {$x + $spine_pitch}]
+    }
+    set top [expr {[dict get $tracks top VREF] + 1.0}]
+    set port_nets {VSS D CVMB VREF}
+    part_analog::draw_channels $tracks $spines $port_nets $top
+    foreach net $port_nets {
+        set spine_x [dict get $spines $net]
+        part_analog::pin ports $net metal3 [expr {$spine_x - 0.2}] [expr {$top - 1}] [expr {$spine_x + 0.2}] $top
+    }
+    set width [expr {$x + 0.5}]
+    part_analog::finish $width $top
+    dict set ports size [list [part_analog::snap $width] [part_analog::snap $top]]
+    return $ports
+}
+
 # TOP CELL
 # The mirror row lies at the bottom with its ports on its upper edge. The unit array, the
-# booster and the bias sit above a routing channel, the last two upside down so that their
-# ports face the channel. Every net between blocks drops a metal3 stub to a metal2 track of
+# booster, the bias and the voltage reference sit above a routing channel, the last three upside
+# down so that their ports face the channel. Every net between blocks drops a metal3 stub to a metal2 track of
 # its own in the channel; stubs from above and below never share an x range.
 
 namespace eval dac_sink {}
@@ -1071,17 +1152,20 @@ proc draw_dac_sink {} {
     set sink [draw_sink]
     set booster [draw_booster]
     set bias [draw_dac_bias]
+    set vref [draw_dac_vref]
 
     # FLOORPLAN
     set edge -6.0
     set channel_y0 [lindex [dict get $sink size] 1]
     set track_pitch 1.3
-    set upper_y [expr {$channel_y0 + 36.0}]
+    set upper_y [expr {$channel_y0 + 42.0}]
     set array_x 0.0
     set booster_x [expr {[lindex [dict get $array size] 0] + 6.0}]
     set bias_x [expr {$booster_x + [lindex [dict get $booster size] 0] + 6.0}]
     set booster_h [lindex [dict get $booster size] 1]
     set bias_h [lindex [dict get $bias size] 1]
+    set vref_x [expr {$bias_x + [lindex [dict get $bias size] 0] + 6.0}]
+    set vref_h [lindex [dict get $vref size] 1]
 
     part_analog::start dac_sink
     set ports {}
@@ -1089,15 +1173,16 @@ proc draw_dac_sink {} {
     dac_sink::place dac_array xarray $array_x $upper_y
     dac_sink::place booster xboost $booster_x $upper_y $booster_h
     dac_sink::place dac_bias xbias $bias_x $upper_y $bias_h
+    dac_sink::place dac_vref xvref $vref_x $upper_y $vref_h
 
     # NETS
     # Each net: track width, top-level port or not, and its ends as block and port.
     set nets {
-        VSS   2.0 1 {array VSS booster VSS bias VSS}
+        VSS   2.0 1 {array VSS booster VSS bias VSS vref VSS}
         SN    3.0 1 {sink SN}
         VDD   1.5 1 {array VDD bias VDD}
         VLS   1.0 1 {booster VLS sink NWRING}
-        D     1.0 0 {array D sink D}
+        D     1.0 0 {array D sink D vref D}
         IB    0.6 0 {array IB booster IB}
         X1    0.6 0 {sink X1 booster X1}
         X2    0.6 0 {sink X2 booster X2}
@@ -1106,17 +1191,23 @@ proc draw_dac_sink {} {
         VL    0.6 0 {array VL bias VL}
         VRET  0.6 0 {array VRET bias VRET}
         VI    0.6 0 {bias VI sink VI}
-        EN    0.6 1 {array EN bias EN}
+        EN    0.6 1 {bias EN}
         IREF  0.6 1 {bias IREF}
         ENHB  0.6 1 {sink ENB}
         G3    0.6 1 {sink G3}
         BOUT  0.6 1 {booster OUT}
+        ENC   0.6 0 {array EN bias ENC}
+        ENB   0.6 0 {bias ENB sink ENBD}
+        CVM   0.6 1 {bias CVM booster CVM}
+        VREF  0.6 1 {vref VREF}
+        CVMB  0.6 0 {bias CVMB vref CVMB}
     }
     set places [dict create \
         array   [list $array $array_x $upper_y 0 0] \
         sink    [list $sink 0 0 0 0] \
         booster [list $booster $booster_x $upper_y $booster_h 1] \
-        bias    [list $bias $bias_x $upper_y $bias_h 1]]
+        bias    [list $bias $bias_x $upper_y $bias_h 1] \
+        vref    [list $vref $vref_x $upper_y $vref_h 1]]
 
     # CHANNEL
     set track_y [expr {$channel_y0 + 2.0}]

@@ -1,4 +1,4 @@
-.subckt hbridge VHV VLS VGD VSS E1 E2 SN GH1 GH2 LS1H LS2H DUMPH DISH ENHB
+.subckt hbridge VHV VLS VGD VSS E1 E2 SN GH1 GH2 LS1H LS2H DUMPH DISH ENHB P1S P2S
 
 * HIGH-SIDE SWITCHES
 xhs1 E1 GH1 VHV VHV sky130_fd_pr__pfet_g5v0d10v5 W=80 L=0.5 nf=8 ad=11.6 as=13.92 pd=101.6 ps=121.92 $ about 75 Ohm at 4.5 V gate drive, inside the 200 Ohm budget
@@ -33,11 +33,16 @@ xn2n1 LS2N LS2H VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0
 xn2n2 LS2N H1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DISCHARGE INTERLOCK
-* SAFE rises about 0.4 us after both high-side gates are seen off, and falls at once when one turns on.
+* SAFE rises about 0.4 us after both high-side gates and both voltage-mode pass gates (P1S, P2S from
+* cv_driver's gate sense) are seen off, and falls at once when one turns on.
 xanp1 ANA H1 VGD VGD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xanp2 HSOFF H2 ANA VGD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xanp2 ANB H2 ANA VGD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xanp3 ANC P1S ANB VGD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xanp4 HSOFF P2S ANC VGD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xann1 HSOFF H1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xann2 HSOFF H2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xann3 HSOFF P1S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xann4 HSOFF P2S VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdlp SLOWN HSOFF VGD VGD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdln SLOWN HSOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ slow pull-down sets the 0.4 us discharge hold-off
 xdlc SLOWN VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 $ 0.8 pF for the hold-off

@@ -19,6 +19,7 @@
 // | 16 to 22   | settings[18:12]  | width[6:0]     |
 // | 23 to 27   | settings[11:7]   | gap[4:0]       |
 // | 28 to 34   | settings[6:0]    | discharge[6:0] |
+// | 35         | options[0]       | mode           |
 //
 // | output node | port bit          | signal        |
 // |-------------|-------------------|---------------|
@@ -33,13 +34,23 @@
 // | 8 to 13     | status[5:0]       | code[5:0]     |
 // | 14 to 44    | therm_upper[30:0] | therm[62:32]  |
 // | 45 to 76    | therm_lower[31:0] | therm[31:0]   |
+// | 77          | voltage[4]        | cv_en         |
+// | 78          | voltage[3]        | pass1         |
+// | 79          | voltage[2]        | pass2         |
+// | 80          | voltage[1]        | ret1          |
+// | 81          | voltage[0]        | ret2          |
+//
+// The mode input and the voltage-mode outputs come last, so the nodes of the
+// earlier ports keep their positions.
 
 module wistim_cosim (
   input  logic [3:0]  control,
   input  logic [30:0] settings,
+  input  logic [0:0]  options,
   output logic [13:0] status,
   output logic [30:0] therm_upper,
-  output logic [31:0] therm_lower
+  output logic [31:0] therm_lower,
+  output logic [4:0]  voltage
 );
 
   logic dis;
@@ -54,6 +65,7 @@ module wistim_cosim (
     .width    (settings[18:12]),
     .gap      (settings[11:7]),
     .discharge(settings[6:0]),
+    .mode     (options[0]),
     .therm    ({therm_upper, therm_lower}),
     .sink_en  (status[13]),
     .dump     (status[12]),
@@ -62,6 +74,11 @@ module wistim_cosim (
     .ls1      (status[9]),
     .ls2      (status[8]),
     .dis      (dis),
+    .cv_en    (voltage[4]),
+    .pass1    (voltage[3]),
+    .pass2    (voltage[2]),
+    .ret1     (voltage[1]),
+    .ret2     (voltage[0]),
     .busy     (status[6]),
     .code     (status[5:0])
   );

@@ -14,6 +14,7 @@ module wistim_sequencer #(
   input  logic [6:0]  width,
   input  logic [4:0]  gap,
   input  logic [6:0]  discharge,
+  input  logic        mode,      // 0 current, 1 voltage
   output logic [62:0] therm,
   output logic        sink_en,
   output logic        dump,
@@ -22,6 +23,11 @@ module wistim_sequencer #(
   output logic        ls1,
   output logic        ls2,
   output logic        dis,
+  output logic        cv_en,
+  output logic        pass1,
+  output logic        pass2,
+  output logic        ret1,
+  output logic        ret2,
   output logic [5:0]  code,
   output logic        busy
 );
@@ -49,6 +55,10 @@ module wistim_sequencer #(
   logic [6:0] width_copy;
   logic [4:0] interphase_copy;   // gap minus 2, floored at 0
   logic [6:0] discharge_copy;    // at least 1
+  logic       mode_copy;
+  logic       voltage;           // mode of the pulse that step_next belongs to
+  logic [5:0] current_controls;  // {sink_en, dump, ls1, hs2, ls2, hs1}
+  logic [4:0] voltage_controls;  // {cv_en, pass2, ret1, pass1, ret2}
   logic [2:0] trigger_sync;
   logic       reset_held;        // rst_n was low on a clock edge
   logic       reset_fresh_n;     // low from reset until its first edge
@@ -176,6 +186,7 @@ module wistim_sequencer #(
       width_copy      <= 7'd0;
       interphase_copy <= 5'd0;
       discharge_copy  <= 7'd1;
+      mode_copy       <= 1'b0;
       code            <= 6'd0;
     end else begin
       step  <= step_next;
@@ -185,6 +196,7 @@ module wistim_sequencer #(
         width_copy      <= width;
         interphase_copy <= gap > 5'd2 ? gap - 5'd2 : 5'd0;
         discharge_copy  <= discharge != 7'd0 ? discharge : 7'd1;
+        mode_copy       <= mode;
 
         if (code_low > code_high)
           code <= code_high;
@@ -203,25 +215,48 @@ module wistim_sequencer #(
 
   // CHANNEL CONTROLS
   // Registered from the next step, so each control is one flop output and never glitches.
+  // The mode is taken from the pin on the accepting edge and from its copy after it.
+  // Current mode pre-closes the low side; voltage mode closes the pass device one cycle
+  // before its return switch and opens it one cycle before the return.
+  assign voltage = start ? mode : mode_copy;
+
+  always_comb
+    case (step_next)
+      WARMUP:            current_controls = 6'b110000;
+      PRECLOSE_CATHODIC: current_controls = 6'b111000;
+      CATHODIC:          current_controls = 6'b101100;
+      RELEASE_CATHODIC:  current_controls = 6'b111000;
+      INTERPHASE:        current_controls = 6'b100000;
+      PRECLOSE_ANODIC:   current_controls = 6'b110010;
+      ANODIC:            current_controls = 6'b100011;
+      RELEASE_ANODIC:    current_controls = 6'b110010;
+      RESIDUAL:          current_controls = 6'b110000;
+      default:           current_controls = 6'b000000;
+    endcase
+
+  always_comb
+    case (step_next)
+      WARMUP:            voltage_controls = 5'b10000;
+      PRECLOSE_CATHODIC: voltage_controls = 5'b11000;
+      CATHODIC:          voltage_controls = 5'b11100;
+      RELEASE_CATHODIC:  voltage_controls = 5'b10100;
+      INTERPHASE:        voltage_controls = 5'b10000;
+      PRECLOSE_ANODIC:   voltage_controls = 5'b10010;
+      ANODIC:            voltage_controls = 5'b10011;
+      RELEASE_ANODIC:    voltage_controls = 5'b10001;
+      RESIDUAL:          voltage_controls = 5'b10000;
+      default:           voltage_controls = 5'b00000;
+    endcase
+
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
       {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b0;
+      {cv_en, pass2, ret1, pass1, ret2} <= 5'b0;
       busy <= 1'b0;
     end else begin
       busy <= step_next != IDLE;
-
-      case (step_next)
-        WARMUP:            {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b110000;
-        PRECLOSE_CATHODIC: {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b111000;
-        CATHODIC:          {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b101100;
-        RELEASE_CATHODIC:  {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b111000;
-        INTERPHASE:        {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b100000;
-        PRECLOSE_ANODIC:   {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b110010;
-        ANODIC:            {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b100011;
-        RELEASE_ANODIC:    {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b110010;
-        RESIDUAL:          {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b110000;
-        default:           {sink_en, dump, ls1, hs2, ls2, hs1} <= 6'b000000;
-      endcase
+      {sink_en, dump, ls1, hs2, ls2, hs1} <= voltage ? 6'b0 : current_controls;
+      {cv_en, pass2, ret1, pass1, ret2} <= voltage ? voltage_controls : 5'b0;
     end
 
   // DISCHARGE SWITCH

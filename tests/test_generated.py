@@ -38,3 +38,9 @@ def test_switching_order_cancels_linear_gradients():
     # Whole pairs leave only the unpaired centre unit's half-pitch offset; inside a pair, at most one unit's.
     assert max(errors[0::2]) < 1.0
     assert max(errors) <= 4.5
+
+
+def test_cv_driver_matches_its_generator(tmp_path):
+    out = tmp_path / 'cv_driver.sch'
+    subprocess.run([sys.executable, str(ROOT / 'scripts/gen_cv_driver.py'), '--out', str(out)], check=True)
+    assert out.read_text() == (ROOT / 'xschem/cv_driver.sch').read_text()

@@ -94,17 +94,32 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert figure(out, "unknown_outputs") == 0
     assert figure(out, "unknown_registers") == 0
     assert figure(out, "not_idle") == 0
-    assert figure(out, "checks") == 11
-    assert "77 output bits unknown" in out
+    assert figure(out, "missed") == 0
+    assert figure(out, "checks") == 17
+    assert "82 output bits unknown" in out
+    assert "voltage cathodic, right after reset: all outputs and registers known" in out
+    assert "voltage anodic pre-close, right after reset: all outputs and registers known" in out
 
 
 def test_reset_at_every_cycle_of_a_pulse(tmp_path):
     out = simulate("tb_sequencer_reset_sweep", tmp_path)
     assert verdict(out) == "PASS", out
     assert figure(out, "failures") == 0
-    assert figure(out, "runs") == 600
-    assert figure(out, "held_runs") == 225
+    assert figure(out, "runs") == 1200
+    assert figure(out, "held_runs") == 450
+    assert figure(out, "voltage_runs") == 600
+    assert figure(out, "pass_falls") > 0
     assert figure(out, "least_dis_holdoff_ns") >= 1000
+
+
+def test_reference_model_covers_voltage_mode(tmp_path):
+    out = simulate("tb_sequencer_check", tmp_path)
+    assert verdict(out) == "PASS", out
+    counts = dict(re.findall(r"(voltage|to_voltage|to_current|mode_moved|reset_in_voltage|voltage_width1|"
+                             r"voltage_width127|voltage_gap0) (\d+)", out))
+    assert len(counts) == 8, out
+    for name, hits in counts.items():
+        assert int(hits) >= 3, name
 
 
 def test_code_after_reset_and_lowered_limit(tmp_path):
@@ -136,6 +151,7 @@ def test_benches_catch_dis_held_low_through_reset(tmp_path):
 
 @pytest.mark.parametrize("register, line, replacement", [
     ("step", "      step            <= IDLE;\n", ""),
+    ("mode_copy", "      mode_copy       <= 1'b0;\n", ""),
     ("count", "      count           <= 7'd0;\n", ""),
     ("width_copy", "      width_copy      <= 7'd0;\n", ""),
     ("trigger_sync", "trigger_sync <= 3'b111;", "trigger_sync <= trigger_sync;"),
@@ -164,6 +180,41 @@ def test_bench_catches_clock_gate_slip(tmp_path, enable, messages):
     assert verdict(out).startswith("FAIL")
     for message in messages:
         assert message in out
+
+
+def test_reset_benches_catch_voltage_controls_left_unreset(tmp_path):
+    rtl = planted(tmp_path, "      {cv_en, pass2, ret1, pass1, ret2} <= 5'b0;\n", "")
+    out = simulate("tb_sequencer_reset", tmp_path, rtl)
+    assert verdict(out).startswith("FAIL")
+    assert figure(out, "unknown_outputs") > 0
+    out = simulate("tb_sequencer_reset_sweep", tmp_path, rtl)
+    assert verdict(out).startswith("FAIL")
+    assert "did not clear the voltage-mode controls at once" in out
+
+
+# Each planted voltage-mode fault must show as mismatches against the reference model.
+@pytest.mark.parametrize("original, replacement", [
+    # the current mode's pre-close copied: return switch before the pass device (review finding V1)
+    ("PRECLOSE_CATHODIC: voltage_controls = 5'b11000;", "PRECLOSE_CATHODIC: voltage_controls = 5'b10100;"),
+    ("PRECLOSE_ANODIC:   voltage_controls = 5'b10010;", "PRECLOSE_ANODIC:   voltage_controls = 5'b10001;"),
+    # pass device and return switch opened together
+    ("RELEASE_CATHODIC:  voltage_controls = 5'b10100;", "RELEASE_CATHODIC:  voltage_controls = 5'b10000;"),
+    # cv_en dropped in the interphase
+    ("INTERPHASE:        voltage_controls = 5'b10000;", "INTERPHASE:        voltage_controls = 5'b00000;"),
+    # the mode read from the pin during the pulse
+    ("assign voltage = start ? mode : mode_copy;", "assign voltage = mode;"),
+    # the current-mode lines left running in voltage mode
+    ("<= voltage ? 6'b0 : current_controls;", "<= current_controls;"),
+    # the voltage-mode lines running in current mode
+    ("<= voltage ? voltage_controls : 5'b0;", "<= voltage_controls;"),
+], ids=["ret1_before_pass2", "ret2_before_pass1", "pass2_with_ret1", "cv_en_gap", "mode_from_pin",
+        "current_lines_in_voltage_mode", "voltage_lines_in_current_mode"])
+def test_bench_catches_voltage_mode_faults(tmp_path, original, replacement):
+    rtl = planted(tmp_path, original, replacement)
+    out = simulate("tb_sequencer_check", tmp_path, rtl)
+    assert verdict(out).startswith("FAIL")
+    assert "mismatch at" in out
+    assert figure(out, "failures") > 0
 
 
 def test_bench_catches_short_interphase(tmp_path):
@@ -311,18 +362,25 @@ def test_flow_fails_without_the_flow(tmp_path):
 
 # D_COSIM DECK
 
-def test_cosim_deck_runs_one_pulse(tmp_path):
+def run_cosim_deck(tmp_path, deck=DECK):
     image = tmp_path / "build" / "rtl" / "wistim_cosim.vvp"
     image.parent.mkdir(parents=True)
     build = subprocess.run([tool("iverilog"), "-g2012", "-s", "wistim_cosim", "-o", str(image),
                             str(COSIM), str(RTL)], capture_output=True, text=True)
     assert build.returncode == 0, build.stderr
 
-    run = subprocess.run([tool("ngspice"), "-b", str(DECK)], cwd=tmp_path,
+    run = subprocess.run([tool("ngspice"), "-b", str(deck)], cwd=tmp_path,
                          capture_output=True, text=True)
     out = run.stdout + run.stderr
     assert run.returncode == 0, out
     assert "failed" not in out
+    assert "rror" not in out
+    return out
+
+
+def test_cosim_deck_runs_one_pulse(tmp_path):
+    out = run_cosim_deck(tmp_path)
+    assert figure(out, "voltage_max") == 0
 
     assert figure(out, "hs2_rise_us") == pytest.approx(10.51, abs=0.02)
     assert figure(out, "cathodic_us") == pytest.approx(50, abs=0.01)
@@ -333,3 +391,28 @@ def test_cosim_deck_runs_one_pulse(tmp_path):
     assert figure(out, "busy_us") == pytest.approx(135, abs=0.01)
     assert figure(out, "code_full_scale") == 63
     assert figure(out, "therm62_full_scale") == pytest.approx(1.8)
+
+
+def test_cosim_deck_runs_one_voltage_mode_pulse(tmp_path):
+    text = DECK.read_text()
+    assert text.count("\nvmode mode 0 0\n") == 1
+    deck = tmp_path / "sequencer_cosim_voltage.sp"
+    deck.write_text(text.replace("\nvmode mode 0 0\n", "\nvmode mode 0 1.8\n"))
+    out = run_cosim_deck(tmp_path, deck)
+
+    # pass2 one cycle before ret1 (the current mode's hs2 rises at 10.51 us), phases of the width
+    assert figure(out, "pass2_rise_us") == pytest.approx(9.51, abs=0.02)
+    assert figure(out, "cathodic_us") == pytest.approx(50, abs=0.01)
+    assert figure(out, "cathodic_lead_us") == pytest.approx(1, abs=0.01)
+    assert figure(out, "cathodic_lag_us") == pytest.approx(1, abs=0.01)
+    assert figure(out, "interphase_us") == pytest.approx(10, abs=0.01)
+    assert figure(out, "anodic_us") == pytest.approx(50, abs=0.01)
+    assert figure(out, "anodic_lead_us") == pytest.approx(1, abs=0.01)
+    assert figure(out, "anodic_lag_us") == pytest.approx(1, abs=0.01)
+    assert figure(out, "dis_holdoff_us") == pytest.approx(2, abs=0.01)
+    assert figure(out, "dis_after_reset_us") == pytest.approx(1.51, abs=0.02)
+    assert figure(out, "busy_us") == pytest.approx(135, abs=0.01)
+    assert figure(out, "cv_en_us") == pytest.approx(115, abs=0.01)
+    assert figure(out, "code_full_scale") == 63
+    assert figure(out, "current_max") == 0
+    assert figure(out, "hs_max") == 0

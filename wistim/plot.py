@@ -36,9 +36,10 @@ def main(arguments=None):
     parser.add_argument("--current", default="i(vel)")
     parser.add_argument("--e1", default="v(e1)")
     parser.add_argument("--e2", default="v(e2)")
+    parser.add_argument("--what", default="Full-scale pulse", help="first words of the title")
     options = parser.parse_args(arguments)
 
-    title = f"Full-scale pulse, electrode current and voltage\n{caption([options.raw])}"
+    title = f"{options.what}, electrode current and voltage\n{caption([options.raw])}"
     plot_pulse(read_raw(options.raw), options.out, options.current, options.e1, options.e2, title)
     print(f"wrote {options.out}")
 

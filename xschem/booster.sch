@@ -11,6 +11,7 @@ C {ipin.sym} -300 -210 0 0 {name=p4 lab=X1}
 C {ipin.sym} -300 -180 0 0 {name=p5 lab=X2}
 C {opin.sym} -300 -150 0 0 {name=p6 lab=OUT}
 C {opin.sym} -300 -120 0 0 {name=p7 lab=VC1}
+C {ipin.sym} -300 -90 0 0 {name=p8 lab=CVM}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=MNB W=2 L=2 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=IB}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IB}
@@ -129,3 +130,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 260 600 0 0 {name=CC model=cap_mim_m3_1 W=30 L
 C {lab_pin.sym} 260 570 0 1 {name=l77 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 260 630 0 1 {name=l78 sig_type=std_logic lab=VSS}
 T {dominant pole} 300 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 520 600 0 0 {name=MIBD W=20 L=0.5 nf=2 mult=1 ad=2.9 as=5.8 pd=20.58 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 570 0 1 {name=l79 sig_type=std_logic lab=IBD}
+C {lab_pin.sym} 500 600 0 0 {name=l80 sig_type=std_logic lab=IBD}
+C {lab_pin.sym} 540 630 0 1 {name=l81 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 540 600 0 1 {name=l82 sig_type=std_logic lab=VSS}
+T {W/L 40 beside MNB's 1: takes about 96 % of the bias unit's 1.25 uA in voltage mode, so the booster is off while IB stays near 0.5 V, well above VSS under the unit's 1.8 V wells} 560 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 600 0 0 {name=MIBOFF W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 800 570 0 1 {name=l83 sig_type=std_logic lab=IB}
+C {lab_pin.sym} 760 600 0 0 {name=l84 sig_type=std_logic lab=CVM}
+C {lab_pin.sym} 800 630 0 1 {name=l85 sig_type=std_logic lab=IBD}
+C {lab_pin.sym} 800 600 0 1 {name=l86 sig_type=std_logic lab=VSS}
+T {joins MIBD to IB only in voltage mode, so idle and current mode see IB as before; L 1 um cuts its off leakage from IB at ff_hot, 2 um wide keeps its drop near 25 mV} 820 540 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1040 600 0 0 {name=MVCOFF W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1060 570 0 1 {name=l87 sig_type=std_logic lab=VC1}
+C {lab_pin.sym} 1020 600 0 0 {name=l88 sig_type=std_logic lab=CVM}
+C {lab_pin.sym} 1060 630 0 1 {name=l89 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1060 600 0 1 {name=l90 sig_type=std_logic lab=VSS}
+T {as MDIS3: holds M1C's gate at VSS in voltage mode, so no DAC current reaches M1} 1080 540 0 0 0.15 0.15 {}

@@ -13,27 +13,30 @@ C {iopin.sym} -300 -150 0 0 {name=p6 lab=VL}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=VI}
 C {iopin.sym} -300 -90 0 0 {name=p8 lab=VRET}
 C {opin.sym} -300 -60 0 0 {name=p9 lab=ENB}
+C {ipin.sym} -300 -30 0 0 {name=p10 lab=CVM}
+C {opin.sym} -300 0 0 0 {name=p11 lab=ENC}
+C {opin.sym} -300 30 0 0 {name=p12 lab=CVMB}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=MENP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=NOR1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {minimum} 40 -60 0 0 0.15 0.15 {}
+T {minimum, NOR of EN and CVM, static} 40 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 0 0 0 {name=MENN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 1 {name=l5 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 240 0 0 0 {name=l6 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 280 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
-T {minimum} 300 -60 0 0 0.15 0.15 {}
+T {minimum, NOR} 300 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 0 0 0 {name=MOPEN W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 540 30 0 1 {name=l9 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 500 0 0 0 {name=l10 sig_type=std_logic lab=ENC}
 C {lab_pin.sym} 540 -30 0 1 {name=l11 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 540 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {turns every source off while idle} 560 -60 0 0 0.15 0.15 {}
+T {turns every source off while both enables are low} 560 -60 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 0 0 0 {name=MPASS W=4 L=0.5 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 760 0 0 0 {name=l14 sig_type=std_logic lab=ENC}
 C {lab_pin.sym} 800 30 0 1 {name=l15 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 800 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {opens the reference diode while idle} 820 -60 0 0 0.15 0.15 {}
@@ -77,3 +80,39 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 200 0 0 {name=CVL model=cap_mim_m3_1 W=20
 C {lab_pin.sym} 1040 170 0 1 {name=l41 sig_type=std_logic lab=VL}
 C {lab_pin.sym} 1040 230 0 1 {name=l42 sig_type=std_logic lab=VSS}
 T {absorbs steering-gate edges} 1080 140 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 400 0 0 {name=MCVP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 430 0 1 {name=l43 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -20 400 0 0 {name=l44 sig_type=std_logic lab=CVM}
+C {lab_pin.sym} 20 370 0 1 {name=l45 sig_type=std_logic lab=NOR1}
+C {lab_pin.sym} 20 400 0 1 {name=l46 sig_type=std_logic lab=VDD}
+T {minimum, series with MENP: ENB high only while EN and CVM are low} 40 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 400 0 0 {name=MCVN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 280 370 0 1 {name=l47 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 240 400 0 0 {name=l48 sig_type=std_logic lab=CVM}
+C {lab_pin.sym} 280 430 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 400 0 1 {name=l50 sig_type=std_logic lab=VSS}
+T {minimum, parallel with MENN} 300 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 520 400 0 0 {name=MENCP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 540 430 0 1 {name=l51 sig_type=std_logic lab=ENC}
+C {lab_pin.sym} 500 400 0 0 {name=l52 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 540 370 0 1 {name=l53 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 540 400 0 1 {name=l54 sig_type=std_logic lab=VDD}
+T {minimum as MENP: ENC = EN or CVM, static drive of reference gates} 560 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 780 400 0 0 {name=MENCN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 800 370 0 1 {name=l55 sig_type=std_logic lab=ENC}
+C {lab_pin.sym} 760 400 0 0 {name=l56 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} 800 430 0 1 {name=l57 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 400 0 1 {name=l58 sig_type=std_logic lab=VSS}
+T {minimum as MENN} 820 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1040 400 0 0 {name=MCVBP W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1060 430 0 1 {name=l59 sig_type=std_logic lab=CVMB}
+C {lab_pin.sym} 1020 400 0 0 {name=l60 sig_type=std_logic lab=CVM}
+C {lab_pin.sym} 1060 370 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1060 400 0 1 {name=l62 sig_type=std_logic lab=VDD}
+T {minimum as MENP: CVMB low closes the VREF switch, static} 1080 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 400 0 0 {name=MCVBN W=0.42 L=0.5 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1320 370 0 1 {name=l63 sig_type=std_logic lab=CVMB}
+C {lab_pin.sym} 1280 400 0 0 {name=l64 sig_type=std_logic lab=CVM}
+C {lab_pin.sym} 1320 430 0 1 {name=l65 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1320 400 0 1 {name=l66 sig_type=std_logic lab=VSS}
+T {minimum as MENN} 1340 340 0 0 0.15 0.15 {}

@@ -13,6 +13,7 @@ C {ipin.sym} -300 -150 0 0 {name=p6 lab=G3}
 C {iopin.sym} -300 -120 0 0 {name=p7 lab=SN}
 C {ipin.sym} -300 -90 0 0 {name=p8 lab=VC1}
 C {ipin.sym} -300 -60 0 0 {name=p9 lab=ENB}
+C {ipin.sym} -300 -30 0 0 {name=p10 lab=ENBD}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 0 0 0 {name=M1 W=44 L=2.3 nf=1 mult=1 ad=12.76 as=12.76 pd=88.58 ps=88.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=X1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=D}
@@ -140,7 +141,7 @@ C {lab_pin.sym} 1320 600 0 1 {name=l96 sig_type=std_logic lab=VSS}
 T {gate pull-down while disabled} 1340 540 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 800 0 0 {name=MDISD W=1 L=0.5 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l97 sig_type=std_logic lab=D}
-C {lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=ENB}
+C {lab_pin.sym} -20 800 0 0 {name=l98 sig_type=std_logic lab=ENBD}
 C {lab_pin.sym} 20 830 0 1 {name=l99 sig_type=std_logic lab=VI}
 C {lab_pin.sym} 20 800 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {idle diode node at VI, not VSS} 40 740 0 0 0.15 0.15 {}
+T {idle diode node at VI, not VSS; ENBD is the VDD-level disable of both modes} 40 740 0 0 0.15 0.15 {}

@@ -1,6 +1,7 @@
 * SEQUENCER AND CHANNEL
-* The deck gives clk, rst_n and trigger, and connects the control outputs NAME_b to the channel.
-abridge_in [clk rst_n trigger] [dclk drst_n dtrigger] bridge_in
+* The deck gives clk, rst_n, trigger and mode (0 current, vdd voltage), and connects the control
+* outputs NAME_b to the channel. The voltage-mode controls reach the channel through their resistors here.
+abridge_in [clk rst_n trigger mode] [dclk drst_n dtrigger dmode] bridge_in
 .model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd}
 
 * SETTINGS: RAMP 1, CODE LIMITS 63 AND 63, WIDTH 50, GAP 10, DISCHARGE 20
@@ -15,16 +16,19 @@ adut [dclk drst_n dtrigger high
 +     high high high high high high
 +     low high high low low high low
 +     low high low high low
-+     low low high low high low low]
++     low low high low high low low
++     dmode]
 +    [sink_en_d dump_d hs1_d hs2_d ls1_d ls2_d dis_d busy_d
 +     code5_d code4_d code3_d code2_d code1_d code0_d
-+     t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48 t47 t46 t45 t44 t43 t42 t41 t40 t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 ]
++     t62 t61 t60 t59 t58 t57 t56 t55 t54 t53 t52 t51 t50 t49 t48 t47 t46 t45 t44 t43 t42 t41 t40 t39 t38 t37 t36 t35 t34 t33 t32 t31 t30 t29 t28 t27 t26 t25 t24 t23 t22 t21 t20 t19 t18 t17 t16 t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++     cv_en_d pass1_d pass2_d ret1_d ret2_d]
 +    sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wistim_cosim.vvp"]
 
 * OUTPUT BRIDGES, EACH WITH A SERIES RESISTOR LIKE A CELL OUTPUT
 abridge_ctl [sink_en_d dump_d hs1_d hs2_d ls1_d ls2_d dis_d]
 +           [sink_en_b dump_b hs1_b hs2_b ls1_b ls2_b dis_b] bridge_out
+abridge_cv [cv_en_d pass1_d pass2_d ret1_d ret2_d] [cv_en_b pass1_b pass2_b ret1_b ret2_b] bridge_out
 abridge_therm [t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 t33 t34 t35 t36 t37 t38 t39 t40 t41 t42 t43 t44 t45 t46 t47 t48 t49 t50 t51 t52 t53 t54 t55 t56 t57 t58 t59 t60 t61 t62 ]
 +             [tb0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 tb16 tb17 tb18 tb19 tb20 tb21 tb22 tb23 tb24 tb25 tb26 tb27 tb28 tb29 tb30 tb31 tb32 tb33 tb34 tb35 tb36 tb37 tb38 tb39 tb40 tb41 tb42 tb43 tb44 tb45 tb46 tb47 tb48 tb49 tb50 tb51 tb52 tb53 tb54 tb55 tb56 tb57 tb58 tb59 tb60 tb61 tb62 ] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
@@ -91,7 +95,12 @@ rtherm59 tb59 therm59 2k
 rtherm60 tb60 therm60 2k
 rtherm61 tb61 therm61 2k
 rtherm62 tb62 therm62 2k
+rcv_en cv_en_b cv_en 2k
+rpass1 pass1_b pass1 2k
+rpass2 pass2_b pass2 2k
+rret1 ret1_b ret1 2k
+rret2 ret2_b ret2 2k
 
 * CHANNEL
-xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis
+xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis cv_en pass1 pass2 ret1 ret2
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30 therm31 therm32 therm33 therm34 therm35 therm36 therm37 therm38 therm39 therm40 therm41 therm42 therm43 therm44 therm45 therm46 therm47 therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62  wistim_channel

@@ -8,22 +8,37 @@ module tb_sequencer_check;
   localparam int PLAN_SIZE = 1024;
   localparam int REPORT_LIMIT = 20;
 
-  // control word {sink_en, dump, ls1, hs2, ls2, hs1, dis}
-  localparam logic [6:0] IDLE_WORD       = 7'b0000001;
-  localparam logic [6:0] WARMUP_WORD     = 7'b1100000;
-  localparam logic [6:0] PRECLOSE_C_WORD = 7'b1110000;
-  localparam logic [6:0] CATHODIC_WORD   = 7'b1011000;
-  localparam logic [6:0] RELEASE_C_WORD  = 7'b1110000;
-  localparam logic [6:0] INTERPHASE_WORD = 7'b1000000;
-  localparam logic [6:0] PRECLOSE_A_WORD = 7'b1100100;
-  localparam logic [6:0] ANODIC_WORD     = 7'b1000110;
-  localparam logic [6:0] RELEASE_A_WORD  = 7'b1100100;
-  localparam logic [6:0] RESIDUAL_WORD   = 7'b1100000;
-  localparam logic [6:0] DISCHARGE_WORD  = 7'b0000001;
+  // control word {sink_en, dump, ls1, hs2, ls2, hs1, dis, cv_en, pass2, ret1, pass1, ret2}
+  localparam logic [11:0] IDLE_WORD       = 12'b0000001_00000;
+  localparam logic [11:0] DISCHARGE_WORD  = 12'b0000001_00000;
 
+  // current mode
+  localparam logic [11:0] WARMUP_WORD     = 12'b1100000_00000;
+  localparam logic [11:0] PRECLOSE_C_WORD = 12'b1110000_00000;
+  localparam logic [11:0] CATHODIC_WORD   = 12'b1011000_00000;
+  localparam logic [11:0] RELEASE_C_WORD  = 12'b1110000_00000;
+  localparam logic [11:0] INTERPHASE_WORD = 12'b1000000_00000;
+  localparam logic [11:0] PRECLOSE_A_WORD = 12'b1100100_00000;
+  localparam logic [11:0] ANODIC_WORD     = 12'b1000110_00000;
+  localparam logic [11:0] RELEASE_A_WORD  = 12'b1100100_00000;
+  localparam logic [11:0] RESIDUAL_WORD   = 12'b1100000_00000;
+
+  // voltage mode: the pass device closes one cycle before its return switch and opens one cycle before it
+  localparam logic [11:0] V_WARMUP_WORD     = 12'b0000000_10000;
+  localparam logic [11:0] V_PRECLOSE_C_WORD = 12'b0000000_11000;
+  localparam logic [11:0] V_CATHODIC_WORD   = 12'b0000000_11100;
+  localparam logic [11:0] V_RELEASE_C_WORD  = 12'b0000000_10100;
+  localparam logic [11:0] V_INTERPHASE_WORD = 12'b0000000_10000;
+  localparam logic [11:0] V_PRECLOSE_A_WORD = 12'b0000000_10010;
+  localparam logic [11:0] V_ANODIC_WORD     = 12'b0000000_10011;
+  localparam logic [11:0] V_RELEASE_A_WORD  = 12'b0000000_10001;
+  localparam logic [11:0] V_RESIDUAL_WORD   = 12'b0000000_10000;
+
+  // stimulus during a pulse
   localparam int QUIET = 0;
   localparam int SCRAMBLE = 1;
   localparam int MOVE_LIMITS = 2;
+  localparam int FLIP_MODE = 3;
 
   // DUT
   logic        clk = 1'b0;
@@ -35,16 +50,19 @@ module tb_sequencer_check;
   logic [6:0]  width = 7'd4;
   logic [4:0]  gap = 5'd4;
   logic [6:0]  discharge = 7'd4;
+  logic        mode = 1'b0;
   wire  [62:0] therm;
   wire         sink_en, dump, hs1, hs2, ls1, ls2, dis, busy;
+  wire         cv_en, pass1, pass2, ret1, ret2;
   wire  [5:0]  code;
 
   wistim_sequencer #(.WARMUP_CYCLES(WARMUP_CYCLES)) dut (
     .clk(clk), .rst_n(rst_n), .trigger(trigger), .ramp(ramp),
     .code_low(code_low), .code_high(code_high),
-    .width(width), .gap(gap), .discharge(discharge),
+    .width(width), .gap(gap), .discharge(discharge), .mode(mode),
     .therm(therm), .sink_en(sink_en), .dump(dump),
     .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .dis(dis),
+    .cv_en(cv_en), .pass1(pass1), .pass2(pass2), .ret1(ret1), .ret2(ret2),
     .code(code), .busy(busy)
   );
 
@@ -61,11 +79,13 @@ module tb_sequencer_check;
 
   // REFERENCE MODEL
   // An accepted trigger writes the whole pulse out as one control word a cycle.
-  logic [6:0] plan [0:PLAN_SIZE-1];
+  logic [11:0] plan [0:PLAN_SIZE-1];
   int         plan_length = 0;
   int         plan_index = 0;
   bit         model_active = 0;
-  logic [6:0] expected_word = 7'b0;
+  bit         model_voltage = 0;
+  bit         last_accepted_voltage = 0;
+  logic [11:0] expected_word = 12'b0;
   logic [5:0] expected_code = 6'd0;
   bit         expected_busy = 0;
   int         edges_since_release = 0;
@@ -77,8 +97,8 @@ module tb_sequencer_check;
   logic [6:0] last_width, last_discharge;
   logic [4:0] last_gap;
   logic [5:0] last_low, last_high;
-  logic       last_ramp;
-  bit         limits_moved, every_input_moved;
+  logic       last_ramp, last_mode;
+  bit         limits_moved, every_input_moved, mode_moved;
 
   // coverage
   int cover_width0, cover_width1, cover_width127;
@@ -86,8 +106,10 @@ module tb_sequencer_check;
   int cover_discharge0, cover_discharge127, cover_crossed_limits;
   int cover_limits_moved, cover_trigger_busy, cover_scrambled, cover_reset_in_pulse, cover_dis_in_reset;
   int cover_ramp_up, cover_ramp_down, cover_keep_high, cover_keep_low, cover_code63;
+  int cover_voltage, cover_to_voltage, cover_to_current, cover_mode_moved, cover_reset_in_voltage;
+  int cover_voltage_width1, cover_voltage_width127, cover_voltage_gap0;
 
-  task automatic append(input int cycles, input logic [6:0] word);
+  task automatic append(input int cycles, input logic [11:0] word);
     for (int i = 0; i < cycles; i++) begin
       plan[plan_length] = word;
       plan_length++;
@@ -102,15 +124,27 @@ module tb_sequencer_check;
     discharge_cycles = (discharge == 0) ? 1 : discharge;
 
     plan_length = 0;
-    append(WARMUP_CYCLES, WARMUP_WORD);
-    append(1, PRECLOSE_C_WORD);
-    append(phase_width, CATHODIC_WORD);
-    append(1, RELEASE_C_WORD);
-    append(interphase, INTERPHASE_WORD);
-    append(1, PRECLOSE_A_WORD);
-    append(phase_width, ANODIC_WORD);
-    append(1, RELEASE_A_WORD);
-    append(1, RESIDUAL_WORD);
+    if (mode) begin
+      append(WARMUP_CYCLES, V_WARMUP_WORD);
+      append(1, V_PRECLOSE_C_WORD);
+      append(phase_width, V_CATHODIC_WORD);
+      append(1, V_RELEASE_C_WORD);
+      append(interphase, V_INTERPHASE_WORD);
+      append(1, V_PRECLOSE_A_WORD);
+      append(phase_width, V_ANODIC_WORD);
+      append(1, V_RELEASE_A_WORD);
+      append(1, V_RESIDUAL_WORD);
+    end else begin
+      append(WARMUP_CYCLES, WARMUP_WORD);
+      append(1, PRECLOSE_C_WORD);
+      append(phase_width, CATHODIC_WORD);
+      append(1, RELEASE_C_WORD);
+      append(interphase, INTERPHASE_WORD);
+      append(1, PRECLOSE_A_WORD);
+      append(phase_width, ANODIC_WORD);
+      append(1, RELEASE_A_WORD);
+      append(1, RESIDUAL_WORD);
+    end
     append(discharge_cycles, DISCHARGE_WORD);
   endtask
 
@@ -150,27 +184,43 @@ module tb_sequencer_check;
     if (discharge == 0) cover_discharge0++;
     if (discharge == 127) cover_discharge127++;
     if (code_low > code_high) cover_crossed_limits++;
+    if (mode) begin
+      cover_voltage++;
+      if (width == 1) cover_voltage_width1++;
+      if (width == 127) cover_voltage_width127++;
+      if (gap == 0) cover_voltage_gap0++;
+    end
+    if (mode && !last_accepted_voltage) cover_to_voltage++;
+    if (!mode && last_accepted_voltage) cover_to_current++;
+    last_accepted_voltage = mode;
+    model_voltage = mode;
     accepted_low = code_low;
     accepted_high = code_high;
     limits_moved = 0;
+    mode_moved = 0;
     every_input_moved = 1;
   endtask
 
   task automatic note_active_edge;
     if (code_low != accepted_low || code_high != accepted_high)
       limits_moved = 1;
+    if (mode != model_voltage)
+      mode_moved = 1;
     if (width == last_width || gap == last_gap || discharge == last_discharge ||
-        code_low == last_low || code_high == last_high || ramp == last_ramp)
+        code_low == last_low || code_high == last_high || ramp == last_ramp || mode == last_mode)
       every_input_moved = 0;
   endtask
 
   task automatic reset_model;
-    if (model_active)
+    if (model_active) begin
       cover_reset_in_pulse++;
+      if (model_voltage)
+        cover_reset_in_voltage++;
+    end
     model_active = 0;
     plan_length = 0;
     plan_index = 0;
-    expected_word = 7'b0;
+    expected_word = 12'b0;
     expected_code = 6'd0;
     expected_busy = 0;
     edges_since_release = 0;
@@ -214,6 +264,7 @@ module tb_sequencer_check;
           model_active = 0;
           expected_busy = 0;
           if (limits_moved) cover_limits_moved++;
+          if (mode_moved) cover_mode_moved++;
           if (every_input_moved) cover_scrambled++;
         end
       end else if (trigger_seen_2 && !trigger_seen_3) begin
@@ -232,7 +283,7 @@ module tb_sequencer_check;
       end
 
       if (!model_active)
-        expected_word = (edges_since_release >= 2 || edges_in_reset >= 2) ? IDLE_WORD : 7'b0;
+        expected_word = (edges_since_release >= 2 || edges_in_reset >= 2) ? IDLE_WORD : 12'b0;
 
       trigger_seen_3 = trigger_seen_2;
       trigger_seen_2 = trigger_seen_1;
@@ -243,6 +294,7 @@ module tb_sequencer_check;
       last_low = code_low;
       last_high = code_high;
       last_ramp = ramp;
+      last_mode = mode;
     end
   end
 
@@ -255,15 +307,17 @@ module tb_sequencer_check;
     return lines;
   endfunction
 
+  wire [11:0] controls = {sink_en, dump, ls1, hs2, ls2, hs1, dis, cv_en, pass2, ret1, pass1, ret2};
+
   always @(negedge clk) begin
     cycles_compared++;
-    if ({sink_en, dump, ls1, hs2, ls2, hs1, dis} !== expected_word ||
+    if (controls !== expected_word ||
         busy !== expected_busy || code !== expected_code ||
         therm !== thermometer(expected_code)) begin
       failures++;
       if (failures <= REPORT_LIMIT)
         $display("mismatch at %0t ns: controls %b expected %b, busy %b expected %b, code %0d expected %0d, therm %s",
-                 $time, {sink_en, dump, ls1, hs2, ls2, hs1, dis}, expected_word,
+                 $time, controls, expected_word,
                  busy, expected_busy, code, expected_code,
                  therm === thermometer(expected_code) ? "ok" : "wrong");
     end
@@ -295,7 +349,7 @@ module tb_sequencer_check;
   always @(posedge clk) last_rise = $realtime;
   always @(negedge rst_n) last_reset_fall = $realtime;
 
-  always @({sink_en, dump, ls1, hs2, ls2, hs1, dis, busy, code, therm})
+  always @({controls, busy, code, therm})
     if ($realtime > 0 && $realtime != last_rise && $realtime != last_reset_fall) begin
       failures++;
       if (failures <= REPORT_LIMIT)
@@ -331,6 +385,7 @@ module tb_sequencer_check;
     discharge = discharge ^ 7'(pick(1, 127));
     code_low = code_low ^ 6'(pick(1, 63));
     code_high = code_high ^ 6'(pick(1, 63));
+    mode = ~mode;
     trigger = pick(0, 1);
   endtask
 
@@ -346,8 +401,8 @@ module tb_sequencer_check;
   endtask
 
   task automatic run_pulse(input int pulse_width, input int pulse_gap, input int pulse_discharge,
-                           input int low, input int high, input int ramp_up, input int mode,
-                           input bit with_reset);
+                           input int low, input int high, input int ramp_up, input bit voltage,
+                           input int stimulus, input bit with_reset);
     int hold, cycles, reset_cycle;
     bit seen_active;
 
@@ -358,6 +413,7 @@ module tb_sequencer_check;
     code_low = low;
     code_high = high;
     ramp = ramp_up;
+    mode = voltage;
 
     wait_into_cycle();
     trigger = 1'b1;
@@ -370,17 +426,18 @@ module tb_sequencer_check;
     forever begin
       wait_into_cycle();
       cycles++;
-      if (cycles >= hold && mode != SCRAMBLE)
+      if (cycles >= hold && stimulus != SCRAMBLE)
         trigger = 1'b0;
 
       if (model_active) begin
         seen_active = 1;
-        if (mode == SCRAMBLE)
+        if (stimulus == SCRAMBLE)
           scramble_inputs();
-        else if (mode == MOVE_LIMITS) begin
+        else if (stimulus == MOVE_LIMITS) begin
           code_low = pick(0, 63);
           code_high = pick(0, 63);
-        end
+        end else if (stimulus == FLIP_MODE && pick(0, 2) == 0)
+          mode = ~mode;
         if (cycles == reset_cycle)
           pulse_reset();
       end else if (seen_active || cycles > 6)
@@ -420,10 +477,11 @@ module tb_sequencer_check;
     endcase
   endfunction
 
-  function automatic int pick_mode();
-    case (pick(0, 3))
+  function automatic int pick_stimulus();
+    case (pick(0, 4))
       0: return SCRAMBLE;
       1: return MOVE_LIMITS;
+      2: return FLIP_MODE;
       default: return QUIET;
     endcase
   endfunction
@@ -442,16 +500,27 @@ module tb_sequencer_check;
     repeat (4) @(posedge clk);
 
     // directed pulses
-    run_pulse(1, 0, 0, 0, 63, 1, QUIET, 0);
-    run_pulse(127, 31, 127, 0, 63, 1, QUIET, 0);
-    run_pulse(0, 5, 5, 0, 63, 1, QUIET, 0);
-    run_pulse(1, 1, 1, 40, 20, 0, QUIET, 0);
-    run_pulse(2, 2, 0, 40, 20, 1, QUIET, 0);
-    run_pulse(3, 31, 2, 0, 63, 1, SCRAMBLE, 0);
-    run_pulse(127, 0, 0, 63, 63, 1, SCRAMBLE, 0);
-    run_pulse(5, 4, 3, 10, 50, 0, MOVE_LIMITS, 0);
-    run_pulse(8, 6, 4, 0, 63, 1, QUIET, 1);
-    run_pulse(0, 0, 0, 0, 63, 0, SCRAMBLE, 0);
+    run_pulse(1, 0, 0, 0, 63, 1, 0, QUIET, 0);
+    run_pulse(127, 31, 127, 0, 63, 1, 0, QUIET, 0);
+    run_pulse(0, 5, 5, 0, 63, 1, 0, QUIET, 0);
+    run_pulse(1, 1, 1, 40, 20, 0, 0, QUIET, 0);
+    run_pulse(2, 2, 0, 40, 20, 1, 0, QUIET, 0);
+    run_pulse(3, 31, 2, 0, 63, 1, 0, SCRAMBLE, 0);
+    run_pulse(127, 0, 0, 63, 63, 1, 0, SCRAMBLE, 0);
+    run_pulse(5, 4, 3, 10, 50, 0, 0, MOVE_LIMITS, 0);
+    run_pulse(8, 6, 4, 0, 63, 1, 0, QUIET, 1);
+    run_pulse(0, 0, 0, 0, 63, 0, 0, SCRAMBLE, 0);
+
+    // voltage mode: current, voltage, current between pulses, the pin moved during a pulse, reset in a pulse
+    run_pulse(6, 4, 3, 0, 63, 1, 0, QUIET, 0);
+    run_pulse(6, 4, 3, 0, 63, 1, 1, QUIET, 0);
+    run_pulse(6, 4, 3, 0, 63, 1, 0, QUIET, 0);
+    run_pulse(1, 0, 0, 0, 63, 1, 1, QUIET, 0);
+    run_pulse(127, 31, 127, 0, 63, 1, 1, QUIET, 0);
+    run_pulse(4, 2, 2, 0, 63, 1, 1, FLIP_MODE, 0);
+    run_pulse(4, 2, 2, 0, 63, 1, 0, FLIP_MODE, 0);
+    run_pulse(3, 31, 2, 0, 63, 1, 1, SCRAMBLE, 0);
+    run_pulse(8, 6, 4, 0, 63, 1, 1, QUIET, 1);
 
     // random pulses
     for (int i = 0; i < RANDOM_PULSES; i++) begin
@@ -473,8 +542,8 @@ module tb_sequencer_check;
             high = swap;
           end
       endcase
-      run_pulse(pick_width(), pick_gap(), pick_discharge(), low, high, pick(0, 1),
-                pick_mode(), pick(0, 29) == 0);
+      run_pulse(pick_width(), pick_gap(), pick_discharge(), low, high, pick(0, 1), pick(0, 1),
+                pick_stimulus(), pick(0, 29) == 0);
     end
     repeat (3) @(posedge clk);
 
@@ -487,6 +556,10 @@ module tb_sequencer_check;
              cover_limits_moved, cover_trigger_busy, cover_scrambled, cover_reset_in_pulse, cover_dis_in_reset);
     $display("coverage: ramp_up %0d ramp_down %0d keep_high %0d keep_low %0d code63 %0d",
              cover_ramp_up, cover_ramp_down, cover_keep_high, cover_keep_low, cover_code63);
+    $display("coverage: voltage %0d to_voltage %0d to_current %0d mode_moved %0d reset_in_voltage %0d",
+             cover_voltage, cover_to_voltage, cover_to_current, cover_mode_moved, cover_reset_in_voltage);
+    $display("coverage: voltage_width1 %0d voltage_width127 %0d voltage_gap0 %0d",
+             cover_voltage_width1, cover_voltage_width127, cover_voltage_gap0);
 
     require_coverage("width0", cover_width0);
     require_coverage("width1", cover_width1);
@@ -508,6 +581,14 @@ module tb_sequencer_check;
     require_coverage("keep_high", cover_keep_high);
     require_coverage("keep_low", cover_keep_low);
     require_coverage("code63", cover_code63);
+    require_coverage("voltage", cover_voltage);
+    require_coverage("to_voltage", cover_to_voltage);
+    require_coverage("to_current", cover_to_current);
+    require_coverage("mode_moved", cover_mode_moved);
+    require_coverage("reset_in_voltage", cover_reset_in_voltage);
+    require_coverage("voltage_width1", cover_voltage_width1);
+    require_coverage("voltage_width127", cover_voltage_width127);
+    require_coverage("voltage_gap0", cover_voltage_gap0);
 
     $display("pulses = %0d", pulses_run);
     $display("cycles_compared = %0d", cycles_compared);

@@ -14,16 +14,19 @@ module tb_sequencer_code;
   logic [6:0]  width = 7'd4;
   logic [4:0]  gap = 5'd3;
   logic [6:0]  discharge = 7'd2;
+  logic        mode = 1'b0;
   wire  [62:0] therm;
   wire         sink_en, dump, hs1, hs2, ls1, ls2, dis, busy;
+  wire         cv_en, pass1, pass2, ret1, ret2;
   wire  [5:0]  code;
 
   wistim_sequencer dut (
     .clk(clk), .rst_n(rst_n), .trigger(trigger), .ramp(ramp),
     .code_low(code_low), .code_high(code_high),
-    .width(width), .gap(gap), .discharge(discharge),
+    .width(width), .gap(gap), .discharge(discharge), .mode(mode),
     .therm(therm), .sink_en(sink_en), .dump(dump),
     .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .dis(dis),
+    .cv_en(cv_en), .pass1(pass1), .pass2(pass2), .ret1(ret1), .ret2(ret2),
     .code(code), .busy(busy)
   );
 

@@ -3,8 +3,8 @@
 module tb_sequencer_reset;
 
   localparam int PERIOD = 1000;
-  localparam int OUTPUT_BITS = 77;
-  localparam int REGISTER_BITS = 42;
+  localparam int OUTPUT_BITS = 82;
+  localparam int REGISTER_BITS = 43;
 
   // DUT
   logic        clk = 1'b0;
@@ -16,27 +16,31 @@ module tb_sequencer_reset;
   logic [6:0]  width = 7'd6;
   logic [4:0]  gap = 5'd4;
   logic [6:0]  discharge = 7'd3;
+  logic        mode = 1'b0;
   wire  [62:0] therm;
   wire         sink_en, dump, hs1, hs2, ls1, ls2, dis, busy;
+  wire         cv_en, pass1, pass2, ret1, ret2;
   wire  [5:0]  code;
 
   wistim_sequencer dut (
     .clk(clk), .rst_n(rst_n), .trigger(trigger), .ramp(ramp),
     .code_low(code_low), .code_high(code_high),
-    .width(width), .gap(gap), .discharge(discharge),
+    .width(width), .gap(gap), .discharge(discharge), .mode(mode),
     .therm(therm), .sink_en(sink_en), .dump(dump),
     .hs1(hs1), .hs2(hs2), .ls1(ls1), .ls2(ls2), .dis(dis),
+    .cv_en(cv_en), .pass1(pass1), .pass2(pass2), .ret1(ret1), .ret2(ret2),
     .code(code), .busy(busy)
   );
 
   always #(PERIOD / 2) clk = ~clk;
 
-  wire [OUTPUT_BITS-1:0] outputs = {sink_en, dump, hs1, hs2, ls1, ls2, dis, busy, code, therm};
+  wire [OUTPUT_BITS-1:0] outputs = {cv_en, pass1, pass2, ret1, ret2, sink_en, dump, hs1, hs2, ls1, ls2, dis, busy,
+                                    code, therm};
 
   // Internal state is checked too, because a register that keeps its value through
   // reset can come out known (case default, clock gate) and never show on a pin.
   wire [REGISTER_BITS-1:0] registers = {dut.step, dut.count, dut.width_copy, dut.interphase_copy,
-                                        dut.discharge_copy, dut.code, dut.trigger_sync,
+                                        dut.discharge_copy, dut.mode_copy, dut.code, dut.trigger_sync,
                                         dut.reset_held, dut.reset_done, dut.clock_gate.enable_latched};
 
   // The hold-off flops start at random on a reset from power-up, so dis and its two
@@ -48,6 +52,28 @@ module tb_sequencer_reset;
   logic [REGISTER_BITS-1:0] ever_unknown_register = '0;
   int checks = 0;
   int not_idle = 0;
+  int missed = 0;
+
+  // A switch line that should close in the pulse, watched on each clock edge with a limit, so a
+  // broken sequence is counted and the test goes on.
+  wire [5:0] lines = {hs1, hs2, pass1, pass2, ret1, ret2};
+  localparam int HS1 = 5, HS2 = 4, PASS1 = 3, PASS2 = 2, RET1 = 1, RET2 = 0;
+
+  task automatic wait_closed(input int line, input string where);
+    int cycles;
+
+    cycles = 0;
+    while (lines[line] !== 1'b1) begin
+      if (cycles == 40) begin
+        missed++;
+        $display("%s: the line never closed", where);
+        return;
+      end
+      @(posedge clk);
+      #1;
+      cycles++;
+    end
+  endtask
 
   task automatic check(input string where, input bit with_holdoff = 1'b1);
     logic [OUTPUT_BITS-1:0] output_mask;
@@ -74,10 +100,10 @@ module tb_sequencer_reset;
 
   task automatic check_idle(input string where);
     check(where);
-    if ({sink_en, dump, hs1, hs2, ls1, ls2, dis, busy} !== 8'b00000010) begin
+    if ({cv_en, pass1, pass2, ret1, ret2, sink_en, dump, hs1, hs2, ls1, ls2, dis, busy} !== 13'b0000000000010) begin
       not_idle++;
-      $display("%s: not idle with dis high, sink_en %b dump %b hs1 %b hs2 %b ls1 %b ls2 %b dis %b busy %b",
-               where, sink_en, dump, hs1, hs2, ls1, ls2, dis, busy);
+      $display("%s: not idle with dis high, cv_en %b pass1 %b pass2 %b ret1 %b ret2 %b sink_en %b dump %b hs1 %b hs2 %b ls1 %b ls2 %b dis %b busy %b",
+               where, cv_en, pass1, pass2, ret1, ret2, sink_en, dump, hs1, hs2, ls1, ls2, dis, busy);
     end
   endtask
 
@@ -94,6 +120,7 @@ module tb_sequencer_reset;
     width = 'x;
     gap = 'z;
     discharge = 'x;
+    mode = 1'bx;
   endtask
 
   task automatic known_inputs;
@@ -104,6 +131,7 @@ module tb_sequencer_reset;
     width = 7'd6;
     gap = 5'd4;
     discharge = 7'd3;
+    mode = 1'b0;
   endtask
 
   initial begin
@@ -139,7 +167,7 @@ module tb_sequencer_reset;
     // reset in the middle of the cathodic phase
     @(posedge clk);
     #300 trigger = 1'b1;
-    wait (hs2 === 1'b1);
+    wait_closed(HS2, "cathodic");
     repeat (2) @(posedge clk);
     #400 rst_n = 1'b0;
     #0.001 check("cathodic, right after reset");
@@ -153,7 +181,7 @@ module tb_sequencer_reset;
     // reset in the anodic phase, released before the first edge
     @(posedge clk);
     #300 trigger = 1'b1;
-    wait (hs1 === 1'b1);
+    wait_closed(HS1, "anodic");
     #300 trigger = 1'b0;
     @(posedge clk);
     #100 rst_n = 1'b0;
@@ -162,18 +190,49 @@ module tb_sequencer_reset;
     two_edges();
     check_idle("anodic, two edges after release");
 
+    // voltage mode: reset in the cathodic phase with pass2 and ret1 closed
+    mode = 1'b1;
+    @(posedge clk);
+    #300 trigger = 1'b1;
+    wait_closed(RET1, "voltage cathodic");
+    @(posedge clk);
+    #400 rst_n = 1'b0;
+    #0.001 check("voltage cathodic, right after reset");
+    trigger = 1'b0;
+    two_edges();
+    check("voltage cathodic, two edges into reset");
+    #200 rst_n = 1'b1;
+    two_edges();
+    check_idle("voltage cathodic, two edges after release");
+
+    // voltage mode: reset in the anodic pre-close with pass1 alone closed, mode pin unknown in reset
+    @(posedge clk);
+    #300 trigger = 1'b1;
+    wait_closed(PASS1, "voltage anodic pre-close");
+    #300 trigger = 1'b0;
+    #100 rst_n = 1'b0;
+    mode = 1'bx;
+    #0.001 check("voltage anodic pre-close, right after reset");
+    two_edges();
+    check("voltage anodic pre-close, two edges into reset");
+    #200 mode = 1'b1;
+    #100 rst_n = 1'b1;
+    two_edges();
+    check_idle("voltage anodic pre-close, two edges after release");
+
     unknown_outputs = $countones(ever_unknown);
     unknown_registers = $countones(ever_unknown_register);
 
     $display("checks = %0d", checks);
     $display("unknown_registers = %0d", unknown_registers);
     $display("not_idle = %0d", not_idle);
+    $display("missed = %0d", missed);
     $display("unknown_outputs = %0d", unknown_outputs);
-    if (unknown_outputs == 0 && unknown_registers == 0 && not_idle == 0)
+    if (unknown_outputs == 0 && unknown_registers == 0 && not_idle == 0 && missed == 0)
       $display("PASS: no unknown output or register after reset, idle after release");
     else
-      $display("FAIL: %0d output bits and %0d register bits unknown after reset, %0d times not idle after release",
-               unknown_outputs, unknown_registers, not_idle);
+      $display("FAIL: %0d output bits and %0d register bits unknown after reset, %0d times not idle after release, %0d switch lines never closed",
+               unknown_outputs, unknown_registers, not_idle, missed);
     $finish;
   end
 

@@ -1,0 +1,39 @@
+* cv_pulse: whole channel with the sequencer in voltage mode, one full-scale biphasic pulse
+.include $ROOT/netlist/hbridge.spice
+.include $ROOT/netlist/wistim_channel.spice
+.include $ROOT/build/save/cv_pulse.spice
+
+* SUPPLIES AND REFERENCE
+vhv vhv 0 {vhv}
+vls vls 0 {vls}
+vdd vdd 0 {vdd}
+.include $ROOT/bench/include/iref_poly.spice
+
+.include $ROOT/bench/include/electrode.spice
+
+* CLOCK, RESET, TRIGGER AND MODE
+vclk clk 0 pulse(0 {vdd} 0.5u 1n 1n 499n 1u)
+vrst rst_n 0 pwl(0 0 2.2u 0 2.201u {vdd})
+vtrig trigger 0 pwl(0 0 5.3u 0 5.301u {vdd} 6.3u {vdd} 6.301u 0)
+vmode mode 0 {vdd}
+.include $ROOT/bench/include/sequencer.spice
+
+* CONTROL LINES TO THE CHANNEL
+rsink_en sink_en_b sink_en 2k
+rdump dump_b dump 2k
+rhs1 hs1_b hs1 2k
+rhs2 hs2_b hs2 2k
+rls1 ls1_b ls1 2k
+rls2 ls2_b ls2 2k
+rdis dis_b dis 2k
+
+* Gear integration: with trapezoidal steps the sequencer in d_cosim, which cannot step back, came out
+* one clock short in this deck's cathodic phase. The post script checks each phase's width.
+.control
+set num_threads=1
+option klu
+option method=gear
+tran 50n 150u
+write cv_pulse.raw
+.endc
+.end
