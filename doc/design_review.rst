@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. M1 to M5 come from runs of the landed tree (a clean-clone CI run, the model rerun with its per-phase gains at 1, and whole-channel runs at other loads, codes, widths and corners on the extracted core) and from a review of the model's plan. C1 and C3 come from a clean-clone CI run of the landed tree on another machine of the same kind, and C7 and C8 from a review of how CI's cost is measured. C2 comes from a new user's run of the model near the channel's output compliance, and C4, C5, C6 and C9 from a review of the plan for the output compliance and of whole-channel runs at width 127. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
+The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. M1 to M5 come from runs of the landed tree (a clean-clone CI run, the model rerun with its per-phase gains at 1, and whole-channel runs at other loads, codes, widths and corners on the extracted core) and from a review of the model's plan. C1 and C3 come from a clean-clone CI run of the landed tree on another machine of the same kind, and C7 and C8 from a review of how CI's cost is measured. C2 comes from a new user's run of the model near the channel's output compliance, and C4, C5, C6 and C9 from a review of the plan for the output compliance and of whole-channel runs at width 127. V1 to V4 come from the review of the plan for the constant-voltage mode, by reading and hand calculation. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -241,3 +241,27 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - The model carries each low-side switch's drain-well diode (Is, n kT/q and series resistance from hbridge alone with 1 uA to 1 mA drawn out of the electrode below the held sink node), the low-side switches follow their own ls lines and the dump holds the sink node, so the model's pre-close conducts as the channel's does. The bridge gains leave out the pre-close's charge, which the diode now carries. The datasheet's load region states the pre-close bound. The pre-close is not shortened: it is one cycle of the 1 MHz sequencer, and half a cycle would need the other clock edge in the sequencer and its flow, for a charge of 0.1 % of a phase at width 127.
      - held-out pulses of width 127 into the test load at each corner (``make model-heldout``); pytest cases for the pre-close charge and the bridge gain without it; model_residual at three corners
      - fixed in the model; at width 127 on the test load the anodic pre-close carried 0.212, 0.196 and 0.244 nC in the model against 0.209, 0.194 and 0.241 nC in the channel at tt, ss_cold and ff_hot, and the residual read 2.51, 2.77 and 2.82 mV against 2.46, 2.48 and 2.81 mV (``make model-heldout``, commit 3700270); the datasheet states the bound, from 0.51 V on Cdl at ff_hot to 0.69 V at ss_cold with the test load
+   * - V1
+     - Voltage mode copied the current mode's pre-close: closing ret2 before pass1 puts E2 at 0 V and drives the floating E1 one Cdl voltage below VSS (0.83 V after a full-scale cathodic phase of 50 us). The n+ drains on E1 clamp it near −0.56 V with about 90 uA into the substrate, and hs1 sees 10.56 V at ff_hot; at width 127, 0.45 mA and 10.61 V.
+     - serious
+     - The sequencer closes the pass device one cycle before its return switch and opens it one cycle before the return. Until the return closes, cv_driver's multiplexer holds the returning electrode's input at VSS, so the loop drives the active electrode against VSS and the other floats one Cdl voltage above it. The datasheet's section Voltage mode states the region in which that stays below VHV.
+     - Icarus bench (voltage-mode sequence at every cycle, planted faults with the return before the pass in each phase); cv_pulse at three corners (cv_stress rows and the lift figure); ``make cv-width-127`` at ff_hot, widths 50 and 127
+     - fixed; in the voltage-mode pulse the floating electrode reached 6.58, 5.76 and 6.85 V at tt, ss_cold and ff_hot at width 50, the highest electrode stayed 1.51, 1.00 and 2.00 V below VHV and the lowest 0.24 to 0.26 V below VSS, with cv_stress_drain_5v at 10.238 V at ff_hot (CI run of 831308c); at width 127 at ff_hot the floating electrode reached 7.83 V, 1.98 V below VHV (``make cv-width-127``, commit 831308c). The first cut overshot at ss_cold and touched VHV + 0.70 V until the Miller switch became a transmission gate (failure log, section Voltage buffer)
+   * - V2
+     - Sensing only the active electrode against VSS leaves the return switch's drop outside the loop: at 110 Ohm and 2.5 to 2.8 mA the voltage between the electrodes is 3.5 to 3.9 % low, against a 2 % row.
+     - serious
+     - Matched 16:1 dividers on both electrodes and a differential difference amplifier hold the difference of the two taps at VREF, so the return's drop (its switch and its VDD-gated foot) is inside the loop.
+     - cv_amplitude at codes 8, 32 and 63, three corners (cv_codes)
+     - met; 0.474, 0.705 and 0.524 % of full scale at tt, ss_cold and ff_hot, worst of codes 8, 32 and 63 and both phases (CI run of 831308c)
+   * - V3
+     - With sink_en low in voltage mode, dac_bias pulls VBP to VDD, IREF is held at VSS and D is tied to VI, so VREF is 0 V at every code.
+     - serious
+     - dac_bias enables the reference and the DAC on sink_en or cv_en; the mirror, M3 and the booster stay on sink_en alone (in voltage mode the booster's bias is shunted and VC1 held at VSS); D is held at VI only while both are low, and a 5 V PMOS switch takes the DAC's current into R_REF. Drawn in the core.
+     - cv_amplitude at codes 8, 32 and 63; dac_sink_vref deck (VREF at codes 1, 8, 32 and 63, extracted core); signoff/dac_sink.toml (DRC, LVS, compliance)
+     - fixed; VREF is code × 7.8125 mV within −0.07 to +0.03 % at tt with the ideal 10 uA (dac_sink_vref deck, extracted core, 2026-12-21), cv_amplitude as in V2, and signoff/dac_sink.toml ends SIGNOFF PASS with CVM and VREF drawn (CI run of 831308c)
+   * - V4
+     - The loop's DC operating point puts only about 16 uA through the pass device, because Cdl blocks DC, against 2.5 to 2.9 mA during a phase, so an AC margin taken there describes another loop.
+     - moderate
+     - The loop bench replaces Cdl by a source at its mid-phase voltage, V_cv × (1 − e^(−25 us/(Rs × 150 nF))), so the phase's current flows through the pass device, and the open electrode is its own case.
+     - cv_stability at codes 1 and 63, test load, open and 300 Ohm, three corners (cv_loop)
+     - met; 88.4, 88.7 and 87.8 deg at tt, ss_cold and ff_hot, worst case code 1 with an open electrode; at 300 Ohm and code 63 the loop is out of regulation with its gain 8.6 to 11.0 dB below unity (CI run of 831308c). Tian's probe does not see the Miller capacitors' own loop inside cv_driver; the transient benches show it settled (failure log, section Voltage buffer)

@@ -1,6 +1,6 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.49 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CI run of 3afca6e). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. Its output compliance at full scale is 9.007 V with VHV at 9.5 V, and it leaves 0.43 to 0.60 V of headroom below VHV over the corners (output_compliance bench, extracted, CI run of 3700270). A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and its output compliance and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.81 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CI run of 831308c). With the sequencer's input mode at 1 it drives a voltage instead, code × 125 mV between the electrodes (section Voltage mode). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. Its output compliance at full scale is 9.005 V with VHV at 9.5 V, and it leaves 0.43 to 0.60 V of headroom below VHV over the corners (output_compliance bench, extracted, CI run of 831308c). A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and its output compliance and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
 
 The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.004 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
@@ -17,57 +17,83 @@ The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booste
   gate_rail (VGD) · float_rail (VFL ≈ VHV/2) · supply_monitor (POK)
   level_shift_low (VDD to VGD) · level_shift_high (VGD to VFL..VHV)
   wistim_sequencer (SystemVerilog): phases, ramp, thermometer decoder
+  cv_driver (voltage mode): dividers, amplifier, pass and return devices on E1, E2
 ```
 
 During the cathodic phase hs2 and ls1 are on and the sink pulls the current from VHV through E2, the load and E1. The anodic phase uses hs1 and ls2. Around each phase edge the dump switch carries the sink current from VLS, so the booster is in regulation when an electrode takes over. After the anodic phase the discharge switches short both electrodes to VSS and stay on while idle.
 
 ## Results
 
-The table is from one `.ci/run` on a clean clone of commit 3700270 on 2026-12-21 under `taskset -c 0,1` (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS, and signoff/pending is empty. Every row that the CI runs of 3afca6e (8 cores), 2c71845 and 91584b5 (two cores) also had came out the same to its printed digits, except the model's rows, which the model's new low-side switch, dump and diodes moved (section Verilog-A model); output_headroom and model_compliance are new. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor and the two level shifters, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
+The table is from one `.ci/run` on a clean clone of commit 831308c on 2026-12-21 under `taskset -c 0,1` (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS, signoff/pending was empty, and all four planted faults were caught. That commit put cv_driver into the channel, so every channel bench holds it; against the CI run of 3700270 the figures that moved are the 5 V and 1.8 V stress of the pulse (cv_driver's deselected pass gates are kicked above VHV when an electrode steps to VHV, and the core's new switches add to the 1.8 V figure), the idle current (the off pass devices' leakage from VHV), the electrode current at power-up (now worst at ff_hot), the mismatch rows (the core gained devices, and a sample's draws follow the netlist; we take that to be the cause and did not trace it further) and, in their last digits, the model's rows and the rest. Every row still holds. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor, the two level shifters, cv_driver, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
 | Row | Limit | Worst figure | Where | Source | State |
 |---|---|---|---|---|---|
-| Charge per phase, typical (charge_typical) | ≤ 2 % | 0.065 % | tt | extracted | met |
-| Charge per phase, every corner (charge) | ≤ 4 % | 0.161 % | ss_cold | extracted | met |
-| Residual before discharge (residual) | ≤ 15 mV | 0.330 mV | ss_cold | extracted | met (stretch 5 mV met too) |
-| Settling 2 us after each phase edge (settling) | ≤ 1 % | 0.035 % | tt | extracted | met |
-| 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.053 V | ff_hot | extracted | met |
-| 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.042 V | ff_hot | extracted | met |
-| 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.936 V | ff_hot | extracted | met |
-| Idle current, three supplies (idle_current) | ≤ 4 uA | 1.49 uA | tt | extracted, routed sequencer on transistors | met |
-| Active overhead (overhead, stretch) | ≤ 200 uA | 213.5 uA | tt | extracted | missed |
-| Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -3.17 to +1.87 % | ss_cold | extracted | met |
-| INL, 8 samples (inl) | ≤ 0.75 LSB | 0.653 LSB | tt | extracted | met |
+| Charge per phase, typical (charge_typical) | ≤ 2 % | 0.041 % | tt | extracted | met |
+| Charge per phase, every corner (charge) | ≤ 4 % | 0.138 % | ss_cold | extracted | met |
+| Residual before discharge (residual) | ≤ 15 mV | 0.356 mV | ss_cold | extracted | met (stretch 5 mV met too) |
+| Settling 2 us after each phase edge (settling) | ≤ 1 % | 0.034 % | tt | extracted | met |
+| 5 V gate-source stress (stress_gate_5v) | ≤ 5.5 V | 5.252 V | ff_hot | extracted | met |
+| 5 V drain stress (stress_drain_5v) | ≤ 10.5 V | 10.290 V | ff_hot | extracted | met |
+| 1.8 V stress (stress_1v8) | ≤ 1.98 V | 1.961 V | ff_hot | extracted | met |
+| Idle current, three supplies (idle_current) | ≤ 4 uA | 1.81 uA | tt | extracted, routed sequencer on transistors | met |
+| Active overhead (overhead, stretch) | ≤ 200 uA | 212.9 uA | tt | extracted | missed |
+| Full-scale gain error, 20 samples a corner (gain_error) | ±4 % | -0.89 to +1.04 % | ff_hot | extracted | met |
+| INL, 8 samples (inl) | ≤ 0.75 LSB | 0.699 LSB | tt | extracted | met |
 | Compliance, sink node 1.0 to 4 V (compliance, both configurations) | ≤ 1 % | 0.0040 % | ss_cold | extracted | met |
-| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 79.0 deg | ff_hot | extracted | met |
-| Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 55.7 us | ss_cold | extracted | met |
-| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.34 uA | ss_cold | extracted | met |
-| Model against transistors, charge per phase, predicted from block decks (model_agreement) | ≤ 2 % | 0.019 % | ss_cold | model against extracted | met |
-| Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 18.7 to 34.7 mV | tt to ss_cold | model | measured |
+| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V (booster_stability) | ≥ 60 deg | 78.2 deg | ff_hot | extracted | met |
+| Floating rail settled after the ramps (startup_rail) | ≤ 100 us | 54.8 us | ss_cold | extracted | met |
+| Electrode current during power-up (startup_quiet) | ≤ 10 uA | 0.64 uA | ff_hot | extracted | met |
+| Model against transistors, charge per phase, predicted from block decks (model_agreement) | ≤ 2 % | 0.046 % | ss_cold | model against extracted | met |
+| Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 18.8 to 34.9 mV | tt to ss_cold | model | measured |
 | Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | met |
-| Setup and hold slack, slow corner | ≥ 0 ns | 794.98 / 0.423 ns | ss_100C_1v60 | routed netlist | met |
-| Setup and hold slack, fast corner | ≥ 0 ns | 798.13 / 0.111 ns | ff_n40C_1v95 | routed netlist | met |
+| Setup and hold slack, slow corner | ≥ 0 ns | 794.92 / 0.438 ns | ss_100C_1v60 | routed netlist | met |
+| Setup and hold slack, fast corner | ≥ 0 ns | 798.11 / 0.108 ns | ff_n40C_1v95 | routed netlist | met |
 | Route violations | 0 | 0 | flow | routed netlist | met |
-| 1.8 V stress in dac_sink through enable, code and disable edges (project row) | ≤ 1.98 V | 1.937 V | ff_hot | extracted | met |
+| 1.8 V stress in dac_sink through enable, code, disable and voltage-mode edges (project row) | ≤ 1.98 V | 1.963 V | ff_hot | extracted | met |
 | 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.255 V | ff_hot | extracted | met |
 | Model against transistors at codes 1, 2 and 4 (project row model_codes) | ≤ 1 % | 0.057 % | ss_cold | model against extracted | met |
-| Model's residual against the transistors' (project row model_residual) | ≤ 0.05 mV | 0.020 mV | ss_cold | model against extracted | met |
+| Model's residual against the transistors' (project row model_residual) | ≤ 0.05 mV | 0.042 mV | ss_cold | model against extracted | met |
 | Model's full-scale current at 0.2 and 0.6 V sink node, of full scale (project row model_knee) | ≤ 1 % | 0.20 % | tt | model against extracted | met |
 | Model's current at code 0 (project row model_code_zero) | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | met |
 | Model's charge per phase against nominal, gain fitted from the circuit (project row model_fit_charge) | ≤ 4 % | 0.33 % | ss_cold | model | met |
-| Headroom below VHV at the output compliance, full scale, worst phase (project row output_headroom) | ≤ 0.75 V | 0.603 V | ff_hot | extracted | met |
-| Model's electrode voltages at 1 % and 50 % below the current at 1 V against the transistors' (project row model_compliance) | ≤ 50 mV | 28.0 mV | ss_cold | model against extracted | met |
+| Headroom below VHV at the output compliance, full scale, worst phase (project row output_headroom) | ≤ 0.75 V | 0.604 V | ff_hot | extracted | met |
+| Model's electrode voltages at 1 % and 50 % below the current at 1 V against the transistors' (project row model_compliance) | ≤ 50 mV | 30.2 mV | ss_cold | model against extracted | met |
+| Voltage mode: amplitude 5 us into each phase, codes 8, 32 and 63, of full scale (project row cv_amplitude) | ≤ 2 % | 0.705 % | ss_cold | extracted | met |
+| Voltage mode: settling 5 us after each phase edge against mid-phase, full scale (project row cv_settling) | ≤ 1 % | 0.257 % | ss_cold | extracted | met |
+| Voltage mode: loop phase margin, codes 1 and 63, test load, open and 300 Ohm (project row cv_stability) | ≥ 60 deg | 87.8 deg | ff_hot | extracted | met |
+| Voltage mode: 5 V gate-source stress over a pulse (project row cv_stress_gate_5v) | ≤ 5.5 V | 5.033 V | ff_hot | extracted | met |
+| Voltage mode: 5 V drain stress over a pulse (project row cv_stress_drain_5v) | ≤ 10.5 V | 10.238 V | ff_hot | extracted | met |
+| Voltage mode: 1.8 V stress over a pulse (project row cv_stress_1v8) | ≤ 1.98 V | 1.960 V | ff_hot | extracted | met |
+| Voltage mode: voltage on Cdl 20 us into the discharge, full scale (project row cv_residual, stretch) | none | 81.9 to 83.1 mV | ss_cold to ff_hot | extracted | measured |
 
-Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits.
+Against the last schematic run (`signoff run` before the layout existed) the extraction moved the INL from 0.533 to 0.653 LSB over the 8 samples and widened the gain-error spread from ±2.2 % to -3.2..+1.9 % (mean -0.33 %, sigma 1.06 % at tt over 20 samples). Both keep inside their limits. With the voltage-mode devices in the drawn core the 20 samples a corner gave -0.89 to +1.04 % and the INL 0.699 LSB (CI run of 831308c).
 
-The stress script takes each 5 V device's source at every sample by potential (the lower diffusion terminal of an NMOS, the higher of a PMOS), and checks each diffusion terminal against the other and against the body for the drain figure, so a device that Magic names backwards reads as its schematic does. The CI run of 8753bbb, which took the netlist's source, gave 5.161 V at tt on MDIS3, whose extracted source is G3 (failure log, section Drawn core). The worst gate-source figure of the pulse is now 5.053 V at ff_hot, on the high-side shifter's output PMOS at the enable edge, and the core_stress row reads 5.255 V at ff_hot, on the ls1 driver's PMOS while its drain (LS1G) is kicked above VGD, a device whose drain now counts as its source.
+The stress script takes each 5 V device's source at every sample by potential (the lower diffusion terminal of an NMOS, the higher of a PMOS), and checks each diffusion terminal against the other and against the body for the drain figure, so a device that Magic names backwards reads as its schematic does. The CI run of 8753bbb, which took the netlist's source, gave 5.161 V at tt on MDIS3, whose extracted source is G3 (failure log, section Drawn core). The worst gate-source figure of the pulse is now 5.053 V at ff_hot, on the high-side shifter's output PMOS at the enable edge, and the core_stress row reads 5.255 V at ff_hot, on the ls1 driver's PMOS while its drain (LS1G) is kicked above VGD, a device whose drain now counts as its source. With cv_driver in the channel the worst gate-source figure of the current-mode pulse is 5.252 V at ff_hot on cv_driver's pass-gate pull-up (xmu1, gate to drain) and the drain figure 10.290 V on its gate steering device (xmsw1, drain to body): a deselected pass gate is kicked about 0.29 V above VHV when its electrode steps to VHV, against 0.38 V before the pull-up was widened (failure log, section Voltage buffer).
 
-The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.210 uA from VHV, 0.126 uA from VLS and 0.149 uA from VDD, of which 0.077 uA is the sequencer's. The flow builds a clock tree for the gated branch alone, so the free-running clock is a single routed net between pulses (failure log, section Routed sequencer). Before that change the sequencer drew 0.956 of 2.364 uA (CI run of f573a55). The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. booster_loop keeps the default solver.
+The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.530 uA from VHV, 0.128 uA from VLS and 0.149 uA from VDD, of which 0.077 uA is the sequencer's (CI run of 831308c). VHV's share was 1.210 uA before cv_driver joined the channel; its off pass devices leak from VHV into the electrodes that the discharge switches hold at VSS. The flow builds a clock tree for the gated branch alone, so the free-running clock is a single routed net between pulses (failure log, section Routed sequencer). Before that change the sequencer drew 0.956 of 2.364 uA (CI run of f573a55). The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. booster_loop keeps the default solver.
 
-The output_compliance bench holds the whole channel at full scale in each phase's state and ramps a source in place of the electrode from 1 V to VHV in 200 us. The current is 1 % below its value at 1 V at 9.007 V at tt (VHV 9.5 V), 8.567 V at ss_cold (9.0 V) and 9.397 V at ff_hot (10.0 V), so the headroom is 0.493, 0.433 and 0.603 V against the 0.75 V of the plan's budget (extracted, CI run of 3700270). The model bench runs the same ramp on the model and on the transistors; the model's 1 % and 50 % points lie within 28.0 mV of the transistors' at every corner. The datasheet gives the curve, the upper bound that the compliance sets on the load (Rs ≤ 5,386 Ohm at width 50 at tt) and the pre-close bound.
+The output_compliance bench holds the whole channel at full scale in each phase's state and ramps a source in place of the electrode from 1 V to VHV in 200 us. In the CI run of 831308c the headroom was 0.495, 0.431 and 0.604 V at tt, ss_cold and ff_hot against the 0.75 V of the plan's budget (extracted), and the model's 1 % and 50 % points lay within 30.2 mV of the transistors' at every corner. In the CI run of 3700270, before cv_driver, the current was 1 % below its value at 1 V at 9.007 V at tt (VHV 9.5 V), 8.567 V at ss_cold (9.0 V) and 9.397 V at ff_hot (10.0 V), a headroom of 0.493, 0.433 and 0.603 V. The datasheet gives the curve, the upper bound that the compliance sets on the load (Rs ≤ 5,386 Ohm at width 50 at tt) and the pre-close bound.
 
-The stretch row for the active overhead is missed: 213.5 uA at tt and 206 to 221 uA at ss_cold and ff_hot (pulse bench, extracted). Over the 115 us window the dump carries 10.0 nC (87 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
+The stretch row for the active overhead is missed: 212.9 uA at tt and 205.5 to 220.4 uA at ss_cold and ff_hot (pulse bench, extracted, CI run of 831308c). Over the 115 us window the dump carries 9.9 nC (86 uA), the DAC units and the reference draw 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense make up the other 37 uA. The plan's own budget was 215 uA; a one-cycle warm-up or a leaner booster is what the row needs.
+
+## Voltage mode
+
+With the sequencer's input mode at 1, the channel drives V_cv = code × 125 mV between its electrodes (0.125 to 7.875 V) with the same sequence and timing as the current mode, through the new leaf cv_driver. The core's DAC feeds its summed current into a 6.25 kOhm high_po resistor R_REF (VREF = code × 7.8125 mV, drawn in the core); matched 16:1 dividers on both electrodes and a differential difference amplifier on VLS hold the difference of the two taps at VREF; a bounded drain-extended transconductor drives a diode gate load in the floating domain, mirrored 1:25 into a pass PMOS on each electrode; a return NMOS on each electrode, with a foot device gated by VDD, takes the current back to VSS; 1.8 pF Miller capacitors from each electrode to the transconductor's input set a loop crossover near 200 kHz whatever the load. The pass device closes one cycle before its return, and until the return closes the returning electrode's tap counts as VSS (design review, V1). The datasheet's section Voltage mode gives the function, the sequence, the pins, the reference's tracking, the floating electrode's region, the load region and the residual against pulse rate.
+
+| Row (project, signoff/wistim.toml) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| cv_amplitude: 5 us into each phase against code × 125 mV, codes 8, 32 and 63, of full scale | ≤ 2 % | 0.474 % | 0.705 % | 0.524 % |
+| cv_settling: 5 us after each phase edge against mid-phase, full scale | ≤ 1 % | 0.060 % | 0.257 % | 0.029 % |
+| cv_stability: phase margin by Tian's probe at cv_driver's ports, six cases | ≥ 60 deg | 88.4 deg | 88.7 deg | 87.8 deg |
+| cv_stress_gate_5v | ≤ 5.5 V | 4.783 V | 4.524 V | 5.033 V |
+| cv_stress_drain_5v | ≤ 10.5 V | 9.745 V | 9.257 V | 10.238 V |
+| cv_stress_1v8 | ≤ 1.98 V | 1.593 V | 1.349 V | 1.960 V |
+| cv_residual: Cdl 20 us into the discharge, full scale | printed | 82.9 mV | 81.9 mV | 83.1 mV |
+
+Figures from the CI run of 831308c, with dac_sink extracted and cv_driver from its schematic. The voltage-mode decks draw IREF from 1.2 V across a high_po resistor of 120 kOhm at tt, as a host's bandgap reference would, so V_cv follows a ratio of two resistors of one type; the current-mode decks keep the ideal 10 uA. With the ideal 10 uA, VREF would move by +11.2 % at ss_cold and −11.2 % at ff_hot with the sheet resistance (dac_sink_vref deck, extracted core). The residual is large because a voltage drive does not balance charge: about 83 mV stays on Cdl after one full-scale pulse of width 50 and its 20 us discharge, 456 mV at width 127 (ff_hot, `make cv-width-127`, commit 831308c). It gates nothing until a balancing scheme is planned. Current mode did not change: every locked row holds with cv_driver in the channel (table above), and the idle current rose from 1.485 to 1.807 uA, mostly the off pass devices' leakage from VHV.
+
+Open in this cut: the off pass devices leak about 0.16 uA each from VHV into an electrode at VSS at tt (0.25 uA at ff_hot; block deck), which the idle figure carries; in the loop bench at tt the operating point of code 1 with an open electrode came only from ngspice's transient fallback, which signoff notes (the electrode sat at 0.117 V, in regulation); the codes deck runs codes 8, 32 and 63 only, not every code; the crossings, supply orders and reset runs outside CI were not rerun with cv_driver; the model has no voltage mode; cv_driver is not drawn; CI's cost doubled (section CI time).
 
 ## Drawn core
 
@@ -83,11 +109,12 @@ dac_sink is drawn by one Magic script, layout/dac_sink.tcl, from the kit's own d
 | output device | M3 (20 fingers of 20 um) in its isolated p-well: deep n-well, an n-well ring tied to VLS at the top level, the p-well ring on X2 | none |
 | booster | input pair as one four-finger device in the order MI1 MI2 MI2 MI1 around the shared tail, fold pair and mirror load side by side, the 30 × 30 um compensation MIM beside the rows | pairs share orientation |
 | bias | dac_bias with its 20 × 20 um VL MIM; the 1.8 V MKN 2 um from the 5 V devices | none |
+| voltage reference | dac_vref right of the bias, flipped: the 5 V PMOS switch from D to VREF (W = 80 um, its well on D) and R_REF (high_po 1.41 um, L = 25.93 um, 6.25 kOhm); dac_bias's NOR and inverter for EN or CVM, and the booster's CVM shunt beside their blocks | none |
 | top | mirror row at the bottom, array, booster and bias above a routing channel of one metal2 track a net, booster and bias upside down so their ports face the channel | |
 
-Every port of dac_sink is labelled on metal in the top cell (the code lines at the array's left edge, the others at the channel's left end). BOUT and G3 are separate ports, joined in wistim_channel and broken by the booster_loop bench for Tian's probe. dac_sink has no estimated wire loads any more, so every bench that instantiates it simulates the extraction.
+Every port of dac_sink is labelled on metal in the top cell (the code lines at the array's left edge, the others at the channel's left end), CVM and VREF among them. BOUT and G3 are separate ports, joined in wistim_channel and broken by the booster_loop bench for Tian's probe. dac_sink has no estimated wire loads any more, so every bench that instantiates it simulates the extraction.
 
-`signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (CI run of 3afca6e, 2026-12-21). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 936 devices and 72 ports, and the extraction holds 7103 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0040 % at most, at ss_cold). The area is 84,725 um² (296.2 × 286.0 um), reported and not judged; the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
+`signoff run signoff/dac_sink.toml` ends SIGNOFF PASS on this tree (CI run of 831308c, 2026-12-21). The layout is clean in the kit's KLayout deck and in Magic's full rules, LVS matches 947 devices and 74 ports, and the extraction holds 7417 fF of wiring. The locked compliance row holds on the extraction at the three corners (0.0040 % at most, at ss_cold). The area is 100,588 um², reported and not judged (84,725 um² before the voltage reference, placed right of the bias, and its tracks, which raised the blocks above the channel by 6 um); the tall array (row pitch 19.9 um, set by the gate-track spacing below) and the empty corner above the booster and bias take most of it.
 
 Two planted faults cover the drawing. tests/faults/no_deep_nwell.patch leaves the deep n-well out of M3's isolated well, and LVS catches it (VSS gains M3's body). tests/faults/swapped_booster_inputs.patch swaps X1 and X2 at the booster in the layout script and in netlist/dac_sink.spice alike, its build remakes both, and the compliance row catches it on the extraction (96.4 % at ss_cold and 2.18 % at tt, CI run of 3afca6e). The fault aims at compliance, three runs, rather than at the 60 samples of gain_error, which also caught it (-100 % at tt), to keep CI's CPU time down.
 
@@ -255,6 +282,10 @@ The electrode settles where the 1 MOhm leak (150 ms with 150 nF) takes out each 
 
 Beyond its output compliance the cathodic phase falls short (1.06 % at tt and 4.9 % at ss_cold into 5.6 kOhm) and the residual grows to 5.3 and 21.8 mV; the model follows within 0.26 %. Before the model's low-side switch became the sink's cascode, the same pulse at tt came out 13.6 and 14.4 % short on the model. At width 127 the pre-close carries about 0.2 nC through ls1's drain-well diode in the channel and in the model alike; before the model carried the diode its residual was 1.14 mV against 2.46 mV at tt. The residual of the model at ss_cold and width 127 is 0.30 mV above the channel's, the largest gap of these runs; the model_residual row holds width 50 on the test load only.
 
+### Voltage-mode pulse of width 127
+
+`make cv-width-127` runs the voltage-mode pulse into the test load at ff_hot at widths 127 and 50 (commit 831308c, 2026-12-21, extracted core, during the first minutes of that commit's CI run on other cores). At width 127 the cathodic phase leaves more on Cdl, and the floating electrode in the anodic pre-close reached 7.83 V, 1.98 V below VHV; the amplitude was 0.53 % of full scale low 5 us into the anodic phase, the settling 0.036 %, the current peaked at 3.22 mA, and the drain stress was 10.277 V. The voltage on Cdl was 474 mV before the discharge and 456 mV 20 us into it. At width 50 the run repeated the CI figures at ff_hot (floating electrode 6.85 V, residual 83.1 mV).
+
 ## Tools and commands
 
 The project needs `signoff`, the project's tested sign-off command, installed on the machine. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list (signoff/pending), which CI prints. The project also needs ngspice 45 with d_cosim and OSDI, OpenVAF, xschem, Magic 8.3, Netgen, KLayout with its Python module, Icarus Verilog 13, OpenROAD-flow-scripts with the sky130hd platform and the sky130A kit under $PDK_ROOT, all of which the machine provides, and Python 3 with numpy, scipy, pytest and matplotlib, which `make` installs from PyPI when they are missing. On a fresh machine of this kind, `make pulse` and `make test` do all the set-up.
@@ -265,13 +296,15 @@ The project needs `signoff`, the project's tested sign-off command, installed on
 | `make layout` | draws dac_sink in batch Magic (build/layout/dac_sink.gds) and assembles its LVS schematic from the leaf netlists and the SPICE levels (build/lvs/dac_sink.spice) |
 | `make layout-png` | redraws doc/dac_sink_layout.png from the GDS |
 | `make model` | compiles model/wistim.va with OpenVAF into build/model/wistim.osdi |
-| `make plots` | runs the pulse, inl, codes, knee, compliance, booster_loop and model benches at tt and redraws the datasheet's curves in doc/ |
+| `make cv-pulse` | runs the voltage-mode pulse at typical and writes doc/cv_pulse_tt.png |
+| `make plots` | runs the pulse, voltage-mode pulse, inl, codes, knee, compliance, booster_loop and model benches at tt and redraws the datasheet's curves in doc/ |
 | `make test` | builds everything from source (the sequencer's flow included), runs pytest, runs `signoff run` on both configurations in signoff/ side by side and prints signoff/pending; with -j4 the build steps and pytest run beside the flow |
 | `make reset-run` | whole channel with reset mid-cathodic and mid-anodic at ss_cold and ff_hot (outside CI) |
 | `make crossings` | gain, compliance, booster_loop and pulse at five crossings of the ranges, and a pulse of width 90 at fs_cold_cross (outside CI) |
 | `make mismatch` | gain at tt, ss_cold and ff_hot and inl at tt with 100 mismatch samples each, and the worst sample, mean and sigma of each (outside CI) |
 | `make supply-orders` | power-up in all six supply orders at ss_cold, ff_hot, sf_cross and fs_cross, and with VDD held at 0 V for 200 us (outside CI) |
 | `make width-127` | full-scale pulse of width 127 at ff_hot and fs_cross, and series resistance from 3 kOhm down to 10 Ohm at widths 50 and 127 at ff_hot (outside CI) |
+| `make cv-width-127` | full-scale voltage-mode pulses of width 127 and 50 into the test load at ff_hot (outside CI) |
 | `make model-record` | the model bench at tt, ss_cold and ff_hot with 2,000 pulses in place of 200 (outside CI) |
 | `make model-heldout` | the model's fit at tt, ss_cold and ff_hot, then full-scale pulses of width 50 into 5.6 kOhm and width 127 into the test load on the model and the channel (outside CI) |
 | `.ci/run` | checks the tools, runs the calibration deck alone on one thread, installs the Python packages, runs `make -j4 test` and prints the wall time, the CPU time (user plus system) and the CPU time in calibration units |
@@ -284,6 +317,7 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 
 | Run | Commit | Cores | Calibration | Wall time | CPU time | Ratio |
 |---|---|---|---|---|---|---|
+| .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, the other six cores running `make cv-pulse` and `make cv-width-127` (pinned to them) for about the first 10 of its 66 minutes | 831308c | 2 | 51.7 s | 3935 s | 7673 s (128 CPU-minutes) | 148.4 |
 | .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, the other six cores running `make model-heldout` and `make plots` for the first 17 of its 43 minutes | 3700270 | 2 | 71.0 s | 2567 s | 4906 s (82 CPU-minutes) | 69.1 |
 | .ci/run on a clean clone, nothing else running, empty HOME | 478ad4c | 8 | 48.7 s | 915 s | 4657 s (78 CPU-minutes) | 95.6 |
 | .ci/run on a clean clone under `taskset -c 0,1`, nothing else running, empty HOME | 91584b5 | 2 | 60.4 s | 2186 s | 4125 s (69 CPU-minutes) | 68.3 |
@@ -292,6 +326,8 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 | .ci/run on a clean clone, nothing else running | 3afca6e | 8 | not run | 1516 s | 126 CPU-minutes | none |
 | the same under `taskset -c 0,1`, the other six cores busy with runs outside CI | 2c71845 | 2 | not run | 3660 s | 115 CPU-minutes | none |
 | the last run before the model was fitted from block decks | 8753bbb | 8 | not run | 1574 s | 115 CPU-minutes | none |
+
+The run of 831308c, which added the voltage mode, misses the budget. Its wall time scaled by the slowest calibration seen (71.0 s, the run of 3700270) over its own (51.7 s) is 3935 s × 71.0 / 51.7 = 5,404 s, 4 s over the 5,400 s bound, and its ratio is 148.4 calibration units against the budget of 69.1, which stays that of the last two-core run that held the bound (3700270). The CPU time rose from 82 to 128 CPU-minutes. The voltage-mode benches take most of it: over the run's spec check, cv_codes (three pulses a corner) took about 1,180 s of wall time, cv_pulse about 930 s and cv_loop 40 s, beside 1,330 s for the model bench and 770 s for the pulse (file times in the run's folders, two simulations at a time, so these are shares rather than CPU times); cv_driver's 160 devices also lengthen every channel bench. The miss stands in signoff/pending as the project's row ci:cost. The next steps are plain: cv_codes needs only each phase's first 5 us, and its codes 8 and 32 could run with a shorter anodic phase, and the largest single lever named below (gmin stepping on the extracted core) is still open. The run passed 293 pytest cases and ended SIGNOFF PASS in both configurations, with all four planted faults caught and signoff/pending empty.
 
 The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The last run, the two-core run of 3700270, has the longest calibration in the table (71.0 s), so its scale is 1 and its scaled wall time is 2567 s, within 5,400 s, and the budget is now 69.1 calibration units. It added the output_compliance bench at three corners (about 93 s of CPU a run at tt) and the same ramp inside the model bench, and took 381 s of wall time and 781 s of CPU time more than the two-core run of 91584b5; its calibration was 10.6 s longer, so the ratio moved by only 0.8 units. For the first 17 minutes the machine's other six cores ran simulations outside CI, which may have slowed it; the table says so. The run of 91584b5 before it: its own calibration (60.4 s) was then the longest, so its scale was 1 and its scaled wall time 2186 s, and the budget was 68.3 calibration units. The run of 3700270 passed 260 pytest cases and ended SIGNOFF PASS in both configurations, with every planted fault caught. The runs of 91584b5 and 478ad4c both ended SIGNOFF PASS in both configurations (228 and 229 pytest cases passed, the second with the test of the calibration's settings), and every figure of the results table of that time came out the same to its printed digits in both. The commits between them changed documents, one test comment and the place of the calibration's ngspice settings, whose content is the same. The 8-core run's ratio of 95.6 is not comparable with the budget: with up to 16 simulations at once on 8 cores each process is charged more CPU time than on two cores, and its calibration came out shorter. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale the run of 91584b5 to about 3,600 s and the run of 3700270 to about 3,600 s too (2567 s × 99 / 71.0), still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
 
@@ -318,16 +354,16 @@ Since those runs the output_compliance bench (three runs, 93 s of CPU each at tt
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: dac_unit, dac_bias, sink, booster, gate_rail, float_rail, supply_monitor, level_shift_low, level_shift_high |
+| xschem/ | leaf cells: dac_unit, dac_bias, dac_vref, sink, booster, gate_rail, float_rail, supply_monitor, level_shift_low, level_shift_high, cv_driver (written by scripts/gen_cv_driver.py) |
 | layout/ | the Magic script that draws dac_sink |
 | model/ | the Verilog-A model of the channel |
 | netlist/ | SPICE levels above the leaves: dac_array (written by scripts/gen_dac_array.py), dac_sink, hbridge, wistim_channel |
 | rtl/ | wistim_sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks, one per bench; bench/blocks/ holds the leaf cells' own short decks |
-| wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress, the model's fit and bench, the datasheet's curves |
-| flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, save-list writer, mismatch statistics |
+| wistim/ | measurement package: raw reader, charge, residual, settling, overhead, INL, device stress, the voltage-mode pulse and loop, the model's fit and bench, the datasheet's curves |
+| flow/, scripts/ | OpenROAD flow set-up, flow and logic bench scripts, cv_driver's schematic writer, save-list writer, mismatch statistics |
 | signoff/ | configurations (wistim for the channel, dac_sink for the drawn core), locked limits and the pending list |
-| runs/ | configuration of the runs outside CI (reset run, crossings, long pulse, supply orders, the model's decks one at a time, the model record, the held-out pulses) |
+| runs/ | configuration of the runs outside CI (reset run, crossings, long pulse, supply orders, the model's decks one at a time, the model record, the held-out pulses, the leaf decks of cv_driver and of dac_sink's reference, the voltage-mode pulse of any width) |
 | doc/ | datasheet, design review table, failure log, curves and layout picture |
 
 The review table is doc/design_review.rst and the failure log is doc/failures.md.

@@ -21,6 +21,7 @@ Every figure below names the run that made it and its source. "Extracted" means 
   gate_rail (VGD) · float_rail (VFL ≈ VHV/2) · supply_monitor (POK)
   level_shift_low (VDD to VGD) · level_shift_high (VGD to VFL..VHV)
   wistim_sequencer (SystemVerilog): phases, ramp, thermometer decoder
+  cv_driver (voltage mode): dividers, amplifier, pass and return devices on E1, E2
 ```
 
 In the cathodic phase hs2 and ls1 are on and the sink draws the current from VHV through E2, the load and E1. The anodic phase uses hs1 and ls2. Around each phase edge the dump switch carries the sink current from VLS, so the booster is in regulation when an electrode takes over. The incoming low-side switch closes one clock cycle before its high-side switch, and a high-side switch opens one cycle before its low-side switch. After the anodic phase the discharge switches short both electrodes to VSS and stay on while idle.
@@ -43,8 +44,11 @@ The channel (subcircuit wistim_channel):
 | HS1, HS2 | VDD | in | high-side switch on E1, E2 |
 | LS1, LS2 | VDD | in | low-side switch from E1, E2 to the sink node |
 | DIS | VDD | in | discharge switches on both electrodes |
+| CV_EN | VDD | in | voltage mode: enables the reference, the DAC with R_REF, and cv_driver's bias, dividers and amplifier |
+| PASS1, PASS2 | VDD | in | voltage mode: selects the pass device that drives E1 or E2 |
+| RET1, RET2 | VDD | in | voltage mode: return switch from E1 or E2 to VSS |
 
-The hbridge interlock keeps the discharge switches open until both high-side gates have been off for about 0.4 us, whatever DIS does. The supply monitor holds HS1, HS2, LS1, LS2, DUMP and SINK_EN off and DIS on while VDD is below about 1 V.
+The hbridge interlock keeps the discharge switches open until both high-side gates and both pass gates have been off for about 0.4 us, whatever DIS does. cv_driver's gate sense keeps an electrode's return switch open while its own pass device conducts more than about 300 uA, and each return switch has a foot device gated by VDD, so no return conducts while VDD is absent. The supply monitor holds HS1, HS2, LS1, LS2, DUMP, SINK_EN, CV_EN, PASS1, PASS2, RET1 and RET2 off and DIS on while VDD is below about 1 V. SINK_EN and CV_EN are never high together; the sequencer's bench checks it.
 
 The sequencer (module wistim_sequencer, routed on sky130_fd_sc_hd):
 
@@ -58,7 +62,9 @@ The sequencer (module wistim_sequencer, routed on sky130_fd_sc_hd):
 | width | in | 7 | cathodic and anodic width in cycles; 0 skips the pulse |
 | gap | in | 5 | interphase in cycles, taken as 2 below 2 |
 | discharge | in | 7 | discharge time in cycles, taken as 1 when 0 |
-| therm, sink_en, dump, hs1, hs2, ls1, ls2, dis | out | 63, 1 each | channel controls |
+| mode | in | 1 | 0 current mode, 1 voltage mode; taken with the other settings at the trigger |
+| therm, sink_en, dump, hs1, hs2, ls1, ls2, dis | out | 63, 1 each | channel controls, current mode (sink_en to hs1 stay low in voltage mode) |
+| cv_en, pass1, pass2, ret1, ret2 | out | 1 each | channel controls, voltage mode (low in current mode) |
 | code | out | 6 | present code |
 | busy | out | 1 | a pulse is in progress |
 
@@ -102,7 +108,7 @@ The region has three bounds at full scale: a lower bound on Rs·Cdl from the str
 
 Rs·Cdl ≥ W − Cdl·(0.3 V / I + 62 Ohm),
 
-with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_hot. At full scale with 150 nF this is Rs·Cdl ≥ W − 38 us, so Rs ≥ 81 Ohm at width 50 us and Rs ≥ 595 Ohm at width 127 us. Lower codes widen the region (at code 32 and width 127 us, Rs ≥ 410 Ohm, which follows from the expression and was not simulated). The region comes from the load sweep of `make width-127` at ff_hot, first on the schematic (2026-12-20) and again on the extracted core (2026-12-21, commit da737f6). In both every run fell on the side of the bound that it predicts. Two runs just inside it, 100 Ohm at width 50 and 600 Ohm at width 127, were made on the schematic only and peaked 0.270 V and 0.273 V above VHV with 10.27 V on the worst drain. Outside the region the drain-well junction of the high-side switch conducts. At 10 Ohm and width 127 on the extracted core the anodic charge came out 11.39 % over and the worst drain saw 11.032 V.
+with W the phase width, I = code × 25 uA and 62 Ohm the high-side drop at ff_hot. At full scale with 150 nF this is Rs·Cdl ≥ W − 38 us, so Rs ≥ 81 Ohm at width 50 us and Rs ≥ 595 Ohm at width 127 us. Lower codes widen the region (at code 32 and width 127 us, Rs ≥ 410 Ohm, which follows from the expression and was not simulated). The region comes from the load sweep of `make width-127` at ff_hot, first on the schematic (2026-12-20) and again on the extracted core (2026-12-21, commit da737f6). In both every run fell on the side of the bound that it predicts. Two runs just inside it, 100 Ohm at width 50 and 600 Ohm at width 127, were made on the schematic only and peaked 0.270 V and 0.273 V above VHV with 10.27 V on the worst drain. Outside the region the drain-well junction of the high-side switch conducts. At 10 Ohm and width 127 on the extracted core the anodic charge came out 11.39 % over and the worst drain saw 11.032 V. Those runs predate cv_driver, and `make width-127` was not rerun with it. With cv_driver in the channel the pulse bench's drain figure on the test load at width 50 is 10.290 V at ff_hot, on cv_driver's gate steering device, whose drain is the deselected pass gate kicked about 0.29 V above VHV when its electrode steps to VHV (CI run of 831308c).
 
 **Upper bound, output compliance.** The cathodic phase ends with I·Rs + I·W/Cdl across the electrodes, and that must stay within the output compliance at the corner (section Output compliance), so Rs ≤ V_comp/I − W/Cdl. At full scale into 150 nF:
 
@@ -117,78 +123,147 @@ Beyond the bound the cathodic phase runs out of headroom at its end and delivers
 **Pre-close bound.** For the 1 us in which a low-side switch is closed before its high-side switch, the other electrode floats, and the Cdl voltage that the previous phase left pulls it below the sink node. The drain-well junction of that electrode's low-side switch, whose p-well is the sink node, then discharges Cdl through the electrode, the switch that is closed and Rs, outside the phase. After the cathodic phase this adds to the anodic charge. The loop carries 10 uA (10 pC in the pre-close, 0.07 mV of residual) once I·W/Cdl exceeds the junction's drop at 10 uA (its series resistance included) plus 10 uA × (Rs + 22 Ohm, the closed switch in triode): with the test load 0.630 V at tt, 0.685 V at ss_cold and 0.510 V at ff_hot, that is widths of 60, 65 and 49 us at full scale into 150 nF (junction drops from the low-side deck, hbridge alone, in the model bench of the CI run of 3700270). On the test load at width 50 (0.525 V on Cdl) the anodic pre-close carried 0.79, 0.23 and 12.5 pC in the channel and 0.86, 0.28 and 12.7 pC in the model at tt, ss_cold and ff_hot (the same model bench, read from its raw files), so at ff_hot the conduction has started at width 50. Below about 30 uA each 60 to 80 mV more on Cdl raises the current tenfold; above it the series resistance sets the current. At width 127 on the test load (1.33 V on Cdl) the anodic pre-close carried 0.209, 0.194 and 0.241 nC at tt, ss_cold and ff_hot in the channel, about 0.1 % of the phase's 200 nC, and the residual was 2.46, 2.48 and 2.81 mV; the model gave 0.212, 0.196 and 0.244 nC and 2.51, 2.77 and 2.82 mV (`make model-heldout`, extracted and model, commit 3700270). Into 5.6 kOhm at width 50 (0.525 V on Cdl) the pre-close carried 0.67, 0.19 and 8.8 pC in the channel and 0.66, 0.19 and 9.0 pC in the model. The pre-close is not shortened: it is one cycle of the 1 MHz sequencer, and a shorter one would need the other clock edge in the sequencer and its flow, for a charge of about 0.1 % of a phase at width 127 with the residual inside its limit.
 
 
+## Voltage mode
+
+With mode = 1 at the trigger, the channel drives a voltage instead of a current: V_cv = code × 125 mV between the electrodes, 0.125 to 7.875 V, with the same sequence, width, gap and discharge as the current mode. The dual-mode chip of the reference paper (Design of Dual-Mode Stimulus Chip With Built-In High Voltage Generator, Section II-C) drives its biphasic voltage with a high-voltage op amp around its own pass devices and reuses its DAC as the voltage reference; wistim does the same within its rails.
+
+```
+  DAC (code × 1.25 uA) ── CVM switch ── VREF ── R_REF 6.25 kOhm (res_high_po) ── VSS
+                                          │
+  E1 ── 15 R ─┬─ R ── MB ── VSS           │            VHV ──┬── diode ── PG1 ── pass 1 ── E1
+              tap1 ─┐                     │                  │             ▲
+  E2 ── 15 R ─┬─ R ── MB ── VSS           ▼                  └── diode ── PG2 ── pass 2 ── E2
+              tap2 ─┤ mux ── INA, INR ── amplifier ── AOUT = GIN ── transconductor ─┘ (steered by PASSk)
+                    │        (VLS, PMOS pairs)             ▲
+  E1, E2 ── 1.8 pF Miller capacitor ── switch (PASSk) ─────┘      returns: E1, E2 ── RETk ── foot (VDD) ── VSS
+```
+
+| Block | Voltage-mode part |
+|---|---|
+| dac_sink | CVM (cv_en) enables the reference and the DAC with EN; the DAC's summed current flows through a 5 V PMOS switch into R_REF instead of M1's diode, and VREF = code × IREF/8 × R_REF = code × 7.8125 mV is taken at R_REF's top. The mirror, M3 and the booster stay off (the booster's bias is shunted and VC1 held at VSS). Drawn with the rest of the core. |
+| cv_driver | 16:1 dividers of 16 matched high_po units (about 1 MOhm) on each electrode, switched at the bottom; an input multiplexer of drain-extended NMOS that takes the driven electrode's tap to INA and the returning electrode's tap to INR, INR held at VSS until the return closes; a folded-cascode differential difference amplifier on VLS holding (INA − INR) at (VREF − VSS); a drain-extended NMOS pair, inverting and bounded by its tail of about 240 uA, steered into the selected gate load; a diode-connected PMOS gate load in the floating domain, a 1:25 mirror into the pass PMOS (W = 100 um, L = 1 um), pulled to VHV while deselected and kept no lower than about VFL − Vt by a clamp; a return NMOS of about 100 Ohm on each electrode with a foot device gated by VDD; a bleed of 80 uA on the driven electrode; a 1.8 pF Miller capacitor from each electrode to GIN through a transmission gate; a gate-sense interlock that keeps an electrode's return open while its pass device conducts. |
+| wistim_channel | CV_EN, PASS1, PASS2, RET1 and RET2 through level_shift_low, and the pass selects also through level_shift_high into the floating domain; AOUT and GIN joined here; P1S and P2S into hbridge's discharge interlock. |
+| wistim_sequencer | mode, registered at the trigger; cv_en, pass1, pass2, ret1, ret2. |
+
+Sequence, one clock cycle a step (voltage mode; sink_en, dump, hs and ls stay low):
+
+| Step | cv_en | pass2 | ret1 | pass1 | ret2 |
+|---|---|---|---|---|---|
+| warm-up (2 cycles) | 1 | 0 | 0 | 0 | 0 |
+| cathodic pre-close | 1 | 1 | 0 | 0 | 0 |
+| cathodic (width) | 1 | 1 | 1 | 0 | 0 |
+| cathodic release | 1 | 0 | 1 | 0 | 0 |
+| interphase | 1 | 0 | 0 | 0 | 0 |
+| anodic pre-close | 1 | 0 | 0 | 1 | 0 |
+| anodic (width) | 1 | 0 | 0 | 1 | 1 |
+| anodic release | 1 | 0 | 0 | 0 | 1 |
+| residual | 1 | 0 | 0 | 0 | 0 |
+| discharge, idle | 0 | 0 | 0 | 0 | 0 |
+
+The pass device closes one cycle before its return switch, the reverse of the current mode's pre-close, so the returning electrode never starts one Cdl voltage below VSS. In the pre-close the returning electrode's tap counts as VSS, so the loop drives the active electrode against VSS while the other floats one Cdl voltage away; once the return closes, the loop holds the difference of the two taps, so the return switch's drop is inside the loop.
+
+**Reference and its tracking.** V_cv = 16 × VREF = code × 2 × IREF × R_REF. With the ideal 10 uA of the current-mode benches V_cv moves with the high_po sheet resistance: VREF came out +0.03 to −0.07 % of code × 7.8125 mV at tt, +11.15 to +11.47 % at ss_cold and −11.16 to −11.22 % at ff_hot (dac_sink_vref deck, extracted core, codes 1, 8, 32 and 63, 2026-12-21). A host makes IREF from a bandgap over a resistor of the same poly type, so V_cv = code × 16 × V_BG × R_REF / (8 × R_BIAS) follows a ratio of two resistors of one type. The voltage-mode benches do exactly that: IREF is 1.2 V across a res_high_po resistor of 120 kOhm at tt (19.2 × R_REF), mirrored out of the IREF pin, and their amplitude figures below include that tracking at every corner.
+
+**Rows.** Project rows of the voltage mode (signoff/wistim.toml), at the three corners, CI run of commit 831308c (`.ci/run` on a clean clone under two cores, 2026-12-21; dac_sink extracted, cv_driver and the other leaves from their schematics):
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| cv_amplitude: voltage between the electrodes 5 us into each phase against code × 125 mV, codes 8, 32 and 63, worst, of full scale | ≤ 2 % | 0.474 % | 0.705 % | 0.524 % | cv_codes |
+| cv_settling: 5 us after each phase edge against mid-phase, full scale | ≤ 1 % | 0.060 % | 0.257 % | 0.029 % | cv_pulse |
+| cv_stability: phase margin by Tian's probe at AOUT/GIN, six cases, worst | ≥ 60 deg | 88.4 deg | 88.7 deg | 87.8 deg | cv_loop |
+| cv_stress_gate_5v: gate to source of any 5 V device over a voltage-mode pulse | ≤ 5.5 V | 4.783 V | 4.524 V | 5.033 V | cv_pulse |
+| cv_stress_drain_5v: drain to source or body of any 5 V device | ≤ 10.5 V | 9.745 V | 9.257 V | 10.238 V | cv_pulse |
+| cv_stress_1v8: any two terminals of any 1.8 V device | ≤ 1.98 V | 1.593 V | 1.349 V | 1.960 V | cv_pulse |
+| cv_residual: voltage on Cdl 20 us into the discharge, full scale | printed | 82.9 mV | 81.9 mV | 83.1 mV | cv_pulse |
+
+cv_amplitude takes codes 8, 32 and 63 from a deck whose control lines are bench sources with the sequencer's voltage-mode timing; the pulse bench runs the sequencer in d_cosim at full scale, width 50, on the test load. cv_stability is the worst of six cases, codes 1 and 63 with the test load, an open electrode and 300 Ohm, each at the cathodic mid-phase operating point with Cdl replaced by a source at V_cv × (1 − e^(−25 us/(Rs × 150 nF))); at 300 Ohm and code 63 the load asks 26 mA, beyond the pass device's bound, and that case's loop gain stays below one (its loop gain peaks 9.1, 8.6 and 11.0 dB below unity at tt, ss_cold and ff_hot, with 5.65, 4.72 and 6.76 mA through the pass device), so it has no phase margin and is printed without one. Tian's probe sits between AOUT and GIN; the Miller capacitors close their own loop inside cv_driver, away from that break, and the transient benches show that loop settled (no oscillation at codes 8, 32 and 63, ripple around mid-phase at the benches' step, at most 3.1 mV peak to peak over 1 us at mid-phase, at code 32 at ss_cold, and 1.2 mV at full scale, CI run of 831308c).
+
+**Edges.** The driven electrode slews at about 5 to 6 V/us at full scale, the Miller capacitor charged by the amplifier's output current: at tt it reached 5.8 V at the end of the 1 us pre-close and 7.64 V 1.5 us after the return closed (cv_pulse at tt, `signoff sim` of the tree before its last change to the returns' foot, 2026-12-21), and the current peaked at 2.86, 2.85 and 2.86 mA at tt, ss_cold and ff_hot (CI run of 831308c).
+
+**Floating electrode.** In the anodic pre-close E1 is driven against VSS while E2 floats one Cdl voltage above it. With the test load the Cdl voltage after the cathodic phase is V_cv × (1 − e^(−W/450 us)), so the floating electrode stays below V_cv × (2 − e^(−W/450 us)). At ff_hot (VHV = 10.0 V) that bound is below VHV for every code at every width up to 127 (9.81 V at code 63 and width 127). At ss_cold (9.0 V) it stays below VHV for every code at width 50 and for codes up to 57 at width 127; at tt (9.5 V) for codes up to 61 at width 127. Those ss_cold and tt bounds at width 127 were not simulated. Because the 1 us pre-close ends before the driven electrode has slewed to V_cv, the floating electrode stays well below the bound: in the anodic pre-close it reached 6.58, 5.76 and 6.85 V at tt, ss_cold and ff_hot at width 50 (CI run of 831308c), and 7.83 V at ff_hot at width 127 (`make cv-width-127`, commit 831308c), where the highest electrode stayed 1.98 V below VHV.
+
+**Load region.** The pass device's current is bounded by the transconductor's tail: 5.65 mA at tt, 4.72 mA at ss_cold and 6.76 mA at ff_hot in the loop deck's 300 Ohm case at code 63 (CI run of 831308c). Regulation at full scale therefore needs Rs ≥ 7.875 V / I_bound less the return's resistance (about 115 Ohm, estimated), about 1.3 kOhm at tt and 1.6 kOhm at ss_cold, and V_cv + I × 115 Ohm within the pass device's headroom below VHV; the test load takes 2.5 to 2.9 mA.
+
+**Residual.** Driving a voltage does not balance the charge: with the test load at full scale and width 50 the cathodic phase leaves about 0.82 V on Cdl, the anodic phase starts from it and ends past zero, and the 20 us discharge removes only a few percent: 82.9, 81.9 and 83.1 mV at tt, ss_cold and ff_hot after 86.2, 85.2 and 86.4 mV before the discharge (CI run of 831308c). Through the discharge path (the discharge switches, Rs and Rp, time constant about 506 us, taken from the same runs' 20 us of discharge) and the 100 us of drive in the next pulse (Rs × Cdl = 450 us), each pulse's residual decays before the next: at 10 and 100 pulses a second the electrode is back below 1 uV before the next pulse; at 1,000 pulses a second it starts each pulse at about 17.6 mV and the residual after each pulse settles at about 97 mV. These rate figures are computed from the measured residual and time constant, not simulated. At width 127 the residual was 455.7 mV at ff_hot (`make cv-width-127`, commit 831308c). The residual row gates nothing until a balancing scheme is planned.
+
+![Voltage-mode pulse](cv_pulse_tt.png)
+
+The full-scale voltage-mode pulse at tt (cv_pulse bench, whole channel with the sequencer in d_cosim, extracted core, `make cv-pulse`, commit 831308c): E2 is driven to 7.875 V above E1 for 50 us, then E1 to 7.875 V above E2; the current falls through each phase as Cdl charges.
+
 ## Electrical characteristics
 
-Unless the Run column says otherwise, every figure is from the CI run of commit 3700270 on 2026-12-21: `.ci/run` on a clean clone under two cores (`taskset -c 0,1`), both signoff configurations, the three corners, and the mismatch samples that a row asks for. The rows that the earlier CI runs of 3afca6e (8 cores) and 2c71845 (two cores) also had came out the same to their printed digits, except the model's rows, which the model's low-side switches, dump and diodes moved. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
+Unless the Run column says otherwise, every figure is from the CI run of commit 831308c on 2026-12-21: `.ci/run` on a clean clone under two cores (`taskset -c 0,1`), both signoff configurations, the three corners, and the mismatch samples that a row asks for. cv_driver joined the channel in that commit, so every channel bench holds it; the figures that moved against the CI run of 3700270 are named in the README's section Results. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| Charge per phase against 78.75 nC, typical | ≤ 2 % | 0.065 % | tt | extracted | CI |
-| Charge per phase against 78.75 nC, every corner | ≤ 4 % | 0.161 % | ss_cold | extracted | CI |
-| Residual electrode voltage before discharge | ≤ 15 mV (stretch 5 mV) | 0.330 mV | ss_cold | extracted | CI |
-| Current within 1 % of final 2 us after each phase edge | ≤ 1 % | 0.035 % | tt | extracted | CI |
-| 5 V device, gate to source (source by potential), full cycle | ≤ 5.5 V | 5.053 V | ff_hot | extracted | CI |
-| 5 V device, drain to source or body, full cycle | ≤ 10.5 V | 10.042 V | ff_hot | extracted | CI |
-| 1.8 V device, any two terminals, full cycle | ≤ 1.98 V | 1.936 V | ff_hot | extracted | CI |
-| Idle current, all three supplies | ≤ 4 uA | 1.485 uA | tt | extracted, routed sequencer on transistors | CI |
-| Active overhead beyond the load current, full scale (stretch) | ≤ 200 uA | 213.5 uA, missed | tt | extracted | CI |
-| Full-scale gain error, untrimmed, 20 samples a corner | ±4 % | -3.17 % (range -3.17 to +1.87 %) | ss_cold sample 12 | extracted | CI |
+| Charge per phase against 78.75 nC, typical | ≤ 2 % | 0.041 % | tt | extracted | CI |
+| Charge per phase against 78.75 nC, every corner | ≤ 4 % | 0.138 % | ss_cold | extracted | CI |
+| Residual electrode voltage before discharge | ≤ 15 mV (stretch 5 mV) | 0.356 mV | ss_cold | extracted | CI |
+| Current within 1 % of final 2 us after each phase edge | ≤ 1 % | 0.034 % | tt | extracted | CI |
+| 5 V device, gate to source (source by potential), full cycle | ≤ 5.5 V | 5.252 V | ff_hot | extracted | CI |
+| 5 V device, drain to source or body, full cycle | ≤ 10.5 V | 10.290 V | ff_hot | extracted | CI |
+| 1.8 V device, any two terminals, full cycle | ≤ 1.98 V | 1.961 V | ff_hot | extracted | CI |
+| Idle current, all three supplies | ≤ 4 uA | 1.807 uA | tt | extracted, routed sequencer on transistors | CI |
+| Active overhead beyond the load current, full scale (stretch) | ≤ 200 uA | 212.9 uA, missed | tt | extracted | CI |
+| Full-scale gain error, untrimmed, 20 samples a corner | ±4 % | +1.04 % (range -0.89 to +1.04 %) | ff_hot sample 10 | extracted | CI |
 | Full-scale gain error, 100 samples a corner | ±4 % | -3.170 % (range -3.170 to +1.938 %) | ss_cold sample 12 | extracted | `make mismatch`, commit 8753bbb, 2026-12-21 |
-| Largest INL over 64 codes into the electrode at 9.5 V, 8 samples | ≤ 0.75 LSB | 0.653 LSB | tt sample 6 | extracted | CI |
+| Largest INL over 64 codes into the electrode at 9.5 V, 8 samples | ≤ 0.75 LSB | 0.699 LSB | tt sample 4 | extracted | CI |
 | The same, last schematic run | ≤ 0.75 LSB | 0.533 LSB | tt | schematic | `signoff run` before the layout, 2026-12-20 |
 | The same, 100 samples | ≤ 0.75 LSB | 0.677 LSB | tt sample 94 | extracted | `make mismatch`, commit 8753bbb, 2026-12-21 |
 | Full-scale current change, sink node 1.0 to 4 V | ≤ 1 % | 0.0040 % | ss_cold | extracted | CI, both configurations |
-| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V | ≥ 60 deg | 79.0 deg | ff_hot | extracted | CI |
-| Floating rail settled after the supply ramps | ≤ 100 us | 55.7 us | ss_cold | extracted | CI |
-| Electrode current while the supplies ramp and the logic leaves reset | ≤ 10 uA | 0.338 uA | ss_cold | extracted | CI |
-| Charge per phase, model against transistors, predicted from block decks | ≤ 2 % | 0.019 % | ss_cold | model | CI |
-| Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 18.7, 34.7, 29.1 mV | tt, ss_cold, ff_hot | model | CI |
+| Booster phase margin, codes 1 and 63, sink node 1.0 and 4 V | ≥ 60 deg | 78.2 deg | ff_hot | extracted | CI |
+| Floating rail settled after the supply ramps | ≤ 100 us | 54.8 us | ss_cold | extracted | CI |
+| Electrode current while the supplies ramp and the logic leaves reset | ≤ 10 uA | 0.637 uA | ff_hot | extracted | CI |
+| Charge per phase, model against transistors, predicted from block decks | ≤ 2 % | 0.046 % | ss_cold | model | CI |
+| Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 18.8 to 34.9 mV | tt to ss_cold | model | CI |
 | Sequencer bench failures; outputs unknown after reset | 0; 0 | 0; 0 | Icarus | RTL | CI |
-| Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 794.98 / 0.423 ns | flow | routed netlist | CI |
-| Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.13 / 0.111 ns | flow | routed netlist | CI |
+| Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 794.92 / 0.438 ns | flow | routed netlist | CI |
+| Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.11 / 0.108 ns | flow | routed netlist | CI |
 | Route violations | 0 | 0 | flow | routed netlist | CI |
 
 The project's own rows:
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
-| 1.8 V device of dac_sink through enable, code and disable edges | ≤ 1.98 V | 1.937 V | ff_hot | extracted | CI |
+| 1.8 V device of dac_sink through enable, code, disable and voltage-mode edges | ≤ 1.98 V | 1.963 V | ff_hot | extracted | CI |
 | 5 V gate to source in the same bench | ≤ 5.5 V | 5.255 V | ff_hot | extracted | CI |
 | Model against the transistors' operating points at codes 1, 2 and 4 | ≤ 1 % | 0.057 % | ss_cold | model | CI |
-| Model's residual against the transistors' after one pulse | ≤ 0.05 mV | 0.020 mV | ss_cold | model | CI |
+| Model's residual against the transistors' after one pulse | ≤ 0.05 mV | 0.042 mV | ss_cold | model | CI |
 | Model's full-scale current at 0.2 and 0.6 V sink node, of full scale | ≤ 1 % | 0.20 % | tt | model | CI |
 | Model's current at code 0 | ≤ 0.1 uA | 0.0035 uA | ff_hot | model | CI |
 | Model's charge per phase against code × 25 uA × 50 us, gain fitted from the circuit | ≤ 4 % | 0.33 % | ss_cold | model | CI |
 | Headroom below VHV at the output compliance (1 % below the current at 1 V), full scale, worst phase | ≤ 0.75 V | 0.603 V | ff_hot | extracted | CI |
-| Model's electrode voltages at 1 % and 50 % below the current at 1 V against the transistors', worst | ≤ 50 mV | 28.0 mV | ss_cold | model | CI |
+| Model's electrode voltages at 1 % and 50 % below the current at 1 V against the transistors', worst | ≤ 50 mV | 30.2 mV | ss_cold | model | CI |
 
-signoff/dac_sink.toml judged the drawn core alone in the same run: SIGNOFF PASS, with zero DRC errors, an LVS match and the compliance row at 0.0040 % (ss_cold, extracted). signoff/wistim.toml also ended SIGNOFF PASS. The three planted faults were caught in that run: the swapped booster inputs by the compliance row (96.4 % at ss_cold), the M2 unit wired as a dummy by model_fit_charge (5.32 % at ss_cold), and the anodic width taken from its pin by the sequencer bench.
+The voltage mode's project rows are in section Voltage mode. signoff/dac_sink.toml judged the drawn core alone in the same run, with its new CVM and VREF ports and R_REF drawn: SIGNOFF PASS, with zero DRC errors, an LVS match and the compliance row at 0.0040 % (ss_cold, extracted). signoff/wistim.toml also ended SIGNOFF PASS with signoff/pending empty. The four planted faults were caught in that run: the swapped booster inputs by the compliance row, the M2 unit wired as a dummy by model_fit_charge, the anodic width taken from its pin by the sequencer bench, and cv_driver's Miller-capacitor switches driven by the other side's select by cv_stability (−20.2 deg at tt in a copy of the tree with the fault applied, `signoff sim`, 2026-12-21).
 
 The specification names the gain and INL rows as schematic rows. Every bench that holds dac_sink simulates its extraction, which is the stricter source, so those rows are judged on the extraction in CI, and the schematic figures are kept beside them from the last runs that simulated the schematic.
 
 ## Supply current
 
-Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, trigger low, routed sequencer on the kit's transistors with its wire capacitance, CI run of 3afca6e):
+Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, trigger low, routed sequencer on the kit's transistors with its wire capacitance, CI run of 831308c):
 
 | Supply | Current |
 |---|---|
-| VHV | 1.210 uA |
-| VLS | 0.126 uA |
+| VHV | 1.530 uA |
+| VLS | 0.128 uA |
 | VDD, channel | 0.072 uA |
 | VDD, sequencer | 0.077 uA |
-| Total | 1.485 uA |
+| Total | 1.807 uA |
+
+VHV's share rose from 1.210 uA (CI run of 3afca6e) with cv_driver in the channel: its off pass devices leak from VHV into the electrodes, which the discharge switches hold at VSS (about 0.16 uA each at tt in cv_driver's block deck).
 
 The flow builds a clock tree for the gated branch alone, so between pulses the free-running clock reaches the clock gate and the six flops that stay on it as one routed net, with no buffer. With the tree of the stock flow (nine clkbuf_16 on that branch) the sequencer drew 0.956 uA (CI run of f573a55). The kit's standard cells carry no junction areas, so their junction leakage is left out.
 
-During a full-scale pulse (pulse bench, 115 us from the start of warm-up to the start of discharge, CI run of 3afca6e):
+During a full-scale pulse (pulse bench, 115 us from the start of warm-up to the start of discharge, CI run of 831308c):
 
 | Corner | VHV | VLS | VDD | Load | Overhead |
 |---|---|---|---|---|---|
-| tt | 158.8 nC | 12.8 nC | 10.3 nC | 157.4 nC | 213.5 uA |
-| ss_cold | 158.2 nC | 12.5 nC | 10.3 nC | 157.3 nC | 206.1 uA |
-| ff_hot | 159.2 nC | 13.4 nC | 10.3 nC | 157.5 nC | 220.8 uA |
+| tt | 158.9 nC | 12.8 nC | 10.3 nC | 157.4 nC | 212.9 uA |
+| ss_cold | 158.2 nC | 12.4 nC | 10.3 nC | 157.3 nC | 205.5 uA |
+| ff_hot | 159.2 nC | 13.3 nC | 10.3 nC | 157.5 nC | 220.4 uA |
 
-The overhead is the supply charge less the load charge over the window. The dump carries 10.0 nC of it at tt (87 uA), the DAC units and the reference 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense the rest. The stretch row of 200 uA is missed. A one-cycle warm-up or a leaner booster is what it needs.
+The overhead is the supply charge less the load charge over the window. The dump carries 9.9 nC of it at tt (86 uA), the DAC units and the reference 10.3 nC from VDD (90 uA), and the booster, rails and interlock sense the rest. The stretch row of 200 uA is missed. A one-cycle warm-up or a leaner booster is what it needs.
 
 ## Curves
 

@@ -72,3 +72,32 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 - **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released.
 - **Clock tree on the free-running clock.** The flow's clock-tree synthesis gave the clock gate and the six flops that stay on the free clock (trigger synchroniser, reset_held, reset_done, dis) a tree of their own and matched its latency to the gated branch with three delay buffers. That made nine clkbuf_16 and a clkbuf_1 load cell, all switching at 1 MHz between pulses, and the sequencer drew 0.956 of the 2.364 uA idle current (CI run of f573a55). Fix: clock-tree synthesis builds the gated branch alone (`-clk_nets clock_gate.gated_clk`), so the free clock reaches the clock gate and the six flops as one routed net from the port, with no buffer or load cell. The gated branch keeps its five clkbuf_16. With the branches unbalanced, hold repair puts two of its five hold buffers on paths from the free flops into the gated ones, and the flow still routes with no violation and positive slack at both corners. The clock pin's load went from 24.8 to 26.8 fF (wire and pins), so the clock source is charged about as before. The idle current fell to 1.491 uA, of which 0.083 uA is the sequencer's (idle bench at tt on 2026-12-21, commit eca15a5, extracted core with the routed sequencer on the kit's transistors). The placer's timing and routability loops were then turned off to shorten the flow, which moved the cells but not the tree, and the idle current is 1.485 uA, of which 0.077 uA is the sequencer's (idle bench at tt on 2026-12-21, commit dffcb5d).
+
+## Voltage reference in the core (dac_sink, voltage mode)
+
+Runs: `signoff sim` of the core's own decks at the corner named, extracted core unless said, 2026-12-21.
+
+- **D at VSS in voltage mode.** With an NMOS switch from D to VREF, D sat at VREF plus a small drop, about 0 V at low codes, and the off units' 1.8 V steering switches saw 1.913 V from gate to D at tt (core_stress, tt), which reaches 1.98 V at ff_hot; a 1.8 V NMOS switch would itself see VDD from CVM to VREF. Fix: a 5 V PMOS switch with its well on D and its gate at CVMB, so D stops one threshold above VSS at low codes and sits at 1.06 V (tt) to 1.17 V (ss_cold) at code 63, near its current-mode level.
+- **Booster bias shunted to VSS.** Holding IB at VSS while ENHB is high put 2.003 V across the bias unit's 1.8 V device at ff_hot in idle and in voltage mode (core_stress, ff_hot). Fix: in voltage mode only, CVM connects a wide diode (MIBD) beside the booster's bias diode, which takes about 96 % of the bias unit's current, and MVCOFF pulls VC1 to VSS; the booster is then off while IB stays near 0.5 to 0.7 V. This relies on sink_en and cv_en never being high together, which the sequencer's bench checks.
+- **Diode switch on the VSS side.** With MIBD's switch between the diode and VSS, the diode stayed on IB in idle and lowered IB's idle level, 1.973 V on the bias unit at ff_hot. Fix: the switch sits on the IB side, with L = 1 um to cut its off leakage: 1.963 V (core_stress, ff_hot, with a voltage-mode edge added to the deck). The figure was 1.937 V before the change; the row's limit is 1.98 V.
+- **R_REF length.** The kit symbol's length formula gave L = 26.06 um, 6,280 Ohm in the kit model that signoff loads (+0.5 % at tt). Fix: L = 25.93 um, 6,249.75 Ohm at 0.49 V at tt (ngspice operating point of the resistor alone).
+- **DRC and LVS of the new tracks.** The ENBD and VI stubs were 0.255 um apart on metal3; MIBD's gate and its source-drain net sat in different routing channels. Fix: the ENBD riser moved 1.4 um right of MDISD, and a metal3 spine joins MIBD's nets. `signoff run signoff/dac_sink.toml` then ended SIGNOFF PASS.
+
+## Voltage buffer (cv_driver)
+
+Runs: block deck bench/blocks/cv_driver.sp (`signoff sim runs/extra.toml cv_driver_block`) and the channel's decks at the corner named, schematic of cv_driver, 2026-12-21.
+
+- **Input pairs steered flat out.** Weak-inversion PMOS input pairs (W = 10, L = 1, 5 uA a side) were fully steered by the 0.3 to 0.49 V between their inputs, so the amplifier's output carried no information and E regulated at 4.74 V instead of 7.875 V (block deck, tt). Fix: pairs of W/L = 1 in strong inversion with 80 uA tails, linear over 0.5 V of difference.
+- **Mirror offset.** The simple PMOS mirror of the folded cascode had its drains at 3.3 and 2.3 V, a systematic offset of about 4 mV, about 0.8 % of full scale after the 16:1 divider. Fix: a wide-swing cascode mirror.
+- **Miller capacitors on the amplifier's side.** With the capacitors from each electrode to AOUT, Tian's probe between AOUT and GIN left a local loop (electrode, divider, amplifier, AOUT, capacitor, electrode) unbroken, and the return ratio showed plateaus of +20 to +35 dB and margins of −13 to −38 deg that describe no loop of the circuit. Fix: the capacitors go to GIN's side through their switches.
+- **Capacitor switch starved.** With the transconductor's bias at 2.2 to 2.5 V, GIN sat at 2.8 V at code 1 and the capacitor's DE-NMOS switch had about 1 V of drive, which cut the capacitor off at high frequency: a 12 dB plateau and −16 to −63 deg at code 1 with 300 Ohm. Fix: bias 1.5 V, transconductor pair 100 um wide, switch W = 20.
+- **Gate load starved at code 1.** With a 20 uA bleed on the driven electrode the gate load ran at 0.8 uA with an open electrode at code 1 and the margin was −19 deg, then 69 deg with the capacitors on GIN's side. Fix: 80 uA bleed.
+- **Second approach to unity.** With 1 pF capacitors and the faster amplifier, the loop at code 1 with an open electrode came back to 0 dB near 1.4 MHz at about −200 deg. Fix: 1.8 pF.
+- **Input pair overstressed in current mode.** At ff_hot one input device saw 5.504 V gate-source (INR at VSS, its source at VLS). Fix: the pairs' sources are held at VSS while CVH is low.
+- **Pass device's drain pulled its share away at code 1.** With L = 0.5 um the pass device, at 8.9 V across it, carried 145 times the diode's current instead of 25 times, so the gate load ran at 50 to 90 nA at code 1 with an open electrode, its pole near 1 MHz, and a step at ss_cold kept ringing at 20 mV peak to peak (block deck; the channel's loop deck gave 3.4 dB of gain margin at tt). Fix: L = 1 um for the pass device and its diode (W doubled), which also cut the off leakage from VHV into an electrode at 0 V from 205 to 157 nA at tt. The longer device raised a resonance near 100 MHz to +2.8 dB at ss_cold; halving the transconductor's pair brought it to −3.9 dB (block deck).
+- **Miller switch driven from VLS.** To keep the Miller capacitor connected while the electrode moves fast, its switch was driven from a VLS-level shifter; at ff_hot (VLS 5.5 V) the shifter's PMOS saw 5.92 V from gate to drain when GIN jumped at a return's closing (block deck, ff_hot). Fix: the switch is driven from VGD again, with a PMOS in parallel (below).
+- **Overshoot at the pass select, ss_cold.** With the Miller capacitor's switch an NMOS gated from VGD (2.68 V at ss_cold), the switch stopped conducting about 0.2 V above GIN's level, the Miller feedback vanished while the electrode rose, and the driven electrode overshot in the pre-close: the floating electrode reached VHV + 0.70 V and a drain 10.35 V (cv_pulse, ss_cold, channel). Precharging the capacitor's plate while its side is deselected did not remove it (block deck). Fix: a PMOS in parallel with the NMOS, its gate at VSS while selected and its well at VGD, so the switch conducts over the plate's whole range: the highest electrode is then 1.02 V below VHV at ss_cold (cv_pulse, ss_cold).
+- **Plate floating in current mode.** With the Miller switch a transmission gate, the capacitor's plate followed the electrode up past VGD in current mode, opened the PMOS and kicked GIN to 5.58 V, which put 5.58 V from gate to source on the NMOS switch: the locked row stress_gate_5v read 5.578 V at ff_hot (pulse bench, current mode). Fix: an NMOS holds each plate at VSS while CVHB is high, and the pull-up of each pass gate is W = 8 um instead of 2 um, because the pass gate was also kicked 0.38 V above VHV when its electrode stepped to VHV. The pulse bench then read 5.252 V and 10.290 V at ff_hot.
+- **Oscillation at 402 MHz at code 32.** In the channel's codes deck at code 32 on the test load, the first cut of cv_driver oscillated at 402 MHz with 1 V peak to peak on the electrode once the return closed, and the run crawled at 0.5 ns steps (cv_codes, tt, channel). The Miller loop (GIN, transconductor, gate load, pass device, electrode, capacitor, GIN) closes inside cv_driver, away from the AOUT-GIN break, so Tian's probe there does not see it, and the electrode's extra capacitance in the channel was absent from the block deck. A series resistor of 3 or 10 kOhm with the capacitor made it worse, and 5 pF on GIN removed it (copies of the channel deck). Fix: the cut that followed (pass device L = 1 um, transconductor pair halved, Miller switch a transmission gate) shows no oscillation at code 32, only 2 to 3 mV of ripple around mid-phase at the deck's 50 ns steps (cv_codes, tt); which of those changes removed it was not isolated. The post script now prints that ripple for every code and phase.
+- **Returns on at power-up.** The power-up bench presets every shifter latch in its unsafe state. While VGD was below about 1 V the returns' VGD logic held both returns on, and when the high-side shifters flipped during the VLS ramp both high-side switches conducted into them: 14 mA through each side for about 3 ns, and a 2 % mismatch in the returns' turn-off put 25.1 uA through the load against the 10 uA of the locked row startup_quiet (powerup, ff_hot). Fix: each return has a foot device of W = 800 um gated by VDD, about 15 Ohm at 1.62 V, so there is no return path while VDD is absent; startup_quiet then read 0.637 uA at ff_hot (powerup, ff_hot).
+- **Sequencer one clock short in the channel.** With trapezoidal integration the voltage-mode pulse bench gave a cathodic phase of 49 us (pass 2 fell at 59.5 us instead of 60.5 us), while the same sequencer in a deck of its own gave 50 us. d_cosim cannot step back in time; why the channel's run lost the clock edge was not traced further. With Gear integration the run keeps the sequencer's timing (cv_pulse, tt), and the codes deck, which has no sequencer, took 1 minute instead of 4 min 40 s at code 8. Fix: the voltage-mode decks use Gear, and the post script fails a run whose phase width is not the width asked for.
