@@ -1,4 +1,4 @@
-* cv_codes: whole channel in voltage mode, one pulse at each of codes 8, 32 and 63, control lines from sources
+* cv_codes: whole channel in voltage mode at codes 8, 32 and 63, control lines from sources, anodic phase cut to 6 us
 .include $ROOT/netlist/hbridge.spice
 .include $ROOT/netlist/wistim_channel.spice
 .param code=8
@@ -23,20 +23,23 @@ xdut vhv vls vdd 0 iref e1 e2 0 0 0 0 0 0 dis cv_en pass1 pass2 ret1 ret2
 + therm48 therm49 therm50 therm51 therm52 therm53 therm54 therm55 therm56 therm57 therm58 therm59 therm60 therm61 therm62 wistim_channel
 
 * Gear integration, as in the voltage-mode pulse.
+* After reset the runs saved every vector, so each run gives its save list again.
 .control
 set num_threads=1
 option klu
 option method=gear
 save i(vel) v(e1) v(e2) v(vhv) v(vdd) v(pass1) v(pass2) v(ret1) v(ret2) v(dis)
-tran 50n 122u
+tran 50n 80u
 write cv_codes_8.raw
 alterparam code=32
 reset
-tran 50n 122u
+save i(vel) v(e1) v(e2) v(vhv) v(vdd) v(pass1) v(pass2) v(ret1) v(ret2) v(dis)
+tran 50n 80u
 write cv_codes_32.raw
 alterparam code=63
 reset
-tran 50n 122u
+save i(vel) v(e1) v(e2) v(vhv) v(vdd) v(pass1) v(pass2) v(ret1) v(ret2) v(dis)
+tran 50n 80u
 write cv_codes_63.raw
 .endc
 .end

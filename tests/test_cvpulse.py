@@ -146,3 +146,17 @@ def test_ripple_around_mid_phase(tmp_path):
     pulse = VoltagePulse(read_raw(path))
     assert pulse.ripple(pulse.cathodic) == pytest.approx(0.02, rel=1e-3)
     assert pulse.ripple(pulse.anodic) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_short_phase_has_no_ripple_figure(command, tmp_path):
+    # An anodic phase cut to 6 us, as in the codes deck, gives its amplitude but no ripple figure.
+    data = vectors(tau=0.1 * US)
+    for name, (start, end) in (("v(pass1)", (69.5, 76.5)), ("v(ret2)", (70.5, 77.5))):
+        data[name] = line([(start, end)])
+    path = tmp_path / "cv.raw"
+    write_raw(path, data)
+    done = command("cvpulse", "--raw", path, "--code", 63)
+    assert done.code == 0, done.stderr
+    assert "ripple_code63_cathodic_mv" in done.figures
+    assert "ripple_code63_anodic_mv" not in done.figures
+    assert "amplitude_code63_anodic_pct" in done.figures

@@ -130,7 +130,11 @@ def measure_amplitudes(report, pulses, codes, delay):
         for phase in (pulse.cathodic, pulse.anodic):
             error = (pulse.amplitude(phase, delay) - code * STEP_V) / FULL_SCALE_V * 100
             report.figure(f"amplitude_code{code}_{phase.name}_pct", error)
-            report.figure(f"ripple_code{code}_{phase.name}_mv", pulse.ripple(phase) * 1e3)
+            if phase.end - phase.start >= 20e-6:
+                report.figure(f"ripple_code{code}_{phase.name}_mv", pulse.ripple(phase) * 1e3)
+            else:
+                report.note(f"code {code}, {phase.name}: phase shorter than 20 us, its middle is still in the edge; "
+                            f"no ripple figure")
             worst = max(worst, abs(error))
     report.figure("amplitude_pct", worst)
 
