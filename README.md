@@ -24,7 +24,7 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-The table is from one `.ci/run` on a clean clone of commit 831308c on 2026-12-21 under `taskset -c 0,1` (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS, signoff/pending was empty, and all four planted faults were caught. That commit put cv_driver into the channel, so every channel bench holds it; against the CI run of 3700270 the figures that moved are the 5 V and 1.8 V stress of the pulse (cv_driver's deselected pass gates are kicked above VHV when an electrode steps to VHV, and the core's new switches add to the 1.8 V figure), the idle current (the off pass devices' leakage from VHV), the electrode current at power-up (now worst at ff_hot), the mismatch rows (the core gained devices, and a sample's draws follow the netlist; we take that to be the cause and did not trace it further) and, in their last digits, the model's rows and the rest. Every row still holds. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor, the two level shifters, cv_driver, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
+The table is from one `.ci/run` on a clean clone of commit 831308c on 2026-12-21 under `taskset -c 0,1` (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS, signoff/pending was empty, and all four planted faults were caught. The CI run of the next commit, e4493af, which shortened the voltage-mode codes deck, gave the same value for every row at every corner and sample. Commit 831308c put cv_driver into the channel, so every channel bench holds it; against the CI run of 3700270 the figures that moved are the 5 V and 1.8 V stress of the pulse (cv_driver's deselected pass gates are kicked above VHV when an electrode steps to VHV, and the core's new switches add to the 1.8 V figure), the idle current (the off pass devices' leakage from VHV), the electrode current at power-up (now worst at ff_hot), the mismatch rows (the core gained devices, and a sample's draws follow the netlist; we take that to be the cause and did not trace it further) and, in their last digits, the model's rows and the rest. Every row still holds. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor, the two level shifters, cv_driver, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
 | Row | Limit | Worst figure | Where | Source | State |
 |---|---|---|---|---|---|
@@ -79,7 +79,7 @@ The stretch row for the active overhead is missed: 212.9 uA at tt and 205.5 to 2
 
 ## Voltage mode
 
-With the sequencer's input mode at 1, the channel drives V_cv = code × 125 mV between its electrodes (0.125 to 7.875 V) with the same sequence and timing as the current mode, through the new leaf cv_driver. The core's DAC feeds its summed current into a 6.25 kOhm high_po resistor R_REF (VREF = code × 7.8125 mV, drawn in the core); matched 16:1 dividers on both electrodes and a differential difference amplifier on VLS hold the difference of the two taps at VREF; a bounded drain-extended transconductor drives a diode gate load in the floating domain, mirrored 1:25 into a pass PMOS on each electrode; a return NMOS on each electrode, with a foot device gated by VDD, takes the current back to VSS; 1.8 pF Miller capacitors from each electrode to the transconductor's input set a loop crossover near 200 kHz whatever the load. The pass device closes one cycle before its return, and until the return closes the returning electrode's tap counts as VSS (design review, V1). The datasheet's section Voltage mode gives the function, the sequence, the pins, the reference's tracking, the floating electrode's region, the load region and the residual against pulse rate.
+With the sequencer's input mode at 1, the channel drives V_cv = code × 125 mV between its electrodes (0.125 to 7.875 V) with the same sequence and timing as the current mode, through the new leaf cv_driver. The core's DAC feeds its summed current into a 6.25 kOhm high_po resistor R_REF (VREF = code × 7.8125 mV, drawn in the core); matched 16:1 dividers on both electrodes and a differential difference amplifier on VLS hold the difference of the two taps at VREF; a bounded drain-extended transconductor drives a diode gate load in the floating domain, mirrored 1:25 into a pass PMOS on each electrode; a return NMOS on each electrode, with a foot device gated by VDD, takes the current back to VSS; 1.8 pF Miller capacitors from each electrode to the transconductor's input set the loop crossover between 94 and 229 kHz over the five cases of the loop bench that reach unity gain (CI run of 831308c). The pass device closes one cycle before its return, and until the return closes the returning electrode's tap counts as VSS (design review, V1). The datasheet's section Voltage mode gives the function, the sequence, the pins, the reference's tracking, the floating electrode's region, the load region and the residual against pulse rate.
 
 | Row (project, signoff/wistim.toml) | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -93,7 +93,7 @@ With the sequencer's input mode at 1, the channel drives V_cv = code × 125 mV b
 
 Figures from the CI run of 831308c, with dac_sink extracted and cv_driver from its schematic. The voltage-mode decks draw IREF from 1.2 V across a high_po resistor of 120 kOhm at tt, as a host's bandgap reference would, so V_cv follows a ratio of two resistors of one type; the current-mode decks keep the ideal 10 uA. With the ideal 10 uA, VREF would move by +11.2 % at ss_cold and −11.2 % at ff_hot with the sheet resistance (dac_sink_vref deck, extracted core). The residual is large because a voltage drive does not balance charge: about 83 mV stays on Cdl after one full-scale pulse of width 50 and its 20 us discharge, 456 mV at width 127 (ff_hot, `make cv-width-127`, commit 831308c). It gates nothing until a balancing scheme is planned. Current mode did not change: every locked row holds with cv_driver in the channel (table above), and the idle current rose from 1.485 to 1.807 uA, mostly the off pass devices' leakage from VHV.
 
-Open in this cut: the off pass devices leak about 0.16 uA each from VHV into an electrode at VSS at tt (0.25 uA at ff_hot; block deck), which the idle figure carries; in the loop bench at tt the operating point of code 1 with an open electrode came only from ngspice's transient fallback, which signoff notes (the electrode sat at 0.117 V, in regulation); the codes deck runs codes 8, 32 and 63 only, not every code; the crossings, supply orders and reset runs outside CI were not rerun with cv_driver; the model has no voltage mode; cv_driver is not drawn; CI's cost doubled (section CI time).
+Open in this cut: the off pass devices leak about 0.16 uA each from VHV into an electrode at VSS at tt (0.25 uA at ff_hot; block deck), which the idle figure carries; in the loop bench at tt the operating point of code 1 with an open electrode came only from ngspice's transient fallback, which signoff notes (the electrode sat at 0.117 V, in regulation); the codes deck runs codes 8, 32 and 63 only, not every code; the crossings, supply orders and reset runs outside CI were not rerun with cv_driver; the model has no voltage mode; cv_driver is not drawn. CI's cost rose from 69.1 to 85.9 calibration units (section CI time).
 
 ## Drawn core
 
@@ -317,6 +317,7 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 
 | Run | Commit | Cores | Calibration | Wall time | CPU time | Ratio |
 |---|---|---|---|---|---|---|
+| .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, nothing else running | e4493af | 2 | 58.7 s | 2605 s | 5040 s (84 CPU-minutes) | 85.9 |
 | .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, the other six cores running `make cv-pulse` and `make cv-width-127` (pinned to them) for about the first 10 of its 66 minutes | 831308c | 2 | 51.7 s | 3935 s | 7673 s (128 CPU-minutes) | 148.4 |
 | .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, the other six cores running `make model-heldout` and `make plots` for the first 17 of its 43 minutes | 3700270 | 2 | 71.0 s | 2567 s | 4906 s (82 CPU-minutes) | 69.1 |
 | .ci/run on a clean clone, nothing else running, empty HOME | 478ad4c | 8 | 48.7 s | 915 s | 4657 s (78 CPU-minutes) | 95.6 |
@@ -327,9 +328,9 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 | the same under `taskset -c 0,1`, the other six cores busy with runs outside CI | 2c71845 | 2 | not run | 3660 s | 115 CPU-minutes | none |
 | the last run before the model was fitted from block decks | 8753bbb | 8 | not run | 1574 s | 115 CPU-minutes | none |
 
-The run of 831308c, which added the voltage mode, misses the budget. Its wall time scaled by the slowest calibration seen (71.0 s, the run of 3700270) over its own (51.7 s) is 3935 s × 71.0 / 51.7 = 5,404 s, 4 s over the 5,400 s bound, and its ratio is 148.4 calibration units against the budget of 69.1, which stays that of the last two-core run that held the bound (3700270). The CPU time rose from 82 to 128 CPU-minutes. The voltage-mode benches take most of it: over the run's spec check, cv_codes (three pulses a corner) took about 1,180 s of wall time, cv_pulse about 930 s and cv_loop 40 s, beside 1,330 s for the model bench and 770 s for the pulse (file times in the run's folders, two simulations at a time, so these are shares rather than CPU times); cv_driver's 160 devices also lengthen every channel bench. The miss stands in signoff/pending as the project's row ci:cost. The next steps are plain: cv_codes needs only each phase's first 5 us, and its codes 8 and 32 could run with a shorter anodic phase, and the largest single lever named below (gmin stepping on the extracted core) is still open. The run passed 293 pytest cases and ended SIGNOFF PASS in both configurations, with all four planted faults caught and signoff/pending empty.
+The two runs of the voltage mode differ by half. The run of 831308c, which added it, missed the bound: its wall time scaled by the slowest calibration seen (71.0 s, the run of 3700270) over its own (51.7 s) was 3935 s × 71.0 / 51.7 = 5,404 s, 4 s over 5,400 s, at 148.4 calibration units and 128 CPU-minutes. Two things slowed it. Its codes deck wrote every vector of the channel for codes 32 and 63 (about 95 MB a run), because reset had dropped the deck's save list, and ran each pulse to 122 us; and for its first 10 minutes `make cv-pulse` and `make cv-width-127` ran on the other six cores, which lengthened every bench: over the spec check the model bench took about 1,330 s of wall time, the pulse 770 s, cv_codes 1,180 s and cv_pulse 930 s (file times in the run's folders, two simulations at a time). The commit after it, e4493af, gives the codes deck its save list after each reset and cuts its anodic phase to the first 6 us, past the 5 us that the amplitude needs, and its CI run with nothing else on the machine took 2605 s and 84 CPU-minutes: 85.9 calibration units, and 2605 s × 71.0 / 58.7 = 3,151 s scaled, within 5,400 s. Over its spec check the model bench took 700 s, the pulse 765 s, cv_pulse 510 s, cv_codes 430 s and cv_loop 30 s. That run is now the budget: 85.9 calibration units. Its values of every row, at every corner and sample, equal those of the run of 831308c to the digits that signoff records. It passed 294 pytest cases and ended SIGNOFF PASS in both configurations with signoff/pending empty and all four planted faults caught. The plan's budget for CI with the voltage mode and every block drawn was 100 CPU-minutes; this tree takes 84 on two cores.
 
-The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The last run, the two-core run of 3700270, has the longest calibration in the table (71.0 s), so its scale is 1 and its scaled wall time is 2567 s, within 5,400 s, and the budget is now 69.1 calibration units. It added the output_compliance bench at three corners (about 93 s of CPU a run at tt) and the same ramp inside the model bench, and took 381 s of wall time and 781 s of CPU time more than the two-core run of 91584b5; its calibration was 10.6 s longer, so the ratio moved by only 0.8 units. For the first 17 minutes the machine's other six cores ran simulations outside CI, which may have slowed it; the table says so. The run of 91584b5 before it: its own calibration (60.4 s) was then the longest, so its scale was 1 and its scaled wall time 2186 s, and the budget was 68.3 calibration units. The run of 3700270 passed 260 pytest cases and ended SIGNOFF PASS in both configurations, with every planted fault caught. The runs of 91584b5 and 478ad4c both ended SIGNOFF PASS in both configurations (228 and 229 pytest cases passed, the second with the test of the calibration's settings), and every figure of the results table of that time came out the same to its printed digits in both. The commits between them changed documents, one test comment and the place of the calibration's ngspice settings, whose content is the same. The 8-core run's ratio of 95.6 is not comparable with the budget: with up to 16 simulations at once on 8 cores each process is charged more CPU time than on two cores, and its calibration came out shorter. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale the run of 91584b5 to about 3,600 s and the run of 3700270 to about 3,600 s too (2567 s × 99 / 71.0), still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
+The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The two-core run of 3700270 has the longest calibration in the table (71.0 s), so its scale is 1 and its scaled wall time was 2567 s, within 5,400 s, and it set the budget to 69.1 calibration units until the run of e4493af. It added the output_compliance bench at three corners (about 93 s of CPU a run at tt) and the same ramp inside the model bench, and took 381 s of wall time and 781 s of CPU time more than the two-core run of 91584b5; its calibration was 10.6 s longer, so the ratio moved by only 0.8 units. For the first 17 minutes the machine's other six cores ran simulations outside CI, which may have slowed it; the table says so. The run of 91584b5 before it: its own calibration (60.4 s) was then the longest, so its scale was 1 and its scaled wall time 2186 s, and the budget was 68.3 calibration units. The run of 3700270 passed 260 pytest cases and ended SIGNOFF PASS in both configurations, with every planted fault caught. The runs of 91584b5 and 478ad4c both ended SIGNOFF PASS in both configurations (228 and 229 pytest cases passed, the second with the test of the calibration's settings), and every figure of the results table of that time came out the same to its printed digits in both. The commits between them changed documents, one test comment and the place of the calibration's ngspice settings, whose content is the same. The 8-core run's ratio of 95.6 is not comparable with the budget: with up to 16 simulations at once on 8 cores each process is charged more CPU time than on two cores, and its calibration came out shorter. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale the run of 91584b5 to about 3,600 s and the run of 3700270 to about 3,600 s too (2567 s × 99 / 71.0), still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
 
 On this one machine the calibration took 67.1 s alone before any build, 60.4 s in the two-core run and 48.7 s in the 8-core run, so the unit moves by up to 30 % from run to run on the same machine, and a single ratio says little. The table keeps every run's calibration for that reason. The CPU time also depends on the load. The 8-core runs of 13cc851 and earlier were charged 115 to 126 CPU-minutes with both configurations and up to 16 simulations at once on 8 cores, and the two-core run of 91584b5 69 CPU-minutes on another machine. The shares below are single runs at tt with `signoff sim` at 13cc851 (2026-12-21, several at once on the machine of those runs) times the number of runs that CI makes. They add up to about 128 CPU-minutes, and those single runs shared the machine, so they give the order of the items rather than their exact size.
 

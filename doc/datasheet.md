@@ -176,7 +176,7 @@ The pass device closes one cycle before its return switch, the reverse of the cu
 | cv_stress_1v8: any two terminals of any 1.8 V device | ≤ 1.98 V | 1.593 V | 1.349 V | 1.960 V | cv_pulse |
 | cv_residual: voltage on Cdl 20 us into the discharge, full scale | printed | 82.9 mV | 81.9 mV | 83.1 mV | cv_pulse |
 
-cv_amplitude takes codes 8, 32 and 63 from a deck whose control lines are bench sources with the sequencer's voltage-mode timing; the pulse bench runs the sequencer in d_cosim at full scale, width 50, on the test load. cv_stability is the worst of six cases, codes 1 and 63 with the test load, an open electrode and 300 Ohm, each at the cathodic mid-phase operating point with Cdl replaced by a source at V_cv × (1 − e^(−25 us/(Rs × 150 nF))); at 300 Ohm and code 63 the load asks 26 mA, beyond the pass device's bound, and that case's loop gain stays below one (its loop gain peaks 9.1, 8.6 and 11.0 dB below unity at tt, ss_cold and ff_hot, with 5.65, 4.72 and 6.76 mA through the pass device), so it has no phase margin and is printed without one. Tian's probe sits between AOUT and GIN; the Miller capacitors close their own loop inside cv_driver, away from that break, and the transient benches show that loop settled (no oscillation at codes 8, 32 and 63, ripple around mid-phase at the benches' step, at most 3.1 mV peak to peak over 1 us at mid-phase, at code 32 at ss_cold, and 1.2 mV at full scale, CI run of 831308c).
+cv_amplitude takes codes 8, 32 and 63 from a deck whose control lines are bench sources with the sequencer's voltage-mode timing, the cathodic phase whole and the anodic phase cut to its first 6 us (the amplitude is read 5 us into it); the pulse bench runs the sequencer in d_cosim at full scale, width 50, on the test load. cv_stability is the worst of six cases, codes 1 and 63 with the test load, an open electrode and 300 Ohm, each at the cathodic mid-phase operating point with Cdl replaced by a source at V_cv × (1 − e^(−25 us/(Rs × 150 nF))); at 300 Ohm and code 63 the load asks 26 mA, beyond the pass device's bound, and that case's loop gain stays below one (its loop gain peaks 9.1, 8.6 and 11.0 dB below unity at tt, ss_cold and ff_hot, with 5.65, 4.72 and 6.76 mA through the pass device), so it has no phase margin and is printed without one. Tian's probe sits between AOUT and GIN; the Miller capacitors close their own loop inside cv_driver, away from that break, and the transient benches show that loop settled (no oscillation at codes 8, 32 and 63, ripple around mid-phase at the benches' step, at most 3.1 mV peak to peak over 1 us at mid-phase, at code 32 at ss_cold, and 1.2 mV at full scale, CI run of 831308c).
 
 **Edges.** The driven electrode slews at about 5 to 6 V/us at full scale, the Miller capacitor charged by the amplifier's output current: at tt it reached 5.8 V at the end of the 1 us pre-close and 7.64 V 1.5 us after the return closed (cv_pulse at tt, `signoff sim` of the tree before its last change to the returns' foot, 2026-12-21), and the current peaked at 2.86, 2.85 and 2.86 mA at tt, ss_cold and ff_hot (CI run of 831308c).
 
@@ -192,7 +192,7 @@ The full-scale voltage-mode pulse at tt (cv_pulse bench, whole channel with the 
 
 ## Electrical characteristics
 
-Unless the Run column says otherwise, every figure is from the CI run of commit 831308c on 2026-12-21: `.ci/run` on a clean clone under two cores (`taskset -c 0,1`), both signoff configurations, the three corners, and the mismatch samples that a row asks for. cv_driver joined the channel in that commit, so every channel bench holds it; the figures that moved against the CI run of 3700270 are named in the README's section Results. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
+Unless the Run column says otherwise, every figure is from the CI run of commit 831308c on 2026-12-21: `.ci/run` on a clean clone under two cores (`taskset -c 0,1`), both signoff configurations, the three corners, and the mismatch samples that a row asks for. The CI run of e4493af (the voltage-mode codes deck shortened) gave the same value for every row at every corner and sample. cv_driver joined the channel in 831308c, so every channel bench holds it; the figures that moved against the CI run of 3700270 are named in the README's section Results. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|

@@ -49,6 +49,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 - **Raw file of 1 GB.** The first pulse run saved every vector (3750, of which 3072 are internal nodes of the kit's device models) at a 5 ns step. Fix: each bench that measures stress includes a save list of every transistor net, written from its netlist by scripts/save_list.py, and the step is 50 ns (33 MB, 2 minutes at tt).
 - **Icarus under d_cosim moves 32 bits a port.** A wrapper with one 35-bit input and one 77-bit output vector gave no output, and a 33-bit port hung ngspice. Fix: the wrapper has five ports of at most 32 bits, declared in the order of the single vectors, so the node lists in the decks are unchanged.
 - **Trapezoidal ringing.** ngspice's trapezoidal integration rang on latch edges in the block benches. Fix: the block benches use gear.
+- **Save list lost after reset.** The voltage-mode codes deck gives its save list once and runs codes 8, 32 and 63 with alterparam and reset between them; the runs after the first reset wrote every vector of the channel, about 95 MB a run, and the deck took about 1,180 s of wall time over three corners in the CI run of 831308c. Fix: the deck gives its save list again after each reset, and its anodic phase ends 6 us in, past the 5 us that the amplitude needs; the CI run of e4493af took about 430 s for it, with the same figures.
 
 ## Model
 
