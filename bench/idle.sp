@@ -36,10 +36,12 @@ xsequencer clk rst_n trigger vdd_logic
 + vdd_logic 0 wistim_sequencer
 
 * DEFINED START
-* rst_n is low through the operating point, which clears every flop but reset_held, the one that rst_n
-* clears when high. The operating point alone settles reset_held either way, so its slave latch is held
-* there to start it at 0, which keeps reset_done and dis cleared until the first clock edge.
+* rst_n is low through the operating point, which clears every flop but two: reset_held, which rst_n
+* clears when high, and reset_fresh, which its fall sets. The operating point alone settles both either
+* way, so their slave latches are held there to start reset_held at 0 and reset_fresh at 1, which keeps
+* reset_done and dis cleared until the first clock edge.
 .ic v(xsequencer.xreset_held__DFF_PP0_.a_1283_21#)={vdd}
+.ic v(xsequencer.xreset_fresh__DFF_NP0_.a_1283_21#)=0
 
 * CHANNEL
 xdut vhv vls vdd 0 iref e1 e2 sink_en dump hs1 hs2 ls1 ls2 dis cv_en pass1 pass2 ret1 ret2

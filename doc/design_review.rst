@@ -1,7 +1,7 @@
 Design review
 =============
 
-The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. M1 to M5 come from runs of the landed tree (a clean-clone CI run, the model rerun with its per-phase gains at 1, and whole-channel runs at other loads, codes, widths and corners on the extracted core) and from a review of the model's plan. C1 and C3 come from a clean-clone CI run of the landed tree on another machine of the same kind, and C7 and C8 from a review of how CI's cost is measured. C2 comes from a new user's run of the model near the channel's output compliance, and C4, C5, C6 and C9 from a review of the plan for the output compliance and of whole-channel runs at width 127. V1 to V4 come from the review of the plan for the constant-voltage mode, by reading and hand calculation. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
+The channel plan was reviewed before any circuit was designed, and again later by reading the plan and the specification. Each finding below was shown with a failing case. We keep the fix and the test or run that now covers it, with its state in this tree. Findings R1 to R12 come from the first review and S1 to S4 from the second. R13 and L1 to L7 come from the review of the drawn core, the model, the logic's idle current and the datasheet, before any of them was built. L8 comes from the reset test with every output checked. M1 to M5 come from runs of the landed tree (a clean-clone CI run, the model rerun with its per-phase gains at 1, and whole-channel runs at other loads, codes, widths and corners on the extracted core) and from a review of the model's plan. C1 and C3 come from a clean-clone CI run of the landed tree on another machine of the same kind, and C7 and C8 from a review of how CI's cost is measured. C2 comes from a new user's run of the model near the channel's output compliance, and C4, C5, C6 and C9 from a review of the plan for the output compliance and of whole-channel runs at width 127. V1 to V4 come from the review of the plan for the constant-voltage mode, by reading and hand calculation. "Schematic" means the run simulated the xschem leaf netlists with the SPICE levels above them. "Extracted" means dac_sink was simulated from the flat netlist that Magic extracts from its layout, with the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
    * - R8
      - A free-running 1 MHz clock in idle costs 0.8 to 2.4 uA that the RTL never shows.
      - moderate
-     - therm is decoded from the code register, and every register but the trigger synchroniser, reset_held, reset_done and dis is behind a latch clock gate.
+     - therm is decoded from the code register, and every register but the trigger synchroniser, reset_held, reset_fresh, reset_done and dis is behind a latch clock gate.
      - idle bench with the routed netlist on transistor models, clock running, trigger low
      - met; 1.485 uA at tt, of which 0.077 uA is the sequencer's, once the free-running branch lost its clock buffers (M2); it was 2.36 uA with 0.96 uA in the sequencer before (idle bench, routed sequencer with its wire capacitance, extracted core)
    * - R9
@@ -157,6 +157,12 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - The two configurations run side by side in ``make test``; faults aim at short benches; the routed netlist is built once in make and judged by the flow bench; the model fault aims at model_fit.
      - CI wall time in the README
      - covered; a clean-clone .ci/run took 1698 s on 8 cores (f573a55) with the model bench, its fault and the routed sequencer in the idle bench, and 1430 s (3f44dff) and 1632 s (431715f) once pytest ran beside the build
+   * - L8
+     - A reset from power-up left dis unknown until the second edge; the reset test masked it.
+     - minor
+     - The fall of rst_n sets reset_fresh, which clears dis until the first edge.
+     - reset test, every output checked
+     - fixed
    * - M1
      - The model bench fitted kcath, kanod, tau and the switch resistances from the whole-channel pulse and compared the model with that same pulse, so model_agreement read 0.002 to 0.007 % whatever the model did.
      - serious

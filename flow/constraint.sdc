@@ -5,6 +5,17 @@ create_clock -name clk -period 1000 [get_ports clk]
 set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
+# RESET FALL
+# reset_fresh is clocked by the fall of rst_n, which comes at any time against clk. Its rise only asserts
+# the clear of dis and reset_done, and its fall comes through its clear from reset_held, a clk path
+# that stays timed, so nothing between the two clocks is timed.
+set reset_fall_pin [get_pins -quiet {reset_fresh*/CLK*}]
+if {[llength $reset_fall_pin] != 1} {
+  error "constraint.sdc: expected one clock pin on reset_fresh, found [llength $reset_fall_pin]"
+}
+create_clock -name rst_fall -period 1000 $reset_fall_pin
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks rst_fall]
+
 # DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -83,9 +83,9 @@ module wistim_cosim (
     .code     (status[5:0])
   );
 
-  // In a reset held from power-up the hold-off flops start at random, so dis stays
-  // unknown up to the second clock edge. It is passed on low, as after any other
-  // assertion, because the output bridge would drive an unknown at half the supply.
+  // Where rst_n is low from the first instant, with no fall, the hold-off flops start
+  // unknown and dis can stay unknown up to the second clock edge. It is passed on low,
+  // as after a fall, because the output bridge would drive an unknown at half the supply.
   assign status[7] = dis === 1'b1;
 
 endmodule

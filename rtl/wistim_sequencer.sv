@@ -61,6 +61,7 @@ module wistim_sequencer #(
   logic [4:0] voltage_controls;  // {cv_en, pass2, ret1, pass1, ret2}
   logic [2:0] trigger_sync;
   logic       reset_held;        // rst_n was low on a clock edge
+  logic       reset_fresh;       // set by the fall of rst_n, cleared by reset_held
   logic       reset_fresh_n;     // low from reset until its first edge
   logic       reset_done;
   logic       trigger_rise;
@@ -271,7 +272,16 @@ module wistim_sequencer #(
     else
       reset_held <= 1'b1;
 
-  assign reset_fresh_n = rst_n | reset_held;
+  // The fall of rst_n sets reset_fresh, which clears dis and reset_done until the first edge.
+  // A fall follows rst_n high, which holds reset_held at 0, so no earlier state can stop it.
+  // Icarus takes rst_n's step from unknown to 0 as a fall and sets it with reset_held unknown.
+  always_ff @(negedge rst_n or posedge reset_held)
+    if (reset_held)
+      reset_fresh <= 1'b0;
+    else
+      reset_fresh <= 1'b1;
+
+  assign reset_fresh_n = rst_n | ~reset_fresh;
 
   always_ff @(posedge clk or negedge reset_fresh_n)
     if (!reset_fresh_n)

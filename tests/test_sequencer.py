@@ -97,6 +97,7 @@ def test_reset_leaves_no_unknown_output(tmp_path):
     assert figure(out, "missed") == 0
     assert figure(out, "checks") == 17
     assert "82 output bits unknown" in out
+    assert "power-up, right after reset: all outputs and every register but reset_held known" in out
     assert "voltage cathodic, right after reset: all outputs and registers known" in out
     assert "voltage anodic pre-close, right after reset: all outputs and registers known" in out
 
@@ -139,7 +140,7 @@ def test_bench_catches_dis_one_edge_early(tmp_path):
 
 
 def test_benches_catch_dis_held_low_through_reset(tmp_path):
-    rtl = planted(tmp_path, "assign reset_fresh_n = rst_n | reset_held;", "assign reset_fresh_n = rst_n;")
+    rtl = planted(tmp_path, "assign reset_fresh_n = rst_n | ~reset_fresh;", "assign reset_fresh_n = rst_n;")
     out = simulate("tb_sequencer_reset_sweep", tmp_path, rtl)
     assert verdict(out).startswith("FAIL")
     assert figure(out, "failures") == figure(out, "held_runs") > 0
@@ -161,6 +162,16 @@ def test_reset_test_catches_register_left_unreset(tmp_path, register, line, repl
     out = simulate("tb_sequencer_reset", tmp_path, rtl)
     assert verdict(out).startswith("FAIL"), register
     assert figure(out, "unknown_registers") > 0, register
+
+
+# The hold-off's clear taken from reset_held alone, which a reset from power-up leaves unknown.
+def test_reset_test_catches_dis_unknown_after_power_up_reset(tmp_path):
+    rtl = planted(tmp_path, "assign reset_fresh_n = rst_n | ~reset_fresh;", "assign reset_fresh_n = rst_n | reset_held;")
+    out = simulate("tb_sequencer_reset", tmp_path, rtl)
+    assert verdict(out).startswith("FAIL")
+    assert figure(out, "unknown_outputs") == 1
+    assert "power-up, right after reset: 1 unknown output bits" in out
+    assert "power-up, two edges into reset: all outputs and registers known" in out
 
 
 def test_reset_test_catches_output_left_unreset(tmp_path):

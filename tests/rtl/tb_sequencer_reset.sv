@@ -4,7 +4,7 @@ module tb_sequencer_reset;
 
   localparam int PERIOD = 1000;
   localparam int OUTPUT_BITS = 82;
-  localparam int REGISTER_BITS = 43;
+  localparam int REGISTER_BITS = 44;
 
   // DUT
   logic        clk = 1'b0;
@@ -41,12 +41,12 @@ module tb_sequencer_reset;
   // reset can come out known (case default, clock gate) and never show on a pin.
   wire [REGISTER_BITS-1:0] registers = {dut.step, dut.count, dut.width_copy, dut.interphase_copy,
                                         dut.discharge_copy, dut.mode_copy, dut.code, dut.trigger_sync,
-                                        dut.reset_held, dut.reset_done, dut.clock_gate.enable_latched};
+                                        dut.reset_held, dut.reset_fresh, dut.reset_done,
+                                        dut.clock_gate.enable_latched};
 
-  // The hold-off flops start at random on a reset from power-up, so dis and its two
-  // flops are judged from the second edge of that reset on.
-  localparam logic [OUTPUT_BITS-1:0] DIS_BIT = OUTPUT_BITS'(1) << 70;
-  localparam logic [REGISTER_BITS-1:0] HOLDOFF_BITS = REGISTER_BITS'(3) << 1;
+  // reset_held counts the first edge of a reset, so no reset sets it: rst_n clears it only
+  // while high. After a reset from power-up it is judged from that edge on.
+  localparam logic [REGISTER_BITS-1:0] RESET_HELD_BIT = REGISTER_BITS'(1) << 3;
 
   logic [OUTPUT_BITS-1:0] ever_unknown = '0;
   logic [REGISTER_BITS-1:0] ever_unknown_register = '0;
@@ -75,16 +75,14 @@ module tb_sequencer_reset;
     end
   endtask
 
-  task automatic check(input string where, input bit with_holdoff = 1'b1);
-    logic [OUTPUT_BITS-1:0] output_mask;
+  task automatic check(input string where, input bit with_reset_held = 1'b1);
     logic [REGISTER_BITS-1:0] register_mask;
     logic [OUTPUT_BITS-1:0] unknown;
     logic [REGISTER_BITS-1:0] unknown_register;
 
-    output_mask = with_holdoff ? '1 : ~DIS_BIT;
-    register_mask = with_holdoff ? '1 : ~HOLDOFF_BITS;
+    register_mask = with_reset_held ? '1 : ~RESET_HELD_BIT;
     for (int i = 0; i < OUTPUT_BITS; i++)
-      unknown[i] = output_mask[i] && outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
+      unknown[i] = outputs[i] !== 1'b0 && outputs[i] !== 1'b1;
     for (int i = 0; i < REGISTER_BITS; i++)
       unknown_register[i] = register_mask[i] && registers[i] !== 1'b0 && registers[i] !== 1'b1;
 
@@ -94,8 +92,10 @@ module tb_sequencer_reset;
     if (unknown != 0 || unknown_register != 0)
       $display("%s: %0d unknown output bits %b, %0d unknown register bits %b", where,
                $countones(unknown), outputs, $countones(unknown_register), registers);
-    else
+    else if (with_reset_held)
       $display("%s: all outputs and registers known", where);
+    else
+      $display("%s: all outputs and every register but reset_held known", where);
   endtask
 
   task automatic check_idle(input string where);

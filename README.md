@@ -91,7 +91,7 @@ With the sequencer's input mode at 1, the channel drives V_cv = code × 125 mV b
 | cv_stress_1v8 | ≤ 1.98 V | 1.593 V | 1.349 V | 1.960 V |
 | cv_residual: Cdl 20 us into the discharge, full scale | printed | 82.9 mV | 81.9 mV | 83.1 mV |
 
-Figures from the CI run of 831308c, with dac_sink extracted and cv_driver from its schematic. The voltage-mode decks draw IREF from 1.2 V across a high_po resistor of 120 kOhm at tt, as a host's bandgap reference would, so V_cv follows a ratio of two resistors of one type; the current-mode decks keep the ideal 10 uA. With the ideal 10 uA, VREF would move by +11.2 % at ss_cold and −11.2 % at ff_hot with the sheet resistance (dac_sink_vref deck, extracted core). The residual is large because a voltage drive does not balance charge: about 83 mV stays on Cdl after one full-scale pulse of width 50 and its 20 us discharge, 456 mV at width 127 (ff_hot, `make cv-width-127`, commit 831308c). It gates nothing until a balancing scheme is planned. Current mode did not change: every locked row holds with cv_driver in the channel (table above), and the idle current rose from 1.485 to 1.807 uA, mostly the off pass devices' leakage from VHV.
+Figures from the CI run of 831308c, with dac_sink extracted and cv_driver from its schematic. The voltage-mode decks draw IREF from 1.2 V across a high_po resistor of 120 kOhm at tt, as a host's bandgap reference would, so V_cv follows a ratio of two resistors of one type; the current-mode decks keep the ideal 10 uA. With the ideal 10 uA, VREF would move by +11.2 % at ss_cold and −11.2 % at ff_hot with the sheet resistance (dac_sink_vref deck, extracted core). The current mode's figures, the gain row among them, assume IREF = 10 uA independent of the high_po sheet resistance. An IREF made from a bandgap over a high_po resistor, which the voltage mode's figures assume, moves the current mode's full scale with the sheet resistance, by about as much as VREF moves with an exact 10 uA. The residual is large because a voltage drive does not balance charge: about 83 mV stays on Cdl after one full-scale pulse of width 50 and its 20 us discharge, 456 mV at width 127 (ff_hot, `make cv-width-127`, commit 831308c). It gates nothing until a balancing scheme is planned. Current mode did not change: every locked row holds with cv_driver in the channel (table above), and the idle current rose from 1.485 to 1.807 uA, mostly the off pass devices' leakage from VHV.
 
 Open in this cut: the off pass devices leak about 0.16 uA each from VHV into an electrode at VSS at tt (0.25 uA at ff_hot; block deck), which the idle figure carries; in the loop bench at tt the operating point of code 1 with an open electrode came only from ngspice's transient fallback, which signoff notes (the electrode sat at 0.117 V, in regulation); the codes deck runs codes 8, 32 and 63 only, not every code; the crossings, supply orders and reset runs outside CI were not rerun with cv_driver; the model has no voltage mode; cv_driver is not drawn. CI's cost rose from 69.1 to 85.9 calibration units (section CI time).
 

@@ -36,7 +36,7 @@ The channel (subcircuit wistim_channel):
 | VLS | | supply | low-side rail, 4.5 to 5.5 V (booster, gate rail) |
 | VDD | | supply | logic supply, 1.62 to 1.98 V |
 | VSS | | supply | ground |
-| IREF | VDD | in | 10 uA drawn out of the reference diode (8 units) by an external reference |
+| IREF | VDD | in | 10 uA drawn out of the reference diode (8 units) by an external reference; in current mode independent of the high_po sheet resistance (Operating conditions) |
 | E1, E2 | VHV | inout | electrodes; E1 is the stimulating one, cathodic first |
 | THERM0 to THERM62 | VDD | in | thermometer code, active high |
 | SINK_EN | VDD | in | enables reference, DAC, mirror and booster |
@@ -48,7 +48,7 @@ The channel (subcircuit wistim_channel):
 | PASS1, PASS2 | VDD | in | voltage mode: selects the pass device that drives E1 or E2 |
 | RET1, RET2 | VDD | in | voltage mode: return switch from E1 or E2 to VSS |
 
-The hbridge interlock keeps the discharge switches open until both high-side gates and both pass gates have been off for about 0.4 us, whatever DIS does. cv_driver's gate sense keeps an electrode's return switch open while its own pass device conducts more than about 300 uA, and each return switch has a foot device gated by VDD, so no return conducts while VDD is absent. The supply monitor holds HS1, HS2, LS1, LS2, DUMP, SINK_EN, CV_EN, PASS1, PASS2, RET1 and RET2 off and DIS on while VDD is below about 1 V. SINK_EN and CV_EN are never high together; the sequencer's bench checks it.
+The hbridge interlock keeps the discharge switches open until both high-side gates and both pass gates have been off for about 0.4 us, whatever DIS does. cv_driver's gate sense keeps an electrode's return switch open while its own pass device conducts more than about 300 uA, and each return switch has a foot device gated by VDD, so no return conducts while VDD is absent. The supply monitor holds HS1, HS2, LS1, LS2, DUMP, SINK_EN, CV_EN, PASS1, PASS2, RET1 and RET2 off and DIS on from power-up until VDD rises above about 1 V. It has hysteresis, so on a falling VDD it holds them again only at a lower VDD. SINK_EN and CV_EN are never high together; the sequencer's bench checks it.
 
 The sequencer (module wistim_sequencer, routed on sky130_fd_sc_hd):
 
@@ -81,6 +81,8 @@ The sequencer (module wistim_sequencer, routed on sky130_fd_sc_hd):
 | Code | 0 | | 63 | |
 | Phase width | 1 | 50 | 127 | cycles |
 | Electrode load (test load) | | 3 kOhm + (150 nF ‖ 1 MOhm) | | |
+
+The current mode's figures, the gain row among them, assume IREF = 10 uA independent of the high_po sheet resistance. An IREF made from a bandgap over a high_po resistor, which the voltage mode's figures assume, moves the current mode's full scale with the sheet resistance, by about as much as VREF moves with an exact 10 uA (section Reference and its tracking).
 
 The corners of every run are tt (tt devices, 27 C, VDD 1.8 V, VLS 5.0 V, VHV 9.5 V, typical passives), ss_cold (ss, 0 C, 1.62 V, 4.5 V, 9.0 V, high passives) and ff_hot (ff, 85 C, 1.98 V, 5.5 V, 10.0 V, low passives).
 

@@ -37,6 +37,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 - **Reset left dis low.** The first sequencer held dis low for as long as reset was held, which leaves the electrodes floating during a long reset. Fix: dis rises on the second clock edge after rst_n is asserted, reset still held, and never within 1 us of a high-side opening (1002 ns at the least in the reset sweep).
 - **Registers without reset went unseen.** Removing the reset of step, count or the registered width still passed the reset test, because the case default and the clock gate hide an unknown state. Fix: the reset test checks every internal register bit by name, and planted copies in pytest prove that it fails them.
 - **dis unknown at power-up.** With rst_n low from power-up, dis is unknown until the second clock edge, because the flop that counts edges during reset starts unknown. The cosim wrapper passes an unknown dis to ngspice as low, so the output bridge never sits at its threshold.
+- **dis unknown right after a reset from power-up.** With rst_n driven from unknown to low and no clock edge yet, every output of the sequencer was known in Icarus except dis, which stayed unknown until the second edge of that reset, with reset_held and reset_done (1 unknown output and 2 unknown registers against the locked logic_reset limit of 0). Cause: reset_held starts unknown and rst_n clears it only while high, so the clear of dis and reset_done, rst_n | reset_held, was unknown and never fired. The reset test had passed because it judged dis and its two flops only from the second edge of that reset; with that mask removed, the logic bench printed unknown_outputs = 1 on the unmended sequencer. Fix: the reset test checks every output right after every reset, and a planted copy of the old clear in pytest must fail it with dis unknown. A new flop, reset_fresh, is clocked by the fall of rst_n and cleared by reset_held, and takes reset_held's place in that clear. A fall follows rst_n high, which holds reset_held at 0, so every fall sets it; Icarus sets it at the step from unknown with reset_held still unknown, because an if with an unknown condition takes its else branch. reset_held stays unknown until the first edge of such a reset, the one register that the reset test judges from that edge. Where rst_n is low from the first instant and never falls, as at power-up in silicon, no flop sees a fall, and dis still starts at random until the second edge; every pulse switch is held off by reset meanwhile.
 
 ## Measurement
 
@@ -71,8 +72,9 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 ## Routed sequencer
 
-- **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released.
+- **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released. The flop reset_fresh, which the fall of rst_n sets, came later and starts wherever the operating point falls for the same reason, so its slave latch is held too, to start it at 1; a 2.2 us run of the idle deck at tt then kept dis at 0 V until the first edge and raised it on the second.
 - **Clock tree on the free-running clock.** The flow's clock-tree synthesis gave the clock gate and the six flops that stay on the free clock (trigger synchroniser, reset_held, reset_done, dis) a tree of their own and matched its latency to the gated branch with three delay buffers. That made nine clkbuf_16 and a clkbuf_1 load cell, all switching at 1 MHz between pulses, and the sequencer drew 0.956 of the 2.364 uA idle current (CI run of f573a55). Fix: clock-tree synthesis builds the gated branch alone (`-clk_nets clock_gate.gated_clk`), so the free clock reaches the clock gate and the six flops as one routed net from the port, with no buffer or load cell. The gated branch keeps its five clkbuf_16. With the branches unbalanced, hold repair puts two of its five hold buffers on paths from the free flops into the gated ones, and the flow still routes with no violation and positive slack at both corners. The clock pin's load went from 24.8 to 26.8 fF (wire and pins), so the clock source is charged about as before. The idle current fell to 1.491 uA, of which 0.083 uA is the sequencer's (idle bench at tt on 2026-12-21, commit eca15a5, extracted core with the routed sequencer on the kit's transistors). The placer's timing and routability loops were then turned off to shorten the flow, which moved the cells but not the tree, and the idle current is 1.485 uA, of which 0.077 uA is the sequencer's (idle bench at tt on 2026-12-21, commit dffcb5d).
+- **reset_fresh unclocked in the timer.** The first route with reset_fresh stopped at the final timing: check_setup found its clock pin (CLK_N of a sky130_fd_sc_hd__dfrtn_1, driven by rst_n) on no clock. Fix: the constraints put a clock rst_fall on that pin alone and declare it asynchronous to clk. Its rise only asserts the clear of dis and reset_done, and its fall comes through its clear from reset_held, a path from clk to clk through that flop that stays timed, as do rst_n's own paths to every other clear. The flow then routed with 0 violations and slack 794.907 / 0.456 ns slow and 798.077 / 0.119 ns fast, against 794.917 / 0.438 and 798.111 / 0.108 ns before (`make routed` on 2026-12-22, 717 cells against 711), and the idle bench at tt read 1.806 uA, of which 0.077 uA is the sequencer's (`signoff sim`, extracted core).
 
 ## Voltage reference in the core (dac_sink, voltage mode)
 
