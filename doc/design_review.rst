@@ -216,7 +216,7 @@ The channel plan was reviewed before any circuit was designed, and again later b
      - moderate
      - The unit is .ci/calibration.sp, two rings of 21 kit inverters (1.8 V and 5 V devices) for 0.6 us, committed once with its ngspice settings (.ci/calibration.spiceinit) and never edited; pytest cases hold their SHA-256. The two-core run's wall time, scaled by the slowest calibration time in the table over its own, must stay within 5,400 s.
      - README CI time table; pytest cases on the hashes of the deck and its settings
-     - met; the two-core clean-clone run of 3700270 has the longest calibration in the table (71.0 s), so its scale is 1 and its scaled wall time 2567 s, within 5,400 s, at 69.1 calibration units; the two-core run of 91584b5 before it gave 2186 s at a calibration of 60.4 s
+     - met; the two-core clean-clone run of 11623c7 has the longest calibration in the table (74.7 s), so its scale is 1 and its scaled wall time 4433 s, within 5,400 s, at 114.9 calibration units; the README's table gives the earlier runs
    * - C2
      - With the model bench's own fit card at tt, one full-scale pulse of width 50 into 5.6 kOhm and 150 nF gave the model 67.29 and 67.37 nC against the transistors' 77.92 and 78.68 nC, 13.6 and 14.4 % short. The low-side "Ron" (1087 and 1411 Ohm) was the cascode's saturated drop at the test load (1.7 V), so the model ran out of voltage about 1.5 V before the channel. The datasheet gave no output compliance.
      - serious

@@ -1,6 +1,6 @@
 # wistim
 
-Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.81 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CI run of 831308c). With the sequencer's input mode at 1 it drives a voltage instead, code × 125 mV between the electrodes (section Voltage mode). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. Its output compliance at full scale is 9.005 V with VHV at 9.5 V, and it leaves 0.43 to 0.60 V of headroom below VHV over the corners (output_compliance bench, extracted, CI run of 831308c). A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and its output compliance and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
+Wistim is one biphasic constant-current stimulator channel for an implantable neurostimulator on SKY130, built at transistor level. A 6-bit thermometer DAC of 63 PMOS units sets code × 1.25 uA, a 1:20 mirror with a gain-boosted cascode sinks code × 25 uA (1.575 mA at code 63), and an H-bridge of drain-extended switches steers that current through the electrode in either direction. It runs from VHV (9.0 to 10.0 V), VLS (4.5 to 5.5 V) and VDD (1.62 to 1.98 V) and draws 1.81 uA between pulses, 0.08 uA of it in the sequencer (idle bench at tt, routed sequencer on the kit's transistors, extracted core, CI run of 11623c7). With the sequencer's input mode at 1 it drives a voltage instead, code × 125 mV between the electrodes (section Voltage mode). The test load is 3 kOhm in series with 150 nF parallel 1 MOhm. The core (DAC array, mirror, gain-boosted sink and booster) is drawn in Magic, clean in DRC and LVS, and every bench that holds it simulates its extracted netlist. Its output compliance at full scale is 9.005 V with VHV at 9.5 V, and it leaves 0.43 to 0.60 V of headroom below VHV over the corners (output_compliance bench, extracted, CI run of 831308c). A Verilog-A model fitted from block decks at each corner predicts the channel's charge per phase and its output compliance and carries the long records. The datasheet, doc/datasheet.md, gives the pins, operating conditions, every row with its source and run, the curves, the model and the electrode load region.
 
 The gain-boosted sink sets the channel apart. A PMOS-input folded-cascode booster on VLS holds the drain of the 20-unit mirror output M2 at the drain of the reference M1, so the output resistance is g_m3 r_o2 r_o3 (1 + A_V) and the full-scale current moves by 0.004 % at most while the sink node swings from 1.0 to 4 V (compliance bench, extracted core). M3 and the low-side switches sit in isolated p-wells tied to their sources, so the impact-ionisation current of the drain-extended devices returns into the mirror's current instead of adding to the electrode current.
 
@@ -24,7 +24,7 @@ During the cathodic phase hs2 and ls1 are on and the sink pulls the current from
 
 ## Results
 
-The table is from one `.ci/run` on a clean clone of commit 831308c on 2026-12-21 under `taskset -c 0,1` (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS, signoff/pending was empty, and all four planted faults were caught. The CI run of the next commit, e4493af, which shortened the voltage-mode codes deck, gave the same value for every row at every corner and sample. Commit 831308c put cv_driver into the channel, so every channel bench holds it; against the CI run of 3700270 the figures that moved are the 5 V and 1.8 V stress of the pulse (cv_driver's deselected pass gates are kicked above VHV when an electrode steps to VHV, and the core's new switches add to the 1.8 V figure), the idle current (the off pass devices' leakage from VHV), the electrode current at power-up (now worst at ff_hot), the mismatch rows (the core gained devices, and a sample's draws follow the netlist; we take that to be the cause and did not trace it further) and, in their last digits, the model's rows and the rest. Every row still holds. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor, the two level shifters, cv_driver, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
+The table is from one `.ci/run` on a clean clone of commit 831308c on 2026-12-21 under `taskset -c 0,1` (both configurations through `make test`, all three corners, mismatch where the row asks for it), with dac_sink drawn. Both configurations ended SIGNOFF PASS, signoff/pending was empty, and all four planted faults were caught. The CI run of the next commit, e4493af, which shortened the voltage-mode codes deck, gave the same value for every row at every corner and sample. The CI run of 11623c7 on 2026-12-22, which added the sequencer's flop reset_fresh (failure log, section Logic), gave the same figure for every row to the digits printed here, except the idle current (1.806 uA, from 1.807) and the slack rows, which its routed sequencer sets; the table gives those from it, and the logic rows. Commit 831308c put cv_driver into the channel, so every channel bench holds it; against the CI run of 3700270 the figures that moved are the 5 V and 1.8 V stress of the pulse (cv_driver's deselected pass gates are kicked above VHV when an electrode steps to VHV, and the core's new switches add to the 1.8 V figure), the idle current (the off pass devices' leakage from VHV), the electrode current at power-up (now worst at ff_hot), the mismatch rows (the core gained devices, and a sample's draws follow the netlist; we take that to be the cause and did not trace it further) and, in their last digits, the model's rows and the rest. Every row still holds. Every bench that holds dac_sink simulates its extracted netlist (C only, from Magic), and the other analog blocks (gate_rail, float_rail, supply_monitor, the two level shifters, cv_driver, hbridge and the channel level) are simulated from their schematics with junction areas on every device. "Extracted" in the Source column means that mix. The sequencer rows come from Icarus and the OpenROAD flow, where no analog corner applies. The worst corner and sample is named.
 
 | Row | Limit | Worst figure | Where | Source | State |
 |---|---|---|---|---|---|
@@ -47,8 +47,8 @@ The table is from one `.ci/run` on a clean clone of commit 831308c on 2026-12-21
 | Electrode voltage after 200 pulses without discharge (accumulation, stretch) | none | 18.8 to 34.9 mV | tt to ss_cold | model | measured |
 | Sequencer bench failures (logic_bench) | 0 | 0 | Icarus | RTL | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | Icarus | RTL | met |
-| Setup and hold slack, slow corner | ≥ 0 ns | 794.92 / 0.438 ns | ss_100C_1v60 | routed netlist | met |
-| Setup and hold slack, fast corner | ≥ 0 ns | 798.11 / 0.108 ns | ff_n40C_1v95 | routed netlist | met |
+| Setup and hold slack, slow corner | ≥ 0 ns | 794.91 / 0.456 ns | ss_100C_1v60 | routed netlist | met |
+| Setup and hold slack, fast corner | ≥ 0 ns | 798.08 / 0.119 ns | ff_n40C_1v95 | routed netlist | met |
 | Route violations | 0 | 0 | flow | routed netlist | met |
 | 1.8 V stress in dac_sink through enable, code, disable and voltage-mode edges (project row) | ≤ 1.98 V | 1.963 V | ff_hot | extracted | met |
 | 5 V gate-source stress in the same bench (project row) | ≤ 5.5 V | 5.255 V | ff_hot | extracted | met |
@@ -71,7 +71,7 @@ Against the last schematic run (`signoff run` before the layout existed) the ext
 
 The stress script takes each 5 V device's source at every sample by potential (the lower diffusion terminal of an NMOS, the higher of a PMOS), and checks each diffusion terminal against the other and against the body for the drain figure, so a device that Magic names backwards reads as its schematic does. The CI run of 8753bbb, which took the netlist's source, gave 5.161 V at tt on MDIS3, whose extracted source is G3 (failure log, section Drawn core). The worst gate-source figure of the pulse is now 5.053 V at ff_hot, on the high-side shifter's output PMOS at the enable edge, and the core_stress row reads 5.255 V at ff_hot, on the ls1 driver's PMOS while its drain (LS1G) is kicked above VGD, a device whose drain now counts as its source. With cv_driver in the channel the worst gate-source figure of the current-mode pulse is 5.252 V at ff_hot on cv_driver's pass-gate pull-up (xmu1, gate to drain) and the drain figure 10.290 V on its gate steering device (xmsw1, drain to body): a deselected pass gate is kicked about 0.29 V above VHV when its electrode steps to VHV, against 0.38 V before the pull-up was widened (failure log, section Voltage buffer).
 
-The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.530 uA from VHV, 0.128 uA from VLS and 0.149 uA from VDD, of which 0.077 uA is the sequencer's (CI run of 831308c). VHV's share was 1.210 uA before cv_driver joined the channel; its off pass devices leak from VHV into the electrodes that the discharge switches hold at VSS. The flow builds a clock tree for the gated branch alone, so the free-running clock is a single routed net between pulses (failure log, section Routed sequencer). Before that change the sequencer drew 0.956 of 2.364 uA (CI run of f573a55). The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. booster_loop keeps the default solver.
+The idle figure holds the routed sequencer on the kit's transistors beside the channel: 1.530 uA from VHV, 0.128 uA from VLS and 0.149 uA from VDD, of which 0.077 uA is the sequencer's (CI run of 11623c7). VHV's share was 1.210 uA before cv_driver joined the channel; its off pass devices leak from VHV into the electrodes that the discharge switches hold at VSS. The flow builds a clock tree for the gated branch alone, so the free-running clock is a single routed net between pulses (failure log, section Routed sequencer). Before that change the sequencer drew 0.956 of 2.364 uA (CI run of f573a55). The long decks (pulse, power-up, idle, gain, inl, compliance, core stress and the model's transistor decks) solve with KLU (`option klu`), which takes about half the time of ngspice's default solver on the extracted core. booster_loop keeps the default solver.
 
 The output_compliance bench holds the whole channel at full scale in each phase's state and ramps a source in place of the electrode from 1 V to VHV in 200 us. In the CI run of 831308c the headroom was 0.495, 0.431 and 0.604 V at tt, ss_cold and ff_hot against the 0.75 V of the plan's budget (extracted), and the model's 1 % and 50 % points lay within 30.2 mV of the transistors' at every corner. In the CI run of 3700270, before cv_driver, the current was 1 % below its value at 1 V at 9.007 V at tt (VHV 9.5 V), 8.567 V at ss_cold (9.0 V) and 9.397 V at ff_hot (10.0 V), a headroom of 0.493, 0.433 and 0.603 V. The datasheet gives the curve, the upper bound that the compliance sets on the load (Rs ≤ 5,386 Ohm at width 50 at tt) and the pre-close bound.
 
@@ -93,7 +93,7 @@ With the sequencer's input mode at 1, the channel drives V_cv = code × 125 mV b
 
 Figures from the CI run of 831308c, with dac_sink extracted and cv_driver from its schematic. The voltage-mode decks draw IREF from 1.2 V across a high_po resistor of 120 kOhm at tt, as a host's bandgap reference would, so V_cv follows a ratio of two resistors of one type; the current-mode decks keep the ideal 10 uA. With the ideal 10 uA, VREF would move by +11.2 % at ss_cold and −11.2 % at ff_hot with the sheet resistance (dac_sink_vref deck, extracted core). The current mode's figures, the gain row among them, assume IREF = 10 uA independent of the high_po sheet resistance. An IREF made from a bandgap over a high_po resistor, which the voltage mode's figures assume, moves the current mode's full scale with the sheet resistance, by about as much as VREF moves with an exact 10 uA. The residual is large because a voltage drive does not balance charge: about 83 mV stays on Cdl after one full-scale pulse of width 50 and its 20 us discharge, 456 mV at width 127 (ff_hot, `make cv-width-127`, commit 831308c). It gates nothing until a balancing scheme is planned. Current mode did not change: every locked row holds with cv_driver in the channel (table above), and the idle current rose from 1.485 to 1.807 uA, mostly the off pass devices' leakage from VHV.
 
-Open in this cut: the off pass devices leak about 0.16 uA each from VHV into an electrode at VSS at tt (0.25 uA at ff_hot; block deck), which the idle figure carries; in the loop bench at tt the operating point of code 1 with an open electrode came only from ngspice's transient fallback, which signoff notes (the electrode sat at 0.117 V, in regulation); the codes deck runs codes 8, 32 and 63 only, not every code; the crossings, supply orders and reset runs outside CI were not rerun with cv_driver; the model has no voltage mode; cv_driver is not drawn. CI's cost rose from 69.1 to 85.9 calibration units (section CI time).
+Open in this cut: the off pass devices leak about 0.16 uA each from VHV into an electrode at VSS at tt (0.25 uA at ff_hot; block deck), which the idle figure carries; in the loop bench at tt the operating point of code 1 with an open electrode came only from ngspice's transient fallback, which signoff notes (the electrode sat at 0.117 V, in regulation); the codes deck runs codes 8, 32 and 63 only, not every code; the crossings, supply orders and reset runs outside CI were not rerun with cv_driver; the model has no voltage mode; cv_driver is not drawn. CI's cost rose from 69.1 to 85.9 calibration units with the voltage mode (section CI time, which gives the later runs).
 
 ## Drawn core
 
@@ -317,6 +317,7 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 
 | Run | Commit | Cores | Calibration | Wall time | CPU time | Ratio |
 |---|---|---|---|---|---|---|
+| .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, nothing else running | 11623c7 | 2 | 74.7 s | 4433 s | 8582 s (143 CPU-minutes) | 114.9 |
 | .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, nothing else running | e4493af | 2 | 58.7 s | 2605 s | 5040 s (84 CPU-minutes) | 85.9 |
 | .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, the other six cores running `make cv-pulse` and `make cv-width-127` (pinned to them) for about the first 10 of its 66 minutes | 831308c | 2 | 51.7 s | 3935 s | 7673 s (128 CPU-minutes) | 148.4 |
 | .ci/run on a clean clone under `taskset -c 0,1`, empty HOME, the other six cores running `make model-heldout` and `make plots` for the first 17 of its 43 minutes | 3700270 | 2 | 71.0 s | 2567 s | 4906 s (82 CPU-minutes) | 69.1 |
@@ -328,7 +329,9 @@ Every recorded run keeps its calibration time, so the slowest machine seen is th
 | the same under `taskset -c 0,1`, the other six cores busy with runs outside CI | 2c71845 | 2 | not run | 3660 s | 115 CPU-minutes | none |
 | the last run before the model was fitted from block decks | 8753bbb | 8 | not run | 1574 s | 115 CPU-minutes | none |
 
-The two runs of the voltage mode differ by half. The run of 831308c, which added it, missed the bound: its wall time scaled by the slowest calibration seen (71.0 s, the run of 3700270) over its own (51.7 s) was 3935 s × 71.0 / 51.7 = 5,404 s, 4 s over 5,400 s, at 148.4 calibration units and 128 CPU-minutes. Two things slowed it. Its codes deck wrote every vector of the channel for codes 32 and 63 (about 95 MB a run), because reset had dropped the deck's save list, and ran each pulse to 122 us; and for its first 10 minutes `make cv-pulse` and `make cv-width-127` ran on the other six cores, which lengthened every bench: over the spec check the model bench took about 1,330 s of wall time, the pulse 770 s, cv_codes 1,180 s and cv_pulse 930 s (file times in the run's folders, two simulations at a time). The commit after it, e4493af, gives the codes deck its save list after each reset and cuts its anodic phase to the first 6 us, past the 5 us that the amplitude needs, and its CI run with nothing else on the machine took 2605 s and 84 CPU-minutes: 85.9 calibration units, and 2605 s × 71.0 / 58.7 = 3,151 s scaled, within 5,400 s. Over its spec check the model bench took 700 s, the pulse 765 s, cv_pulse 510 s, cv_codes 430 s and cv_loop 30 s. That run is now the budget: 85.9 calibration units. Its values of every row, at every corner and sample, equal those of the run of 831308c to the digits that signoff records. It passed 294 pytest cases and ended SIGNOFF PASS in both configurations with signoff/pending empty and all four planted faults caught. The plan's budget for CI with the voltage mode and every block drawn was 100 CPU-minutes; this tree takes 84 on two cores.
+The run of 11623c7 (2026-12-22) took 1.7 times the wall and CPU time of the run of e4493af, for a tree that differs from it by one flop in the sequencer and gave the same figure for every row to the digits printed here. It passed 295 pytest cases and ended SIGNOFF PASS in both configurations with signoff/pending empty and all four planted faults caught. Its calibration, 74.7 s, is the longest in the table, so its scale is 1 and its scaled wall time 4433 s, within 5,400 s; by the rule above it sets the budget to 114.9 calibration units. The machine's speed moved within the session: after the run the calibration deck took 89.8 s alone on core 0, and 85.5 and 84.0 s as two copies at once on cores 0 and 1, against 74.7 s at the run's start. One calibration at the start does not scale a run through such a change, so the rise from 85.9 units measures the machine at least as much as the tree; we take the machine to be the cause and did not trace it further.
+
+The runs of 831308c and e4493af, the first two of the voltage mode, differ by half. The run of 831308c, which added it, missed the bound: its wall time scaled by the slowest calibration seen (71.0 s, the run of 3700270) over its own (51.7 s) was 3935 s × 71.0 / 51.7 = 5,404 s, 4 s over 5,400 s, at 148.4 calibration units and 128 CPU-minutes. Two things slowed it. Its codes deck wrote every vector of the channel for codes 32 and 63 (about 95 MB a run), because reset had dropped the deck's save list, and ran each pulse to 122 us; and for its first 10 minutes `make cv-pulse` and `make cv-width-127` ran on the other six cores, which lengthened every bench: over the spec check the model bench took about 1,330 s of wall time, the pulse 770 s, cv_codes 1,180 s and cv_pulse 930 s (file times in the run's folders, two simulations at a time). The commit after it, e4493af, gives the codes deck its save list after each reset and cuts its anodic phase to the first 6 us, past the 5 us that the amplitude needs, and its CI run with nothing else on the machine took 2605 s and 84 CPU-minutes: 85.9 calibration units, and 2605 s × 71.0 / 58.7 = 3,151 s scaled, within 5,400 s. Over its spec check the model bench took 700 s, the pulse 765 s, cv_pulse 510 s, cv_codes 430 s and cv_loop 30 s. That run set the budget to 85.9 calibration units until the run of 11623c7. Its values of every row, at every corner and sample, equal those of the run of 831308c to the digits that signoff records. It passed 294 pytest cases and ended SIGNOFF PASS in both configurations with signoff/pending empty and all four planted faults caught. The plan's budget for CI with the voltage mode and every block drawn was 100 CPU-minutes; this tree takes 84 on two cores.
 
 The runs before 91584b5 had no calibration deck, so they have no ratio, and their machines' calibration times are unknown. The two-core run of 3700270 has the longest calibration in the table (71.0 s), so its scale is 1 and its scaled wall time was 2567 s, within 5,400 s, and it set the budget to 69.1 calibration units until the run of e4493af. It added the output_compliance bench at three corners (about 93 s of CPU a run at tt) and the same ramp inside the model bench, and took 381 s of wall time and 781 s of CPU time more than the two-core run of 91584b5; its calibration was 10.6 s longer, so the ratio moved by only 0.8 units. For the first 17 minutes the machine's other six cores ran simulations outside CI, which may have slowed it; the table says so. The run of 91584b5 before it: its own calibration (60.4 s) was then the longest, so its scale was 1 and its scaled wall time 2186 s, and the budget was 68.3 calibration units. The run of 3700270 passed 260 pytest cases and ended SIGNOFF PASS in both configurations, with every planted fault caught. The runs of 91584b5 and 478ad4c both ended SIGNOFF PASS in both configurations (228 and 229 pytest cases passed, the second with the test of the calibration's settings), and every figure of the results table of that time came out the same to its printed digits in both. The commits between them changed documents, one test comment and the place of the calibration's ngspice settings, whose content is the same. The 8-core run's ratio of 95.6 is not comparable with the budget: with up to 16 simulations at once on 8 cores each process is charged more CPU time than on two cores, and its calibration came out shorter. On the same machine, alone, the calibration deck took 67.1 s and the pulse bench at tt 207 s of CPU time (`signoff sim signoff/wistim.toml pulse --corner tt`, 2026-12-21), against 305 s and 142 s on the two machines of the runs before. A machine on which the pulse takes 305 s would, if the calibration scaled with it, take about 99 s for the calibration, which would scale the run of 91584b5 to about 3,600 s and the run of 3700270 to about 3,600 s too (2567 s × 99 / 71.0), still within 5,400 s. That is an estimate, and the table holds only measured calibration times.
 

@@ -194,7 +194,7 @@ The full-scale voltage-mode pulse at tt (cv_pulse bench, whole channel with the 
 
 ## Electrical characteristics
 
-Unless the Run column says otherwise, every figure is from the CI run of commit 831308c on 2026-12-21: `.ci/run` on a clean clone under two cores (`taskset -c 0,1`), both signoff configurations, the three corners, and the mismatch samples that a row asks for. The CI run of e4493af (the voltage-mode codes deck shortened) gave the same value for every row at every corner and sample. cv_driver joined the channel in 831308c, so every channel bench holds it; the figures that moved against the CI run of 3700270 are named in the README's section Results. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
+Unless the Run column says otherwise, every figure is from the CI run of commit 831308c on 2026-12-21: `.ci/run` on a clean clone under two cores (`taskset -c 0,1`), both signoff configurations, the three corners, and the mismatch samples that a row asks for. The CI run of e4493af (the voltage-mode codes deck shortened) gave the same value for every row at every corner and sample. The CI run of 11623c7 (the sequencer's flop reset_fresh, 2026-12-22) gave the same figure for every row to the digits printed here, except the rows that its routed sequencer sets, whose Run column names it. cv_driver joined the channel in 831308c, so every channel bench holds it; the figures that moved against the CI run of 3700270 are named in the README's section Results. "Worst" is the worst corner or sample, named in the next column. "Extracted" means the mix described at the top, and "model" means the Verilog-A model against the extracted transistors at the same corner.
 
 | Row | Limit | Worst | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -205,7 +205,7 @@ Unless the Run column says otherwise, every figure is from the CI run of commit 
 | 5 V device, gate to source (source by potential), full cycle | ≤ 5.5 V | 5.252 V | ff_hot | extracted | CI |
 | 5 V device, drain to source or body, full cycle | ≤ 10.5 V | 10.290 V | ff_hot | extracted | CI |
 | 1.8 V device, any two terminals, full cycle | ≤ 1.98 V | 1.961 V | ff_hot | extracted | CI |
-| Idle current, all three supplies | ≤ 4 uA | 1.807 uA | tt | extracted, routed sequencer on transistors | CI |
+| Idle current, all three supplies | ≤ 4 uA | 1.806 uA | tt | extracted, routed sequencer on transistors | CI, 11623c7 |
 | Active overhead beyond the load current, full scale (stretch) | ≤ 200 uA | 212.9 uA, missed | tt | extracted | CI |
 | Full-scale gain error, untrimmed, 20 samples a corner | ±4 % | +1.04 % (range -0.89 to +1.04 %) | ff_hot sample 10 | extracted | CI |
 | Full-scale gain error, 100 samples a corner | ±4 % | -3.170 % (range -3.170 to +1.938 %) | ss_cold sample 12 | extracted | `make mismatch`, commit 8753bbb, 2026-12-21 |
@@ -218,10 +218,10 @@ Unless the Run column says otherwise, every figure is from the CI run of commit 
 | Electrode current while the supplies ramp and the logic leaves reset | ≤ 10 uA | 0.637 uA | ff_hot | extracted | CI |
 | Charge per phase, model against transistors, predicted from block decks | ≤ 2 % | 0.046 % | ss_cold | model | CI |
 | Electrode voltage after 200 pulses at 1 kHz without discharge (stretch, no limit) | | 18.8 to 34.9 mV | tt to ss_cold | model | CI |
-| Sequencer bench failures; outputs unknown after reset | 0; 0 | 0; 0 | Icarus | RTL | CI |
-| Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 794.92 / 0.438 ns | flow | routed netlist | CI |
-| Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.11 / 0.108 ns | flow | routed netlist | CI |
-| Route violations | 0 | 0 | flow | routed netlist | CI |
+| Sequencer bench failures; outputs unknown after reset | 0; 0 | 0; 0 | Icarus | RTL | CI, 11623c7 |
+| Setup and hold slack, slow library (ss, 100 C, 1.60 V), 5 % derate | ≥ 0 ns | 794.91 / 0.456 ns | flow | routed netlist | CI, 11623c7 |
+| Setup and hold slack, fast library (ff, -40 C, 1.95 V), 5 % derate | ≥ 0 ns | 798.08 / 0.119 ns | flow | routed netlist | CI, 11623c7 |
+| Route violations | 0 | 0 | flow | routed netlist | CI, 11623c7 |
 
 The project's own rows:
 
@@ -243,7 +243,7 @@ The specification names the gain and INL rows as schematic rows. Every bench tha
 
 ## Supply current
 
-Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, trigger low, routed sequencer on the kit's transistors with its wire capacitance, CI run of 831308c):
+Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, trigger low, routed sequencer on the kit's transistors with its wire capacitance, CI run of 11623c7):
 
 | Supply | Current |
 |---|---|
@@ -251,7 +251,7 @@ Between pulses (idle bench at tt, 30 us after reset, clock running at 1 MHz, tri
 | VLS | 0.128 uA |
 | VDD, channel | 0.072 uA |
 | VDD, sequencer | 0.077 uA |
-| Total | 1.807 uA |
+| Total | 1.806 uA |
 
 VHV's share rose from 1.210 uA (CI run of 3afca6e) with cv_driver in the channel: its off pass devices leak from VHV into the electrodes, which the discharge switches hold at VSS (about 0.16 uA each at tt in cv_driver's block deck).
 

@@ -74,7 +74,7 @@ Each note gives what failed, the cause and the fix. Figures are from schematic r
 
 - **reset_held started wherever the operating point fell.** With rst_n low through the operating point, every flop of the routed sequencer starts from its reset except reset_held, which rst_n clears only when high. The operating point left it at 1 in a deck of the sequencer alone and at 0 in the idle bench, and at 1 it leaves reset_done and dis uncleared until the first clock edges. Fix: the idle bench holds the slave latch node of that flop for the operating point, so reset_held starts at 0 in every deck. The idle figures did not move (2.364 uA at tt, of which 0.956 uA is the sequencer's), because the window opens 30 us after reset is released. The flop reset_fresh, which the fall of rst_n sets, came later and starts wherever the operating point falls for the same reason, so its slave latch is held too, to start it at 1; a 2.2 us run of the idle deck at tt then kept dis at 0 V until the first edge and raised it on the second.
 - **Clock tree on the free-running clock.** The flow's clock-tree synthesis gave the clock gate and the six flops that stay on the free clock (trigger synchroniser, reset_held, reset_done, dis) a tree of their own and matched its latency to the gated branch with three delay buffers. That made nine clkbuf_16 and a clkbuf_1 load cell, all switching at 1 MHz between pulses, and the sequencer drew 0.956 of the 2.364 uA idle current (CI run of f573a55). Fix: clock-tree synthesis builds the gated branch alone (`-clk_nets clock_gate.gated_clk`), so the free clock reaches the clock gate and the six flops as one routed net from the port, with no buffer or load cell. The gated branch keeps its five clkbuf_16. With the branches unbalanced, hold repair puts two of its five hold buffers on paths from the free flops into the gated ones, and the flow still routes with no violation and positive slack at both corners. The clock pin's load went from 24.8 to 26.8 fF (wire and pins), so the clock source is charged about as before. The idle current fell to 1.491 uA, of which 0.083 uA is the sequencer's (idle bench at tt on 2026-12-21, commit eca15a5, extracted core with the routed sequencer on the kit's transistors). The placer's timing and routability loops were then turned off to shorten the flow, which moved the cells but not the tree, and the idle current is 1.485 uA, of which 0.077 uA is the sequencer's (idle bench at tt on 2026-12-21, commit dffcb5d).
-- **reset_fresh unclocked in the timer.** The first route with reset_fresh stopped at the final timing: check_setup found its clock pin (CLK_N of a sky130_fd_sc_hd__dfrtn_1, driven by rst_n) on no clock. Fix: the constraints put a clock rst_fall on that pin alone and declare it asynchronous to clk. Its rise only asserts the clear of dis and reset_done, and its fall comes through its clear from reset_held, a path from clk to clk through that flop that stays timed, as do rst_n's own paths to every other clear. The flow then routed with 0 violations and slack 794.907 / 0.456 ns slow and 798.077 / 0.119 ns fast, against 794.917 / 0.438 and 798.111 / 0.108 ns before (`make routed` on 2026-12-22, 717 cells against 711), and the idle bench at tt read 1.806 uA, of which 0.077 uA is the sequencer's (`signoff sim`, extracted core).
+- **reset_fresh unclocked in the timer.** The first route with reset_fresh stopped at the final timing: check_setup found its clock pin (CLK_N of a sky130_fd_sc_hd__dfrtn_1, driven by rst_n) on no clock. Fix: the constraints put a clock rst_fall on that pin alone and declare it asynchronous to clk. Its rise only asserts the clear of dis and reset_done, and its fall comes through its clear from reset_held, a path from clk to clk through that flop that stays timed, as do rst_n's own paths to every other clear. The flow then routed with 0 violations and slack 794.907 / 0.456 ns slow and 798.077 / 0.119 ns fast, against 794.917 / 0.438 and 798.111 / 0.108 ns before (`make routed` on 2026-12-22, 717 cells against 711), and the idle bench at tt read 1.806 uA, of which 0.077 uA is the sequencer's (`signoff sim`, extracted core); the CI run of 11623c7 gave the same figures.
 
 ## Voltage reference in the core (dac_sink, voltage mode)
 
